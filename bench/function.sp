@@ -1,0 +1,29 @@
+* function: the amplifier starts from a short supply ramp and amplifies a 1.2 GHz tone
+.include ../netlist/lna.spice
+.include board.spice
+
+* supply ramp, trim at mid-scale (100)
+Vdd vdd 0 PWL(0 0 1u {vdd})
+
+* tone through the port's 100 ohm from 4 us, 2 mV at the source
+Vport pp 0 dc 0 sin(0 2m 1.2e9 4u)
+Rport pp p 100 noisy=0
+Xbalun p inp inn balun
+Xchokep inp 0 choke
+Xchoken inn 0 choke
+
+* amplifier and mixer
+Xdut inp inn outp outn vdd 0 0 vdd 0 lna
+Xmixp outp 0 mixer
+Xmixn outn 0 mixer
+
+.control
+save inp inn outp outn
+tran 25p 4.03u 0 25p
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+set wr_vecnames
+set wr_singlescale
+wrdata function.txt vin vout
+.endc
+.end

@@ -1,0 +1,48 @@
+"""Reading ngspice wrdata files (with wr_vecnames and wr_singlescale set)."""
+
+import math
+import os
+from pathlib import Path
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read(path):
+    """{column name: list of floats}. The first column is the scale (time)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing: the deck wrote no waveform")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    names, rows = [name.lower() for name in lines[0]], lines[1:]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(rows, 2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}, line {number}: {len(words)} values under {len(names)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}, line {number}: not a number in {' '.join(words)!r}") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}, line {number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns[names[0]]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: the scale {names[0]} does not rise")
+    return columns
+
+
+def column(columns, name):
+    name = name.lower()
+    if name not in columns:
+        raise MeasureError(f"no column {name!r}; there are {', '.join(columns)}")
+    return columns[name]
+
+
+def run_file(name):
+    """A file in this run's folder: $SIGNOFF_DIR under signoff, else the current folder."""
+    return Path(os.environ.get("SIGNOFF_DIR", ".")) / name

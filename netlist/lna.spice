@@ -1,0 +1,12 @@
+* lna: differential capacitive-feedback common-gate LNA, top level
+.include lna_core.spice
+.include lna_sf.spice
+.include lna_bias.spice
+.include lna_wires.spice
+
+.subckt lna inp inn outp outn trim2 trim1 trim0 vdd vss
+Xcore inp inn dp dn vbcg vdd vss lna_core
+Xsf dp dn outp outn vbsf vnsf vdd vss lna_sf
+Xbias trim2 trim1 trim0 vbcg vbsf vnsf vdd vss lna_bias
+Xwires inp inn dp dn outp outn vss lna_wires
+.ends lna

@@ -1,0 +1,158 @@
+* lna_bias: constant-gm bias with start-up, RB trim, M1 replica and follower bias
+.subckt lna_bias trim2 trim1 trim0 vbcg vbsf vnsf vdd vss
+
+* pmos mirror
+* 8 fingers of 10 um at 6.75 uA each; L = 0.25 keeps VSG near 1.07 V at ss_cold, so
+* pgate stays clear of the amplifier's tail at 1.62 V
+XPREF reference pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=80 nf=8 AD=11.6 AS=14.5 PD=82.32 PS=102.9
+* equal to XPREF, its drain is held at the same voltage
+XPDEG degenerated pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=80 nf=8 AD=11.6 AS=14.5 PD=82.32 PS=102.9
+* equal to XPREF, feeds the setpoint sink
+XPSET sinkgate pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=80 nf=8 AD=11.6 AS=14.5 PD=82.32 PS=102.9
+
+* constant-gm pair
+* geometry of the replica, so the gm set here is the replica's
+XNREF reference reference vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=3 AD=1.16 AS=1.16 PD=9.16 PS=9.16
+* four reference units (K = 4)
+XNDEG degenerated reference rb vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=12 AD=3.48 AS=4.06 PD=27.48 PS=32.06
+
+* drain equalizer
+* The amplifier drives pgate so that the degenerated drain sits at the reference drain. The
+* two loop nfets and every mirror pfet then see equal VDS, and the current holds within
+* 0.3 percent from 1.62 to 1.98 V. Without it the loop moved by more than 30 percent.
+* lvt and 5 fingers of 2 um for a low VGS, which leaves the tail 0.15 V above vss at ss_cold
+XAIN1 mirror degenerated tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=5 AD=1.74 AS=1.74 PD=13.74 PS=13.74
+XAIN2 pgate reference tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=5 AD=1.74 AS=1.74 PD=13.74 PS=13.74
+* one reference finger, 6 to 10 uA at its low VDS
+XATAIL tail reference vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* one mirror finger, so the output rests near the pgate level
+XALOAD1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=10 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
+XALOAD2 pgate mirror vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=10 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
+* 0.8 pF dominant pole; tied to vdd so that pgate follows supply steps
+XCCOMP vdd pgate sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+
+* rb base
+* four 6.5 kohm units in parallel give 80 percent of the nominal RB conductance
+XRB1 rb vss vss sky130_fd_pr__res_high_po W=1.41 L=27
+XRB2 rb vss vss sky130_fd_pr__res_high_po W=1.41 L=27
+XRB3 rb vss vss sky130_fd_pr__res_high_po W=1.41 L=27
+XRB4 rb vss vss sky130_fd_pr__res_high_po W=1.41 L=27
+
+* trim legs
+* Each leg adds 5, 10 or 20 percent of the nominal RB conductance, built from the same unit, so
+* one code step moves gm by about 4 percent (10.4 to 13.9 mS over the eight codes at tt). A
+* switch's width follows its leg, which keeps its on-resistance at 1 to 2 percent of the leg over
+* the corners, under 0.5 percent of gm.
+* one unit, 20 percent
+XRT2 rb leg2 vss sky130_fd_pr__res_high_po W=1.41 L=27
+XST2 leg2 trim2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74
+* two units in series, 10 percent
+XRT1A rb leg1a vss sky130_fd_pr__res_high_po W=1.41 L=27
+XRT1B leg1a leg1 vss sky130_fd_pr__res_high_po W=1.41 L=27
+XST1 leg1 trim1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 AD=0.58 AS=1.16 PD=4.58 PS=9.16
+* four units in series, 5 percent
+XRT0A rb leg0a vss sky130_fd_pr__res_high_po W=1.41 L=27
+XRT0B leg0a leg0b vss sky130_fd_pr__res_high_po W=1.41 L=27
+XRT0C leg0b leg0c vss sky130_fd_pr__res_high_po W=1.41 L=27
+XRT0D leg0c leg0 vss sky130_fd_pr__res_high_po W=1.41 L=27
+XST0 leg0 trim0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+
+* start-up
+* 20 um long, so its standing current stays at 1 uA or less
+XSPULL kick vss vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* outweighs XSPULL once reference is near its working level
+XSSENSE kick reference vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* small; the loop runs before even a 1 us ramp ends
+XSKICK pgate kick vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+
+* setpoint
+* L = 1 for a low output conductance, 4 um fingers for a VGS near 0.75 V
+XNMIR sinkgate sinkgate vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 AD=2.32 AS=3.48 PD=17.16 PS=25.74
+XNSET setdrain sinkgate vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 AD=2.32 AS=3.48 PD=17.16 PS=25.74
+* 5.6 kohm drops 0.3 V, which brings XNSET's VDS down to XNMIR's at tt. Without it XNSET sat
+* 0.3 V higher and the pair ran 3 percent hot.
+XRSHIFT setpoint setdrain vss sky130_fd_pr__res_high_po W=1.41 L=23
+* Eight 1.68 kohm units give 16.8 RL, not 16 RL, so the replica drain sits 30 mV under the
+* pair's. The kit scales its corner threshold shift with total width: the 96 um pair carries
+* 3.5 percent less than 16 replicas at ff and 3 to 4 percent more at ss. The lower replica VDS
+* and the chokes' 1 ohm centre the pair's ratio between those.
+XRSET1 vdd setchain1 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
+XRSET2 setchain1 setchain2 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
+XRSET3 setchain2 setchain3 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
+XRSET4 setchain3 setchain4 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
+XRSET5 setchain4 setchain5 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
+XRSET6 setchain5 setchain6 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
+XRSET7 setchain6 setchain7 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
+XRSET8 setchain7 setpoint vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
+
+* replica of M1
+* 1/16 of M1 (3 fingers of 2 um); its drain resistor copies the pair's drain voltage
+XNREP replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=3 AD=1.16 AS=1.16 PD=9.16 PS=9.16
+* equal to the setpoint chain
+XRREP1 vdd repchain1 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
+XRREP2 repchain1 repchain2 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
+XRREP3 repchain2 repchain3 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
+XRREP4 repchain3 repchain4 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
+XRREP5 repchain4 repchain5 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
+XRREP6 repchain5 repchain6 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
+XRREP7 repchain6 repchain7 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
+XRREP8 repchain7 replica vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
+
+* replica drain amplifier
+* The amplifier drives vbcg until the replica drain meets the setpoint, so XNREP carries the
+* reference current at the pair's VDS. Its input sits at 0.8 V (ss_hot) to 1.35 V (ff_cold)
+* while vbcg stays near 0.75 V, so it is a symmetric OTA, whose output range does not follow
+* the input.
+* lvt at L = 0.5 for a low VGS, which keeps the tail clear of vss at ss_hot
+XBIN1 gateleft setpoint gatetail vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74
+XBIN2 gateright replica gatetail vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74
+* one XNMIR finger, 13.5 uA
+XBTAIL gatetail sinkgate vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+* short and wide for the lowest VSG, so the inputs keep 0.28 V of VDS at ss_cold
+XBLOAD1 gateleft gateleft vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=20 nf=2 AD=2.9 AS=5.8 PD=20.58 PS=41.16
+XBLOAD2 gateright gateright vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=20 nf=2 AD=2.9 AS=5.8 PD=20.58 PS=41.16
+* half a load each, for a lower output gm and 65 degrees of phase margin or more
+XBOUTL gatesink gateleft vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=10 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
+XBOUTP vbcg gateright vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=10 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
+XBSINK gatesink gatesink vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XBOUTN vbcg gatesink vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* 1 pF is the dominant pole; the pair's gate resistors and Cc hang on vbcg as well
+XCBCG vbcg vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+
+* follower mirror
+* The follower currents come from their own L = 2 mirror because XPFOL has only 0.11 to
+* 0.22 V of VSD at 1.62 V. Off pgate, at L = 0.25, both legs lost 10 to 20 percent.
+* one XNMIR finger, 13.5 uA
+XNFEED followgate sinkgate vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+* two 40 um fingers, wide for a VSDsat near 0.1 V
+XPDIODE followgate followgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=80 nf=2 AD=11.6 AS=23.2 PD=80.58 PS=161.16
+* nine fingers each, 60 uA: two sink units, one follower finger
+XPSINK vnsf followgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=360 nf=9 AD=58 AS=58 PD=402.9 PS=402.9
+XPFOL vbsf followgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=360 nf=9 AD=58 AS=58 PD=402.9 PS=402.9
+
+* follower sink reference
+* two sink units at 30 uA each
+XNSINK vnsf vnsf sinksource vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 AD=0.58 AS=1.16 PD=4.58 PS=9.16
+* eight 600 ohm units in series, 32 times the sink's 150 ohm
+XRNSF1 sinksource sinkdeg1 vss sky130_fd_pr__res_high_po W=2.85 L=4
+XRNSF2 sinkdeg1 sinkdeg2 vss sky130_fd_pr__res_high_po W=2.85 L=4
+XRNSF3 sinkdeg2 sinkdeg3 vss sky130_fd_pr__res_high_po W=2.85 L=4
+XRNSF4 sinkdeg3 sinkdeg4 vss sky130_fd_pr__res_high_po W=2.85 L=4
+XRNSF5 sinkdeg4 sinkdeg5 vss sky130_fd_pr__res_high_po W=2.85 L=4
+XRNSF6 sinkdeg5 sinkdeg6 vss sky130_fd_pr__res_high_po W=2.85 L=4
+XRNSF7 sinkdeg6 sinkdeg7 vss sky130_fd_pr__res_high_po W=2.85 L=4
+XRNSF8 sinkdeg7 vss vss sky130_fd_pr__res_high_po W=2.85 L=4
+* 1 pF, the sink gates couple the outputs into vnsf
+XCNSF vnsf vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+
+* follower gate bias
+* One lvt finger at the follower's current density sits on 10.7 kohm, so the follower output
+* lands near 0.65 V at tt and follows the loop current times res_high_po, as the sink's
+* degeneration does. The window is narrow at ss_hot: the sink needs 0.65 V for 0.1 V above
+* VDSsat, which puts vbsf at 1.5 V and XPFOL at the edge of saturation.
+XNFOL vbsf vbsf follower vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* two 5.35 kohm units
+XRFOL1 follower level vss sky130_fd_pr__res_high_po W=1.41 L=22
+XRFOL2 level vss vss sky130_fd_pr__res_high_po W=1.41 L=22
+
+.ends lna_bias

@@ -1,0 +1,163 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sizing import size  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "gmid_table.csv"
+RS = 50.0
+
+
+# half circuit against the paper
+
+@pytest.mark.parametrize("boost, rout, freq", [(1.2, 880.0, 1.2e9), (1.5, 600.0, 1.3e9), (1.05, 1500.0, 0.8e9)])
+def test_nodal_equals_eq12_under_match(boost, rout, freq):
+    gm = boost / (2 * RS)
+    c, cp = size.match_paper(gm, rout, freq)
+    nodal = size.noise_factor(gm, rout, c, cp, freq, 2 / 3)
+    printed = size.noise_factor_eq12(gm, rout, c, cp, freq, 2 / 3)
+    assert nodal == pytest.approx(printed, rel=1e-9, abs=1e-9)
+
+
+def test_small_c_gives_cross_coupled_limit():
+    limit = 1 + (2 / 3) / 2 + 4 * RS / 880
+    assert limit == pytest.approx(1.5606, abs=1e-4)
+    assert size.noise_factor(1 / (2 * RS), 880, 0.0, 0.0, 1.2e9, 2 / 3) == pytest.approx(limit, abs=1e-12)
+    for epsilon in (1e-6, 1e-8, 1e-10):
+        gm = (1 + epsilon) / (2 * RS)
+        c, cp = size.match_paper(gm, 880, 1.2e9)
+        assert c < 1e-15
+        assert size.noise_factor(gm, 880, c, cp, 1.2e9, 2 / 3) == pytest.approx(1.5606, abs=1e-4)
+
+
+def test_factor_of_two_in_gm_or_load():
+    # eq. (4) by hand: 1 + gamma / (4 gm RS) + (1 + 2 gm RS)^2 / (4 gm^2 RS Rout)
+    assert size.noise_factor(0.01, 880, 0, 0, 1e9, 2 / 3) == pytest.approx(1.560606, abs=1e-6)
+    assert size.noise_factor(0.02, 880, 0, 0, 1e9, 2 / 3) == pytest.approx(1.294508, abs=1e-6)
+    assert size.noise_factor(0.01, 1760, 0, 0, 1e9, 2 / 3) == pytest.approx(1.446970, abs=1e-6)
+
+    c, cp = size.match_paper(0.012, 700, 1.3e9)
+    base = size.noise_factor(0.012, 700, c, cp, 1.8e9, 1.5)
+    assert abs(size.noise_factor(0.024, 700, c, cp, 1.8e9, 1.5) - base) > 0.1
+    assert abs(size.noise_factor(0.012, 1400, c, cp, 1.8e9, 1.5) - base) > 0.05
+
+
+def test_input_impedance_matches_eq6():
+    gm, rout, c, cp, freq = 0.015, 700.0, 80e-15, 600e-15, 1.3e9
+    w = 2 * math.pi * freq
+    ct = c + cp
+    numerator = 2 * gm + w**2 * c**2 * rout + 1j * w * (2 * c * gm * rout - w**2 * c**2 * cp * rout**2 - ct)
+    denominator = (2 * gm - w**2 * c * cp * rout) ** 2 + w**2 * ct**2
+    zin = 1 / size.input_admittance(gm, rout, c, cp, freq)
+    assert zin == pytest.approx(numerator / denominator, rel=1e-12)
+
+
+def test_exact_match_with_output_capacitance():
+    gm, rl, gds, co = 0.013, 770.0, 5e-4, 130e-15
+    c, cp = size.match(gm, rl, 1.3e9, gds, co)
+    zin = 1 / size.input_admittance(gm, rl, c, cp, 1.3e9, gds, co)
+    assert zin.real == pytest.approx(RS, rel=1e-9)
+    assert abs(zin.imag) < 1e-6
+    assert c > 0 and cp > 0
+
+
+def test_output_capacitance_enters_only_through_the_match():
+    args = (0.013, 770.0, 100e-15, 700e-15, 1.8e9, 1.5)
+    bare = size.noise_factor(*args)
+    assert size.noise_factor(*args, co=150e-15) == pytest.approx(bare, rel=1e-12)
+    assert size.noise_factor(*args, excess=358.15 / 290) - 1 == pytest.approx((bare - 1) * 358.15 / 290, rel=1e-12)
+
+
+def test_no_match_below_half_source_conductance():
+    with pytest.raises(ValueError):
+        size.match_paper(0.009, 880, 1.3e9)
+    with pytest.raises(ValueError):
+        size.match(0.009, 880, 1.3e9)
+
+
+# design rows
+
+def test_boost_row_load_drop():
+    point = dict(gm_id_per_v=12.5, id_w_ua_per_um=10.0, gm_gds=20.0, cdb_w_ff_per_um=0.4, gamma_1g8=1.5)
+    row = size.boost_row(1.2, point)
+    assert row["gm"] == pytest.approx(0.012)
+    assert row["current"] == pytest.approx(0.96e-3)
+    assert row["rl"] == pytest.approx(12.5 * 0.8 / 0.012)
+    assert row["rl"] * row["current"] == pytest.approx(0.8)
+    assert row["width"] == pytest.approx(96.0)
+    assert row["co"] == pytest.approx(0.4e-15 * 96 + 80e-15 * 1.12)
+    assert row["rout"] == pytest.approx(1 / (1 / row["rl"] + 0.012 / 20))
+    assert size.boost_row(1.2, point, drop=1.6)["rl"] == pytest.approx(2 * row["rl"])
+
+
+def test_follower_count_follows_gain():
+    follower = dict(gm_id_per_v=12.0, gamma_1g8=1.6)
+    sink = dict(gm_id_per_v=9.0, gamma_1g8=2.0)
+    low, one_low = size.follower_fingers(follower, sink, 4.0)
+    high, one_high = size.follower_fingers(follower, sink, 8.0)
+    assert one_low == pytest.approx(4 * one_high)
+    assert low > 3 * high
+
+
+# table reader
+
+def test_reader_reads_case():
+    table = size.read_table(CASE)
+    rows = size.length_rows(table, 0.15)
+    assert len(rows["vgs_v"]) == 5
+    point = size.at_gm_id(rows, 14.0)
+    assert point["vgs_v"] == pytest.approx(0.75)
+    assert point["id_w_ua_per_um"] == pytest.approx(math.sqrt(50))
+    assert size.at_density(rows, 10.0)["gm_id_per_v"] == pytest.approx(12.0)
+
+
+def test_reader_out_of_range():
+    rows = size.length_rows(size.read_table(CASE), 0.15)
+    with pytest.raises(size.TableError, match="does not reach"):
+        size.at_gm_id(rows, 30.0)
+    with pytest.raises(size.TableError, match="does not reach"):
+        size.at_density(rows, 100.0)
+    with pytest.raises(size.TableError, match="no rows"):
+        size.length_rows(size.read_table(CASE), 0.18)
+
+
+def test_reader_missing_file(tmp_path):
+    with pytest.raises(size.TableError, match="missing"):
+        size.read_table(tmp_path / "tt" / "nfet_01v8.csv")
+
+
+def test_reader_missing_column(tmp_path):
+    lines = CASE.read_text().splitlines()
+    path = tmp_path / "table.csv"
+    path.write_text("\n".join(",".join(line.split(",")[:-1]) for line in lines[1:]) + "\n")
+    with pytest.raises(size.TableError, match="gamma_1g8"):
+        size.read_table(path)
+
+
+def test_reader_garbled_number(tmp_path):
+    lines = CASE.read_text().splitlines()
+    lines[3] = lines[3].replace("0.6,", "0.6x,", 1)
+    path = tmp_path / "table.csv"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(size.TableError, match="not a number"):
+        size.read_table(path)
+
+
+def test_reader_short_line(tmp_path):
+    lines = CASE.read_text().splitlines()
+    lines[4] = lines[4].rsplit(",", 2)[0]
+    path = tmp_path / "table.csv"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(size.TableError, match="fields"):
+        size.read_table(path)
+
+
+def test_report_fails_without_tables(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        size.main([str(tmp_path)])
+    assert "missing" in str(stop.value.code)

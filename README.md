@@ -1,0 +1,103 @@
+# closedloop-cg-lna
+
+A differential wideband low-noise amplifier for 0.8 to 1.8 GHz, delivered as hard IP in SKY130.
+It is a common-gate pair cross-coupled by capacitors, with a feedback capacitor from each drain
+to its own source and a shunt capacitor at each source. Together these set the input resistance
+to (1 + w^2 C^2 Rout^2) / (2 gm), so the pair can run at a higher gm than a plain 50 ohm
+common-gate match allows, and the noise factor falls below the cross-coupled value of
+1 + gamma/2 + 4 RS/Rout. A res_high_po load, AC-coupled nfet_01v8_lvt source followers into the
+mixer, and a constant-gm bias with start-up and a 3-bit trim complete it. It runs from 1.62 to
+1.98 V over -40 to 85 C, in 100 ohm differential at the input, into a mixer of 4 kohm and 100 fF
+on each output. The design follows "A 0.8-1.8 GHz Wideband Low Noise Amplifier with Capacitive
+Feedback" (Ito, Okada and Matsuzawa, sections II and III).
+
+## Block diagram
+
+```
+             off-chip (bench models)         |  hard IP "lna"
+                                             |
+ 100 ohm   +--------+    inp   +------------------------------+  dp  +-----------+  outp   4 kohm
+ port ---->| ideal  |---+----->| lna_cg: M1 M2 cross-coupled  |----->| lna_sf    |------> || Cmix
+           | balun  |   |  inn |  by Cc, feedback Cf, shunt CP |  dn  | AC-coupled|  outn   (mixer)
+           +--------+---|----->|  gate bias Rg from vbcg      |----->| lvt       |------>
+                        |      +------------------------------+      | followers |
+                 Lchoke | x2          |  lna_load: RL to vdd  |      +-----------+
+                 (Q 15) to vss        +-----------------------+          ^    ^
+                                      lna_core (to be drawn)             |    |
+                                             ^ vbcg                 vbsf |    | vnsf
+                                      +------+----------------------------+----+--+
+                            trim[2:0] | lna_bias: constant-gm, start-up, 3-bit trim |
+                                      +---------------------------------------------+
+```
+
+| Pin | Function |
+|---|---|
+| vdd, vss | supply, 1.62 to 1.98 V |
+| inp, inn | RF input: the sources of the pair, returned to vss through off-chip chokes |
+| outp, outn | RF output: the follower outputs into the mixer input |
+| trim2, trim1, trim0 | bias trim, binary, tied to vdd or vss; mid-scale is 100, about 4 percent of gm a step |
+
+## Results
+
+Every figure below comes from the schematic: ngspice with the kit's models, junction areas on
+every transistor, and estimated wire loads and MIM bottom plates (netlist/lna_wires.spice). None
+comes from an extracted layout, because the core is not drawn yet, and none from the model, which
+is not written yet. The run that made them is `signoff run signoff/lna.toml` of 2026-12-23 (trim
+at 100), except the crossing, from `signoff run signoff/lna_crossings.toml` of the same day.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| gain, lowest over 0.8-1.8 GHz (dB) | at least 11 | 18.75 | 17.88 | 18.58 | 19.51 |
+| gain at 1.2 GHz (dB) | spread at most 2 (stretch) | 19.73 | 19.26 | 19.86 | 20.20 |
+| noise figure, highest over the band (dB) | at most 4.0 | 2.81 | 3.69 | 2.32 | 2.10 |
+| S11, highest over the band (dB) | at most -7 | -15.83 | -15.37 | -15.99 | -14.75 |
+| Rollett K, lowest over 0.1-10 GHz | above 1 | 38.0 | 39.0 | 38.7 | 39.8 |
+| \|delta\|, highest over 0.1-10 GHz | at most 1 | 0.196 | 0.242 | 0.220 | 0.160 |
+| start-up after a 10 us ramp (us) | at most 2 | 0 | 0 | 0 | 0 |
+| load drop, larger side (V) | at most 0.9 | 0.697 | 0.776 | 0.626 | 0.588 |
+| pair current over 16 x replica | 0.9 to 1.1 (own row) | 1.006 | 1.029 | 1.029 | 0.972 |
+| supply power (mW) | at most 16, at tt | 10.72 | | | |
+| transient tone gain at 1.2 GHz from start-up (dB) | at least 11 | 19.73 | 19.25 | 19.86 | 20.19 |
+| IIP3 at 0.8 GHz (dBm) | at least -12, on the model | open: no model yet | | | |
+| model against transistors at 1.2 GHz (dB) | at most 1 | open: no model yet | | | |
+
+Mismatch, ten fixed seeds at tt: gain 17.84 to 19.18 dB, S11 -16.33 to -15.13 dB, start-up 0 us in
+every sample. The gain spread at 1.2 GHz over the corners is 0.94 dB. Slow transistors with low
+passives at 85 C (a crossing the locked corners leave out) give a load drop of 0.827 V.
+
+What is not built yet, and every row not met, stands in signoff/pending with its best figure: the
+Python model and its two rows, the drawn and extracted core, the layout and model faults, the other
+crossings and the datasheet.
+
+## Tools
+
+The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, and
+`signoff`, the machine's sign-off command (`signoff help`). `signoff` is the project's sign-off:
+the project writes the circuits, benches and measurements, and `signoff` judges them against the
+locked limits in signoff/lna.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## Use
+
+On a fresh machine, these two commands do all the set-up that each needs.
+
+    make bench     # the main job: every bench at typical, printing its figures
+    make test      # the tests (installs pytest if it is missing)
+
+Other targets: `make sizing` sweeps the gm/ID tables into build/gmid and prints the first-cut
+sizes and the gm-boost noise table; `make signoff` runs `signoff run` on every configuration in
+signoff/; `make pending` prints the open items. `bash .ci/run` is CI: it installs what it uses,
+builds the tables, runs `make test`, signs off every configuration and prints signoff/pending.
+While designing, one bench at one corner is `signoff sim signoff/lna.toml BENCH --corner tt`.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| netlist/ | one hand-written subcircuit a block: lna_cg, lna_load, lna_core, lna_sf, lna_bias, lna (top), and lna_wires, the estimated wire loads |
+| bench/ | plain ngspice decks: ac, noise, sp, startup, dc, supply, function, and board.spice with the balun, choke and mixer models |
+| measure/ | the project's measurements on transient waveforms (start-up time, tone gain) |
+| sizing/ | the gm/ID table generator and the first-cut sizing script |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | the design review table and the design failures |

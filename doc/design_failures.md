@@ -1,0 +1,112 @@
+# Design failures
+
+Each failure met while designing the first cut, with its cause and fix. Figures come from the
+schematic (ngspice with the kit's models, estimated wire loads) unless a note says otherwise, and
+each names the deck and corner that gave it. Scratch decks are not kept in the project; where a
+figure came from one, the note says what it held.
+
+## Transistors with several fingers fail to simulate
+
+A scratch deck with `nf = 3` on nfet_01v8 stopped with "u0 at current temperature is not
+positive". The kit's models need `set ngbehavior=hsa`. signoff sets it for its own runs, and the
+gm/ID generator writes a `.spiceinit` with it (and `num_threads=1`) into its work folder, because
+CI runs with an empty HOME. On a fresh machine the first version of the generator still failed
+("Dsub is negative", then "no such vector noise1.onoise_spectrum" in `tests/test_gmid.py`): it had
+only worked because a `.spiceinit` in HOME was left over from scratch runs. The generator now
+writes the file itself, and the test passes with no `.spiceinit` in HOME.
+
+## The kit's channel noise is twice the plan's
+
+The plan budgeted the pair's channel noise with gamma = 2/3. The gm/ID tables (`make tables`,
+noise column at 1.8 GHz) give gamma of about 1.5 for nfet_01v8 at L = 0.15 and gm/ID 14, at tt
+and ss_hot, with about 13 percent of it from the model's 1/f term even at 1 GHz. The pair's
+channel term alone is therefore near 0.8 of F - 1 at ss_hot, against 0.42 in the plan. Longer
+channels did not help: with the same current, L = 0.18 and 0.25 read 0.07 and 0.8 dB worse at
+ss_hot (scratch core deck with ideal bias and a 40 fF drain load). The rest of the budget had to
+come out of the source capacitance and the followers (below).
+
+## Pair current 16 percent above 16 times the replica
+
+The first bias had a diode-connected replica at VDS = VGS (0.76 V), while the pair sits at about
+1.0 V. At L = 0.15 that alone made the pair carry 1.157 times 16 x the replica current at tt and
+1.33 at ff_cold (dc bench, first-cut bias), against the project's 0.9 to 1.1. The loop and mirrors
+were exact: a copy of M1 held at the replica's VDS drew 16 x 53.8 uA to four digits. The replica
+now sits on a copy of 16 x RL, and a small amplifier sets vbcg so that its drain matches a
+reference node carrying the loop current through the same resistance. The dc bench then gave a
+pair ratio of 0.990 at tt (`signoff sim signoff/lna.toml dc --corner tt`). The kit scales its
+corner threshold shift with total width, so the 96 um pair and 16 replicas part by about 3.5
+percent at ff and ss. The replica's drain chain is now 16.8 RL, which sets its drain 30 mV under
+the pair's and centres the ratio: 1.006 at tt, 1.029 at ss_hot and ss_cold and 0.972 at ff_cold
+(`signoff run signoff/lna.toml`, 2026-12-23).
+
+## Noise figure 4.74 dB at ss_hot
+
+With the first cut of every block (CP of 0.67 pF, Cf of 70 fF, followers of 24 fingers at
+0.92 mA with plain sinks), the noise bench read 4.74 dB at ss_hot, 3.48 dB at tt, 3.00 dB at
+ss_cold and 2.37 dB at ff_cold. The worst point was 1.8 GHz. At ss_hot the pair's channel noise
+was half of the output noise, the followers and sinks 30 percent and the loads 13 percent
+(noise bench reduced to one frequency with its contributions printed). Three changes were tried,
+each measured with the noise bench at ss_hot in a scratch copy of the project in which the bias
+was idealised to put 16 x the reference current in the pair.
+
+1. Followers with degenerated sinks and more current. The sink's drain noise (about twice
+   4 k T gm in the kit's model) was cut with 150 to 200 ohm of res_high_po under each sink, and the
+   current raised to 1.4 to 1.9 mA a side: 4.74 to 4.29 dB. Wider followers (40 and 56 fingers)
+   gave only 0.05 dB more, because their input capacitance lowers the drain gain at 1.8 GHz.
+2. CP from 0.67 pF to 34 fF. The noise of the pair rises with w^2 CP^2 RS^2 (eq. (12)), and
+   Cgs across the cross-coupling, Csb and the Cc bottom plate already supply most of the source
+   capacitance that the match needs. With the follower of attempt 1: 4.27 to 3.75 dB, and S11
+   improved from -9.2 to -15 dB.
+3. Cf from 70 fF to 34 fF: 3.75 to 3.70 dB at ss_hot, 2.86 dB at tt and 2.16 dB at ff_cold, with
+   S11 under -15 dB at all three.
+
+With the real bias in place of the idealised one (the sink reference degenerated as the sinks
+are, the follower gate bias from an lvt replica), `signoff run signoff/lna.toml` of 2026-12-23
+gave 3.69 dB at ss_hot, 2.81 dB at tt, 2.32 dB at ss_cold and 2.10 dB at ff_cold on the
+schematic. The row is met with 0.31 dB to spare before extraction, which must still cover the
+drawn core's wiring.
+
+Raising the pair current from 0.81 to 1.18 mA at ss_hot (RL lowered to keep the drop) gave
+4.38 to 4.13 dB before attempt 2, which agrees with the boost table of `make sizing`: the boost
+moves the noise figure by about 0.1 dB, so the pair stays at 0.86 mA at tt.
+
+## Transient tone gain 1.2 dB high
+
+The function bench first ran with a 1 ns step limit and read 21.18 dB at tt against 19.94 dB from
+the ac bench. ngspice kept its 1 ns step through the 1.2 GHz tone, because the tone is too small
+to trip its truncation-error control. With a 25 ps limit the two agree within 0.01 dB, and the
+bench takes about 9 s.
+
+## Follower bias without headroom at ss_cold
+
+A replica stack (an lvt finger on a sink-replica node) would have needed vbsf of 1.75 V at
+ss_cold, above the 1.62 V supply. vbsf is set instead by an lvt replica finger standing on a
+res_high_po that carries a loop-derived current. The window stays narrow at ss_hot: the sink has
+0.35 V of VDS against a VDSsat of 0.25 V, and the pfet that feeds the replica finger has 0.114 V
+of VSD against a VDSsat of 0.112 V (operating point of the whole amplifier, scratch deck, ss_hot).
+Every row holds there, but the follower bias has no margin left for a lower supply.
+
+## Start-up mismatch row not measured
+
+The startup bench printed 0 us in all ten mismatch samples, because the loop settles before the
+10 us ramp ends, and signoff declined the row: nothing showed that mismatch acts. The start-up
+measurement now prints the settled pair current (final_ma) beside the time, and the row is judged.
+
+## Pair current spreads over mismatch
+
+The settled pair current of that start-up run spread from 1.41 to 1.95 mA over the ten samples at
+tt, against 1.74 mA without mismatch (`signoff run signoff/lna.toml`, 2026-12-23, startup bench,
+post.log of each sample). The likely cause is the constant-gm core: its reference devices are
+single 2 um fingers at L = 0.15, so their threshold mismatch (a few mV) is a large part of the
+71 mV that RB drops, and the 3-finger replica of M1 adds its own. No row misses with it (gain over
+mismatch 17.84 dB at worst, S11 -15.13 dB), so the first cut keeps it. The remedy, larger loop
+devices and replica at the same current density, costs loop current and is left to the corner
+and mismatch work, where the noise figure over mismatch is also to be looked at.
+
+## Constant-gm loop moved 38 percent with the supply
+
+With L = 0.15 devices the loop current changed by 38 percent from 1.62 to 1.98 V (30 percent with
+lvt self-cascodes), and a pfet diode with a cascode does not fit in 1.62 V at ss_cold, where
+VSG is about 1.07 V. A small amplifier now holds the degenerated branch's drain at the reference
+branch's drain, and the replica current moves 0.24 percent over the supply range at tt (scratch
+deck of the bias block with a stand-in pair).
