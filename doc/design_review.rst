@@ -31,8 +31,9 @@ the project's own rows); ``crossing:ROW`` rows are in ``signoff/lna_crossings.to
        paper's boost is not the optimum.
      - high
      - The sizing script prints NF against boost (1.1 to 1.5) at ss_hot and 1.8 GHz under the
-       drop at 85 C. With the kit's gamma of about 1.5 the table spans only 0.13 dB; the
-       first cut runs near 1.2 at tt.
+       drop at 85 C. With the kit's gamma of about 1.5 the table spans only 0.13 dB (eq. (12)
+       on the gm/ID tables, ``make sizing``, not a circuit simulation); the first cut runs
+       near 1.2 at tt.
      - ``make sizing``; spec:nf
    * - DR3
      - gm follows 1/RB, so the match moves with the resistor corner: S11 near -6.8 dB at

@@ -222,9 +222,10 @@ def sweep(corner, device, out, kit_name="sky130A"):
         shutil.rmtree(work)
     work.mkdir(parents=True)
     (work / "sweep.sp").write_text(deck(corner, device, kit_name))
-    # The kit's models need HSPICE compatibility; ngspice reads this file from its working
-    # folder, so the sweep does not depend on the user's HOME.
-    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    # The kit's models need HSPICE compatibility before the deck is read; ngspice reads this
+    # file from its working folder, so the sweep does not depend on the user's HOME. The deck
+    # itself sets one thread.
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     log = work / "sweep.log"
     with open(log, "w") as stream:

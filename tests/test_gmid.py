@@ -5,10 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from sizing import gmid, kit, size
 
-from sizing import gmid, kit, size  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def run(*arguments, out):

@@ -1,13 +1,11 @@
 import math
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from sizing import size
 
-from sizing import size  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 CASE = ROOT / "tests" / "cases" / "gmid_table.csv"
 RS = 50.0

@@ -35,7 +35,7 @@ Feedback" (Ito, Okada and Matsuzawa, sections II and III).
 | vdd, vss | supply, 1.62 to 1.98 V |
 | inp, inn | RF input: the sources of the pair, returned to vss through off-chip chokes |
 | outp, outn | RF output: the follower outputs into the mixer input |
-| trim2, trim1, trim0 | bias trim, binary, tied to vdd or vss; mid-scale is 100, about 4 percent of gm a step |
+| trim2, trim1, trim0 | bias trim, binary, tied to vdd or vss; mid-scale is 100, about 4 percent of gm a step (10.4 to 13.9 mS over the eight codes at tt: schematic, scratch operating-point deck of the whole amplifier, 2026-12-23) |
 
 ## Results
 

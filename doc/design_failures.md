@@ -9,7 +9,7 @@ figure came from one, the note says what it held.
 
 A scratch deck with `nf = 3` on nfet_01v8 stopped with "u0 at current temperature is not
 positive". The kit's models need `set ngbehavior=hsa`. signoff sets it for its own runs, and the
-gm/ID generator writes a `.spiceinit` with it (and `num_threads=1`) into its work folder, because
+gm/ID generator writes a `.spiceinit` with it into its work folder, because
 CI runs with an empty HOME. On a fresh machine the first version of the generator still failed
 ("Dsub is negative", then "no such vector noise1.onoise_spectrum" in `tests/test_gmid.py`): it had
 only worked because a `.spiceinit` in HOME was left over from scratch runs. The generator now
