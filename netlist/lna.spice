@@ -1,12 +1,16 @@
 * lna: differential capacitive-feedback common-gate LNA, top level
 .include lna_core.spice
+.include lna_cross.spice
 .include lna_sf.spice
 .include lna_bias.spice
-.include lna_wires.spice
+.include lna_parasitics.spice
 
 .subckt lna inp inn outp outn trim2 trim1 trim0 vdd vss
-Xcore inp inn dp dn vbcg vdd vss lna_core
+Xcore inp inn dp dn gp gn vdd vss lna_core
+Xcross inp inn gcp gcn vbcg vss lna_cross
+Xrg gp gn gcp gcn lna_gate_resistance
 Xsf dp dn outp outn vbsf vnsf vdd vss lna_sf
 Xbias trim2 trim1 trim0 vbcg vbsf vnsf vdd vss lna_bias
 Xwires inp inn dp dn outp outn vss lna_wires
+Xcorewires inp inn dp dn vss lna_core_wires
 .ends lna

@@ -1,0 +1,16 @@
+* lna_cross: gate cross-coupling of the common-gate pair and its gate bias
+* gp and gn are the gate nodes on this block's side of the gate-resistance estimate.
+.subckt lna_cross inp inn gp gn vbcg vss
+
+* gate cross-coupling
+* 2 pF against about 0.4 pF of Cgs and Miller Cgd keeps the gate swing near 0.85 of the ideal
+* two times; the bottom plate sits on the source, where it adds to CP
+XCC1 gp inn sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+XCC2 gn inp sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+
+* gate bias
+* 21 kohm: its noise current into the floating gate node is negligible in band
+XRG1 gp vbcg vss sky130_fd_pr__res_high_po W=0.35 L=20.5
+XRG2 gn vbcg vss sky130_fd_pr__res_high_po W=0.35 L=20.5
+
+.ends lna_cross

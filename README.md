@@ -40,7 +40,7 @@ Feedback" (Ito, Okada and Matsuzawa, sections II and III).
 ## Results
 
 Every figure below comes from the schematic: ngspice with the kit's models, junction areas on
-every transistor, and estimated wire loads and MIM bottom plates (netlist/lna_wires.spice). None
+every transistor, and estimated wire loads, MIM bottom plates and the pair's gate resistance (netlist/lna_parasitics.spice). None
 comes from an extracted layout, because the core is not drawn yet, and none from the model, which
 is not written yet. The run that made them is `signoff run signoff/lna.toml` of 2026-12-23 (trim
 at 100), except the crossing, from `signoff run signoff/lna_crossings.toml` of the same day.
@@ -94,7 +94,7 @@ While designing, one bench at one corner is `signoff sim signoff/lna.toml BENCH 
 
 | Path | Contents |
 |---|---|
-| netlist/ | one hand-written subcircuit a block: lna_cg, lna_load, lna_core, lna_sf, lna_bias, lna (top), and lna_wires, the estimated wire loads |
+| netlist/ | one hand-written subcircuit a block: lna_cg, lna_load, lna_core, lna_cross, lna_sf, lna_bias, lna (top), and lna_parasitics, the estimated parasitics between blocks |
 | bench/ | plain ngspice decks: ac, noise, sp, startup, dc, supply, function, and board.spice with the balun, choke and mixer models |
 | measure/ | the project's measurements on transient waveforms (start-up time, tone gain) |
 | sizing/ | the gm/ID table generator and the first-cut sizing script |
