@@ -1,7 +1,7 @@
 # closedloop-cg-lna
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-BENCHES = ac noise sp startup dc supply function
+BENCHES = ac noise sp startup dc supply function loop trim
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup tables sizing bench test signoff pending lock clean

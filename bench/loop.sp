@@ -63,6 +63,8 @@ foreach loop equalizer replica
   alter @i{$loop}[acmag] = 1
   ac dec 50 10 10g
   alter @i{$loop}[acmag] = 0
+
+  * loop gain from Middlebrook's Tv and Ti
   let tv = -{$voltplot}.v({$output}) / {$voltplot}.v({$gates})
   let ti = -(1 + i(v{$loop})) / i(v{$loop})
   let t = (tv * ti - 1) / (tv + ti + 2)

@@ -95,7 +95,7 @@ While designing, one bench at one corner is `signoff sim signoff/lna.toml BENCH 
 | Path | Contents |
 |---|---|
 | netlist/ | one hand-written subcircuit a block: lna_cg, lna_load, lna_core, lna_cross, lna_sf, lna_bias, lna (top), and lna_parasitics, the estimated parasitics between blocks |
-| bench/ | plain ngspice decks: ac, noise, sp, startup, dc, supply, function, and board.spice with the balun, choke and mixer models |
+| bench/ | plain ngspice decks: ac, noise, sp, startup, dc, supply, function, trim, and board.spice with the balun, choke and mixer models; loop.sp with loop.sh, which runs it on a copy of the cells with the bias loops opened |
 | measure/ | the project's measurements on transient waveforms (start-up time, tone gain) |
 | sizing/ | the gm/ID table generator and the first-cut sizing script |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
