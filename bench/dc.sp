@@ -22,17 +22,20 @@ Xmixn outn 0 mixer
 
 .control
 save vdd xdut.dp xdut.dn i(Vsensep) i(Vsensen) @m.xdut.xbias.xnrep.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xsf.xsp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsf.xsn.msky130_fd_pr__nfet_01v8[id]
 tran 10n 8u
 let dropp = v(vdd) - v(xdut.dp)
 let dropn = v(vdd) - v(xdut.dn)
 meas tran drop_p avg dropp from=7u to=8u
 meas tran drop_n avg dropn from=7u to=8u
 let load_drop_v = max(drop_p, drop_n)
-let ipair = (i(Vsensep) + i(Vsensen)) / 2
-let ireplica = @m.xdut.xbias.xnrep.msky130_fd_pr__nfet_01v8[id]
+let ipair = 1e3 * (i(Vsensep) + i(Vsensen)) / 2
+let ireplica = 1e3 * @m.xdut.xbias.xnrep.msky130_fd_pr__nfet_01v8[id]
+let ifollower = 1e3 * (@m.xdut.xsf.xsp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xsf.xsn.msky130_fd_pr__nfet_01v8[id]) / 2
 meas tran pair_ma avg ipair from=7u to=8u
 meas tran replica_ma avg ireplica from=7u to=8u
-let pair_ratio = pair_ma / (16 * replica_ma)
+meas tran follower_ma avg ifollower from=7u to=8u
+let pair_ratio = pair_ma / (2 * replica_ma)
 print load_drop_v pair_ratio
 .endc
 .end

@@ -2,19 +2,22 @@
 .subckt lna_bias trim2 trim1 trim0 vbcg vbsf vnsf vdd vss
 
 * pmos mirror
-* 8 fingers of 10 um at 6.75 uA each; L = 0.25 keeps VSG near 1.07 V at ss_cold, so
-* pgate stays clear of the amplifier's tail at 1.62 V
-XPREF reference pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=80 nf=8 AD=11.6 AS=14.5 PD=82.32 PS=102.9
+* 16 fingers of 20 um at L = 1 for matching. XPDEG's threshold moves the loop current by 2.6
+* percent per mV, the most of any device, so the three pfets take the most area. In weak inversion
+* their VSG stays near 1.15 V at ss_cold, clear of the amplifier's tail at 1.62 V.
+XPREF reference pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=320 nf=16 AD=46.4 AS=52.2 PD=324.64 PS=365.22
 * equal to XPREF, its drain is held at the same voltage
-XPDEG degenerated pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=80 nf=8 AD=11.6 AS=14.5 PD=82.32 PS=102.9
+XPDEG degenerated pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=320 nf=16 AD=46.4 AS=52.2 PD=324.64 PS=365.22
 * equal to XPREF, feeds the setpoint sink
-XPSET sinkgate pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=80 nf=8 AD=11.6 AS=14.5 PD=82.32 PS=102.9
+XPSET sinkgate pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=320 nf=16 AD=46.4 AS=52.2 PD=324.64 PS=365.22
 
 * constant-gm pair
-* geometry of the replica, so the gm set here is the replica's
-XNREF reference reference vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=3 AD=1.16 AS=1.16 PD=9.16 PS=9.16
+* Their threshold mismatch acts against the 70 mV across RB, so they are long and wide: at L = 1.2
+* each mV of mismatch moves the current by 1.3 percent. Their W/L equals the replica's, and the
+* pair's gm still follows RB within a few percent over the corners.
+XNREF reference reference vss vss sky130_fd_pr__nfet_01v8 L=1.2 W=48 nf=12 AD=6.96 AS=8.12 PD=51.48 PS=60.06
 * four reference units (K = 4)
-XNDEG degenerated reference rb vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=12 AD=3.48 AS=4.06 PD=27.48 PS=32.06
+XNDEG degenerated reference rb vss sky130_fd_pr__nfet_01v8 L=1.2 W=192 nf=48 AD=27.84 AS=29 PD=205.92 PS=214.5
 
 * drain equalizer
 * The amplifier drives pgate so that the degenerated drain sits at the reference drain. The
@@ -23,20 +26,25 @@ XNDEG degenerated reference rb vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=12 AD=
 * lvt and 5 fingers of 2 um for a low VGS, which leaves the tail 0.15 V above vss at ss_cold
 XAIN1 mirror degenerated tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=5 AD=1.74 AS=1.74 PD=13.74 PS=13.74
 XAIN2 pgate reference tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=5 AD=1.74 AS=1.74 PD=13.74 PS=13.74
-* one reference finger, 6 to 10 uA at its low VDS
+* one short finger off the reference gate, about 2 uA at tt. A larger tail raises the amplifier's
+* unity-gain frequency toward the pole at pgate and cost 30 degrees of phase margin.
 XATAIL tail reference vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 * one mirror finger, so the output rests near the pgate level
 XALOAD1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=10 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
 XALOAD2 pgate mirror vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=10 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
-* 0.8 pF dominant pole; tied to vdd so that pgate follows supply steps
+* 0.8 pF tied to vdd so that pgate follows supply steps
 XCCOMP vdd pgate sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* The long mirror pfets put 8 pF on pgate and the degenerated drain is a high-impedance node, so
+* the loop had two low poles (16 degrees of margin). A Miller capacitor across XPDEG splits them.
+XCMILLER pgate degenerated sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * rb base
-* four 6.5 kohm units in parallel give 80 percent of the nominal RB conductance
-XRB1 rb vss vss sky130_fd_pr__res_high_po W=1.41 L=27
-XRB2 rb vss vss sky130_fd_pr__res_high_po W=1.41 L=27
-XRB3 rb vss vss sky130_fd_pr__res_high_po W=1.41 L=27
-XRB4 rb vss vss sky130_fd_pr__res_high_po W=1.41 L=27
+* four 5.8 kohm units in parallel give 80 percent of the nominal RB conductance; wide units
+* keep the resistor's own mismatch under 0.2 percent
+XRB1 rb vss vss sky130_fd_pr__res_high_po W=2.85 L=48.4
+XRB2 rb vss vss sky130_fd_pr__res_high_po W=2.85 L=48.4
+XRB3 rb vss vss sky130_fd_pr__res_high_po W=2.85 L=48.4
+XRB4 rb vss vss sky130_fd_pr__res_high_po W=2.85 L=48.4
 
 * trim legs
 * Each leg adds 5, 10 or 20 percent of the nominal RB conductance, built from the same unit, so
@@ -44,38 +52,43 @@ XRB4 rb vss vss sky130_fd_pr__res_high_po W=1.41 L=27
 * switch's width follows its leg, which keeps its on-resistance at 1 to 2 percent of the leg over
 * the corners, under 0.5 percent of gm.
 * one unit, 20 percent
-XRT2 rb leg2 vss sky130_fd_pr__res_high_po W=1.41 L=27
+XRT2 rb leg2 vss sky130_fd_pr__res_high_po W=2.85 L=48.4
 XST2 leg2 trim2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74
 * two units in series, 10 percent
-XRT1A rb leg1a vss sky130_fd_pr__res_high_po W=1.41 L=27
-XRT1B leg1a leg1 vss sky130_fd_pr__res_high_po W=1.41 L=27
+XRT1A rb leg1a vss sky130_fd_pr__res_high_po W=2.85 L=48.4
+XRT1B leg1a leg1 vss sky130_fd_pr__res_high_po W=2.85 L=48.4
 XST1 leg1 trim1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 AD=0.58 AS=1.16 PD=4.58 PS=9.16
 * four units in series, 5 percent
-XRT0A rb leg0a vss sky130_fd_pr__res_high_po W=1.41 L=27
-XRT0B leg0a leg0b vss sky130_fd_pr__res_high_po W=1.41 L=27
-XRT0C leg0b leg0c vss sky130_fd_pr__res_high_po W=1.41 L=27
-XRT0D leg0c leg0 vss sky130_fd_pr__res_high_po W=1.41 L=27
+XRT0A rb leg0a vss sky130_fd_pr__res_high_po W=2.85 L=48.4
+XRT0B leg0a leg0b vss sky130_fd_pr__res_high_po W=2.85 L=48.4
+XRT0C leg0b leg0c vss sky130_fd_pr__res_high_po W=2.85 L=48.4
+XRT0D leg0c leg0 vss sky130_fd_pr__res_high_po W=2.85 L=48.4
 XST0 leg0 trim0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
 * start-up
-* 20 um long, so its standing current stays at 1 uA or less
-XSPULL kick vss vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* four 5 um devices in series: 20 um in all keeps the standing current near 0.3 uA, and a single
+* 20 um device falls in a model bin that fails the model check at ss
+XSPULL1 kick vss pull1 vdd sky130_fd_pr__pfet_01v8 L=5 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XSPULL2 pull1 vss pull2 vdd sky130_fd_pr__pfet_01v8 L=5 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XSPULL3 pull2 vss pull3 vdd sky130_fd_pr__pfet_01v8 L=5 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XSPULL4 pull3 vss vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * outweighs XSPULL once reference is near its working level
 XSSENSE kick reference vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 * small; the loop runs before even a 1 us ramp ends
 XSKICK pgate kick vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 * setpoint
-* L = 1 for a low output conductance, 4 um fingers for a VGS near 0.75 V
-XNMIR sinkgate sinkgate vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 AD=2.32 AS=3.48 PD=17.16 PS=25.74
-XNSET setdrain sinkgate vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 AD=2.32 AS=3.48 PD=17.16 PS=25.74
+* L = 2 for a low output conductance and for matching, 8 um fingers for a VGS near 0.75 V
+XNMIR sinkgate sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=32 nf=4 AD=4.64 AS=6.96 PD=33.16 PS=49.74
+XNSET setdrain sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=32 nf=4 AD=4.64 AS=6.96 PD=33.16 PS=49.74
 * 5.6 kohm drops 0.3 V, which brings XNSET's VDS down to XNMIR's at tt. Without it XNSET sat
 * 0.3 V higher and the pair ran 3 percent hot.
 XRSHIFT setpoint setdrain vss sky130_fd_pr__res_high_po W=1.41 L=23
-* Eight 1.68 kohm units give 16.8 RL, not 16 RL, so the replica drain sits 30 mV under the
-* pair's. The kit scales its corner threshold shift with total width: the 96 um pair carries
-* 3.5 percent less than 16 replicas at ff and 3 to 4 percent more at ss. The lower replica VDS
-* and the chokes' 1 ohm centre the pair's ratio between those.
+* Eight 1.68 kohm units against one unit on the replica set the replica at eight times the loop
+* current. The chain is 16.8 RL, not 16 RL, so the replica drain sits 30 mV under the pair's. The
+* kit scales its corner threshold shift with total width, so the pair carries 3.5 percent less
+* than its replica ratio at ff and 3 to 4 percent more at ss. The lower replica VDS and the
+* chokes' 1 ohm centre the pair's ratio between those.
 XRSET1 vdd setchain1 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 XRSET2 setchain1 setchain2 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 XRSET3 setchain2 setchain3 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
@@ -86,17 +99,12 @@ XRSET7 setchain6 setchain7 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 XRSET8 setchain7 setpoint vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 
 * replica of M1
-* 1/16 of M1 (3 fingers of 2 um); its drain resistor copies the pair's drain voltage
-XNREP replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=3 AD=1.16 AS=1.16 PD=9.16 PS=9.16
-* equal to the setpoint chain
-XRREP1 vdd repchain1 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
-XRREP2 repchain1 repchain2 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
-XRREP3 repchain2 repchain3 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
-XRREP4 repchain3 repchain4 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
-XRREP5 repchain4 repchain5 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
-XRREP6 repchain5 repchain6 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
-XRREP7 repchain6 repchain7 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
-XRREP8 repchain7 replica vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
+* Half of M1 (24 fingers of 2 um) at the pair's density. Its threshold mismatch moves the pair
+* current by 0.9 percent per mV, so it gets the area that the first 1/16 replica lacked (7 percent
+* spread), for 0.37 mA more supply current.
+XNREP replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=24 AD=6.96 AS=7.54 PD=54.96 PS=59.54
+* 2.1 RL, one unit of the setpoint chain
+XRREP1 vdd replica vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 
 * replica drain amplifier
 * The amplifier drives vbcg until the replica drain meets the setpoint, so XNREP carries the
@@ -107,7 +115,7 @@ XRREP8 repchain7 replica vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 XBIN1 gateleft setpoint gatetail vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74
 XBIN2 gateright replica gatetail vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74
 * one XNMIR finger, 13.5 uA
-XBTAIL gatetail sinkgate vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XBTAIL gatetail sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 * short and wide for the lowest VSG, so the inputs keep 0.28 V of VDS at ss_cold
 XBLOAD1 gateleft gateleft vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=20 nf=2 AD=2.9 AS=5.8 PD=20.58 PS=41.16
 XBLOAD2 gateright gateright vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=20 nf=2 AD=2.9 AS=5.8 PD=20.58 PS=41.16
@@ -123,7 +131,7 @@ XCBCG vbcg vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * The follower currents come from their own L = 2 mirror because XPFOL has only 0.11 to
 * 0.22 V of VSD at 1.62 V. Off pgate, at L = 0.25, both legs lost 10 to 20 percent.
 * one XNMIR finger, 13.5 uA
-XNFEED followgate sinkgate vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XNFEED followgate sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 * two 40 um fingers, wide for a VSDsat near 0.1 V
 XPDIODE followgate followgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=80 nf=2 AD=11.6 AS=23.2 PD=80.58 PS=161.16
 * nine fingers each, 60 uA: two sink units, one follower finger
@@ -152,7 +160,7 @@ XCNSF vnsf vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * VDSsat, which puts vbsf at 1.5 V and XPFOL at the edge of saturation.
 XNFOL vbsf vbsf follower vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 * two 5.35 kohm units
-XRFOL1 follower level vss sky130_fd_pr__res_high_po W=1.41 L=22
-XRFOL2 level vss vss sky130_fd_pr__res_high_po W=1.41 L=22
+XRFOL1 follower level vss sky130_fd_pr__res_high_po W=1.41 L=19
+XRFOL2 level vss vss sky130_fd_pr__res_high_po W=1.41 L=19
 
 .ends lna_bias
