@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 BENCHES = ac noise sp startup dc supply function
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sizing bench test signoff pending lock clean
+.PHONY: all setup tables sizing bench sweep test signoff pending lock clean
 
 all: tables test
 
@@ -23,6 +23,10 @@ sizing: tables
 # every bench at the typical corner, mismatch rows left out
 bench:
 	signoff sim signoff/lna.toml $(BENCHES) --corner tt --samples 0
+
+# matched design points over the gm boost, into doc/design_sweep.md
+sweep:
+	$(PYTHON) -m sweep.sweep
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -86,8 +86,10 @@ On a fresh machine, these two commands do all the set-up that each needs.
 
 Other targets: `make sizing` sweeps the gm/ID tables into build/gmid and prints the first-cut
 sizes and the gm-boost noise table; `make signoff` runs `signoff run` on every configuration in
-signoff/; `make pending` prints the open items. `bash .ci/run` is CI: it installs what it uses,
-builds the tables, runs `make test`, signs off every configuration and prints signoff/pending.
+signoff/; `make pending` prints the open items. `make sweep` simulates the matched design points
+over the gm boost and writes doc/design_sweep.md (about a minute and a half, two simulations at a
+time). `bash .ci/run` is CI: it installs what it uses, builds the tables, runs `make test`, signs
+off every configuration and prints signoff/pending.
 While designing, one bench at one corner is `signoff sim signoff/lna.toml BENCH --corner tt`.
 
 ## Layout of the project
@@ -98,6 +100,7 @@ While designing, one bench at one corner is `signoff sim signoff/lna.toml BENCH 
 | bench/ | plain ngspice decks: ac, noise, sp, startup, dc, supply, function, and board.spice with the balun, choke and mixer models |
 | measure/ | the project's measurements on transient waveforms (start-up time, tone gain) |
 | sizing/ | the gm/ID table generator and the first-cut sizing script |
+| sweep/ | the design-point sweep and its match deck (Rout, Co, gate divider and input admittance at 1.3 GHz) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review table and the design failures |
+| doc/ | the design review table, the design failures and the sweep's table |
