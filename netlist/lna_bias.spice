@@ -85,7 +85,7 @@ XNSET setdrain sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=32 nf=4 AD=4.64 AS
 * 0.3 V higher and the pair ran 3 percent hot.
 XRSHIFT setpoint setdrain vss sky130_fd_pr__res_high_po W=1.41 L=23
 * Eight 1.68 kohm units against one unit on the replica set the replica at eight times the loop
-* current. The chain is 16.8 RL, not 16 RL, so the replica drain sits 30 mV under the pair's. The
+* current. The replica's unit is 1.05 N RL, not N RL, so its drain sits 30 mV under the pair's. The
 * kit scales its corner threshold shift with total width, so the pair carries 3.5 percent less
 * than its replica ratio at ff and 3 to 4 percent more at ss. The lower replica VDS and the
 * chokes' 1 ohm centre the pair's ratio between those.
@@ -99,11 +99,11 @@ XRSET7 setchain6 setchain7 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 XRSET8 setchain7 setpoint vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 
 * replica of M1
-* Half of M1 (24 fingers of 2 um) at the pair's density. Its threshold mismatch moves the pair
+* 24 fingers of 2 um at the pair's density, 3/7 of M1. Its threshold mismatch moves the pair
 * current by 0.9 percent per mV, so it gets the area that the first 1/16 replica lacked (7 percent
 * spread), for 0.37 mA more supply current.
 XNREP replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=24 AD=6.96 AS=7.54 PD=54.96 PS=59.54
-* 2.1 RL, one unit of the setpoint chain
+* one unit of the setpoint chain
 XRREP1 vdd replica vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 
 * replica drain amplifier

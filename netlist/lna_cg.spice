@@ -2,22 +2,21 @@
 .subckt lna_cg inp inn dp dn gp gn vss
 
 * pair
-* 48 fingers of 2 um give gm = 12 mS at gm/ID 14 (0.86 mA); fingers of 2 um or less, contacted
-* at both ends, keep the gate resistance near 2.7 ohm (its estimate is in lna_parasitics)
-XM1 dp gp inp vss sky130_fd_pr__nfet_01v8 L=0.15 W=96 nf=48 AD=13.92 AS=14.5 PD=109.92 PS=114.5
-XM2 dn gn inn vss sky130_fd_pr__nfet_01v8 L=0.15 W=96 nf=48 AD=13.92 AS=14.5 PD=109.92 PS=114.5
+* 56 fingers of 2 um give gm = 14 mS at gm/ID 14 (1.0 mA), a boost 2 gm RS of 1.4, which had the
+* lowest noise figure at ss_hot over mismatch of the matched points in the design-point sweep
+XM1 dp gp inp vss sky130_fd_pr__nfet_01v8 L=0.15 W=112 nf=56 AD=16.24 AS=16.82 PD=128.24 PS=132.82
+XM2 dn gn inn vss sky130_fd_pr__nfet_01v8 L=0.15 W=112 nf=56 AD=16.24 AS=16.82 PD=128.24 PS=132.82
 
 * feedback, drain to own source
-* 34 fF lifts Re(Zin) = (1 + w^2 C^2 Rout^2) / (2 gm) toward 50 ohm at 1.8 GHz; a larger C raises the
-* noise at the top of the band through the source capacitance it calls for. Bottom plate on the source.
-XCF1 dp inp sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XCF2 dn inn sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+* 169 fF, the matched value at 1.3 GHz from the simulated Rout, Co and gate divider. Bottom plate
+* on the source, where the wide metal is.
+XCF1 dp inp sky130_fd_pr__cap_mim_m3_1 W=9.05 L=9.05
+XCF2 dn inn sky130_fd_pr__cap_mim_m3_1 W=9.05 L=9.05
 
 * source shunt
-* Cgs across the cross-coupling, Csb and the Cc bottom plate already give the source most of the
-* CP that the match asks for, and the choke tunes out the rest at the bottom of the band. Every
-* extra 0.1 pF here costs about 0.1 dB at 1.8 GHz, so CP is a 34 fF trim.
-XCP1 inp vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XCP2 inn vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+* Cgs across the cross-coupling, Csb and the Cc bottom plate already give the source 0.88 pF of
+* the 0.91 pF that the match asks for, so CP is a 30 fF trim.
+XCP1 inp vss sky130_fd_pr__cap_mim_m3_1 W=3.75 L=3.75
+XCP2 inn vss sky130_fd_pr__cap_mim_m3_1 W=3.75 L=3.75
 
 .ends lna_cg

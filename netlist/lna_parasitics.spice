@@ -4,11 +4,11 @@
 
 * gate resistance of the pair, between the core's gate pins and lna_cross
 * The kit's MOS model has no gate resistance, so it is estimated here, outside the drawn core:
-* 48 fingers of 2 um / 0.15 um poly at 48.2 ohm/sq, contacted at both ends with one 152 ohm
-* licon each, give (48.2 * 13.3 / 12 + 152 / 2) / 48 = 2.7 ohm. It is noisy, as the gate is.
+* 56 fingers of 2 um / 0.15 um poly at 48.2 ohm/sq, contacted at both ends with one 152 ohm
+* licon each, give (48.2 * 13.3 / 12 + 152 / 2) / 56 = 2.31 ohm. It is noisy, as the gate is.
 .subckt lna_gate_resistance gp gn gcp gcn
-RGP gp gcp 2.7
-RGN gn gcn 2.7
+RGP gp gcp 2.31
+RGN gn gcn 2.31
 .ends lna_gate_resistance
 
 * wire loads of the blocks that stay schematic

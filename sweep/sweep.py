@@ -22,7 +22,6 @@ RS = 50.0
 W_MATCH = 2 * math.pi * 1.3e9
 BOOSTS = (1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6)
 FINGERS_PER_BOOST = 40
-REPLICA_FINGERS = 3
 SEEDS = 10
 S11_MAX = -10.0
 DROP_MAX = 0.9
@@ -155,6 +154,15 @@ class Point:
     worst_sample: int | None = None
 
 
+def replica_fingers():
+    """Finger count of the pair's replica XNREP in lna_bias."""
+    bias = (ROOT / "netlist/lna_bias.spice").read_text()
+    found = re.search(r"^XNREP .* nf=(\d+)", bias, re.M)
+    if not found:
+        raise SystemExit("sweep: no XNREP with nf= in netlist/lna_bias.spice")
+    return int(found[1])
+
+
 def substitute(text, pattern, replacement, count):
     text, found = re.subn(pattern, replacement, text, flags=re.M)
     if found != count:
@@ -213,8 +221,8 @@ class Product:
 
         # The dc bench's pair ratio is taken against this point's N.
         dc = (folder / "bench/dc.sp").read_text()
-        ratio = point.fingers / REPLICA_FINGERS
-        (folder / "bench/dc.sp").write_text(substitute(dc, r"\(16 \* replica_ma\)", f"({ratio:.6g} * replica_ma)", 1))
+        ratio = point.fingers / replica_fingers()
+        (folder / "bench/dc.sp").write_text(substitute(dc, r"\(\S+ \* replica_ma\)", f"({ratio:.6g} * replica_ma)", 1))
 
 
 # configuration and runs
@@ -346,7 +354,7 @@ def write_table(points, wall, today):
         f"{wall / 60:.1f} minutes with two simulations at a time.",
         "",
         "Every matched point holds the load drop of the first cut at 85 C. The pair has 40 fingers per unit "
-        "of boost (2 gm RS), so its current follows the boost through the replica ratio N = fingers / 3, and RL "
+        f"of boost (2 gm RS), so its current follows the boost through the replica ratio N = fingers / {replica_fingers()}, and RL "
         "scales as 1 / boost through the length of its unit, so that N times RL and the replica chain stay as "
         "they are. The gate resistance estimate scales as 1 / fingers. The pair ratio is the pair current over "
         "N times the replica current.",
