@@ -1,10 +1,11 @@
 # closedloop-cg-lna
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 BENCHES = ac noise sp startup dc supply function
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sizing bench test signoff pending lock clean
+.PHONY: all setup tables sizing bench test layout layout-png signoff pending lock clean
 
 all: tables test
 
@@ -27,8 +28,21 @@ bench:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# the project's sign-off: every configuration, whole
-signoff:
+# the drawn core; Magic exits 0 on a script error, so the GDS itself is the test
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/lna_core.gds
+	LAYOUT_DIR=build/layout $(MAGIC) layout/lna_core.tcl > build/layout/lna_core.log 2>&1
+	@test -s build/layout/lna_core.gds || { tail -5 build/layout/lna_core.log; exit 1; }
+
+# the committed picture of the core, generated from the GDS
+layout-png: layout
+	$(PYTHON_EXE) layout/lna_core_png.py build/layout/lna_core.gds doc/lna_core_layout.png \
+		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# the project's sign-off: every configuration, whole; signoff/core.toml reads the built layout
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

@@ -4,5 +4,5 @@
 
 .subckt lna_core inp inn dp dn gp gn vdd vss
 Xcg inp inn dp dn gp gn vss lna_cg
-Xload vdd dp dn lna_load
+Xload vdd dp dn vss lna_load
 .ends lna_core

@@ -1,12 +1,12 @@
 * lna_load: res_high_po drain loads
-.subckt lna_load vdd dp dn
+.subckt lna_load vdd dp dn vss
 
 * Two 400 ohm units a side (2.85 um wide, 2.25 um long) give RL = 800 ohm, a 0.69 V drop at
-* 0.86 mA, and four equal units suit a common-centroid array. The units sit on an n-well tied
-* to vdd, which is their body terminal.
-XRL1A vdd dla vdd sky130_fd_pr__res_high_po W=2.85 L=2.25
-XRL1B dla dp vdd sky130_fd_pr__res_high_po W=2.85 L=2.25
-XRL2A vdd dlb vdd sky130_fd_pr__res_high_po W=2.85 L=2.25
-XRL2B dlb dn vdd sky130_fd_pr__res_high_po W=2.85 L=2.25
+* 0.86 mA, and four equal units suit a common-centroid array. The units are drawn on the
+* substrate, so their body terminal is vss.
+XRL1A vdd dla vss sky130_fd_pr__res_high_po W=2.85 L=2.25
+XRL1B dla dp vss sky130_fd_pr__res_high_po W=2.85 L=2.25
+XRL2A vdd dlb vss sky130_fd_pr__res_high_po W=2.85 L=2.25
+XRL2B dlb dn vss sky130_fd_pr__res_high_po W=2.85 L=2.25
 
 .ends lna_load

@@ -3,12 +3,14 @@
 * percent of the MIM's own capacitance.
 
 * gate resistance of the pair, between the core's gate pins and lna_cross
-* The kit's MOS model has no gate resistance, so it is estimated here, outside the drawn core:
-* 48 fingers of 2 um / 0.15 um poly at 48.2 ohm/sq, contacted at both ends with one 152 ohm
-* licon each, give (48.2 * 13.3 / 12 + 152 / 2) / 48 = 2.7 ohm. It is noisy, as the gate is.
+* The kit's MOS model has no gate resistance, so it is estimated here, outside the drawn core.
+* As drawn, each of the 48 fingers (2 um of 0.15 um poly at 48.2 ohm/sq) is contacted at both
+* ends with one 152 ohm licon, reached through 0.11 um of the 0.15 um stem and 0.08 um of the
+* 0.33 um contact head (35 + 12 ohm). That gives (48.2 * 13.3 / 12 + (152 + 47) / 2) / 48
+* = 3.2 ohm. It is noisy, as the gate is.
 .subckt lna_gate_resistance gp gn gcp gcn
-RGP gp gcp 2.7
-RGN gn gcn 2.7
+RGP gp gcp 3.2
+RGN gn gcn 3.2
 .ends lna_gate_resistance
 
 * wire loads of the blocks that stay schematic

@@ -1,0 +1,369 @@
+# lna_core layout: writes $env(LAYOUT_DIR)/lna_core.gds from the sizes in lna_core_params.tcl
+source [file join [file dirname [info script]] lna_core_params.tcl]
+snap internal
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+
+# drawing helpers, in um
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+proc hline {layer y x1 x2 w} { rect $layer $x1 [expr {$y - $w/2.}] $x2 [expr {$y + $w/2.}] }
+proc vline {layer x y1 y2 w} { rect $layer [expr {$x - $w/2.}] $y1 [expr {$x + $w/2.}] $y2 }
+proc square {layer x y s} { rect $layer [expr {$x - $s/2.}] [expr {$y - $s/2.}] [expr {$x + $s/2.}] [expr {$y + $s/2.}] }
+
+# via stack between two metals, pads first and then the cuts
+proc stack {x y from to} {
+    set metals {m1 m2 m3 m4}
+    set i [lsearch $metals $from]
+    set j [lsearch $metals $to]
+    if {$i > $j} { lassign [list $j $i] i j }
+    for {set k $i} {$k < $j} {incr k} {
+        set size [lindex {0.26 0.28 0.32} $k]
+        square [lindex $metals $k] $x $y [expr {$size + 0.12}]
+        square [lindex $metals $k+1] $x $y [expr {$size + 0.12}]
+    }
+    for {set k $i} {$k < $j} {incr k} {
+        square [lindex {via1 via2 via3} $k] $x $y [lindex {0.26 0.28 0.32} $k]
+    }
+}
+
+# Two lines that swap tracks on the axis. The net on the upper track at the left takes the lower
+# track at the right, and the other net jumps over it on the next metal, so that both nets are
+# mirror images and equally long.
+proc cross {layer jump y_up y_low w x_up x_low a} {
+    set s [expr {$w/2. + 0.55}]
+    hline $layer $y_up -$x_up [expr {-$a + $w/2.}] $w
+    vline $layer -$a $y_low $y_up $w
+    hline $layer $y_low [expr {-$a - $w/2.}] $x_low $w
+    hline $layer $y_low -$x_low [expr {-$a - $s}] $w
+    hline $jump $y_low [expr {-$a - $s}] [expr {$a + $w/2.}] $w
+    vline $jump $a $y_low $y_up $w
+    hline $layer $y_up $a $x_up $w
+    stack [expr {-$a - $s}] $y_low $layer $jump
+    stack $a $y_up $layer $jump
+}
+
+# place a cell with its origin at (x, y), flipped left to right on the left half
+proc place {cell x y} {
+    set flip [expr {$x < 0 ? "h" : ""}]
+    getcell $cell {*}$flip child 0 0 parent ${x}um ${y}um
+}
+
+proc draw {cell device parameters} {
+    load $cell -silent
+    box values 0 0 0 0
+    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $parameters]
+}
+
+# pair unit
+# Each finger is contacted at both ends by a poly bar, which the generator only does
+# for L under 0.26 when min_allc is lifted; the bars then merge the contact heads.
+if {$pair_fingers % $pair_units} { error "pair_fingers must be a multiple of pair_units" }
+set nf [expr {$pair_fingers / $pair_units}]
+
+# finger pitch as the generator draws it, with min_effl and the grid rounding
+set pitch [expr {2 * ceil((max($finger_l, 0.185)/2 + 0.29) * 200) / 200. - 0.29}]
+set hw [expr {$finger_w / 2.}]
+
+proc pair_cell {cell fingers} {
+    global finger_w finger_l pitch hw
+    draw $cell sky130_fd_pr__nfet_01v8 [list w $finger_w l $finger_l nf $fingers guard 0 min_allc 0 viasrc -45 viadrn +45]
+    set edge [expr {$fingers * $pitch / 2.}]
+    set bar [expr {($fingers - 1) * $pitch / 2. + 0.165}]
+    foreach side {1 -1} {
+        rect poly -$bar [expr {$side * ($hw + 0.11)}] $bar [expr {$side * ($hw + 0.44)}]
+        box values -${bar}um [expr {min($side*($hw + 0.16), $side*($hw + 0.19))}]um ${bar}um [expr {max($side*($hw + 0.16), $side*($hw + 0.19))}]um
+        erase li
+        rect li -$bar [expr {$side * ($hw + 0.19)}] $bar [expr {$side * ($hw + 0.39)}]
+        rect m1 [expr {-$edge - 0.76}] [expr {$side * ($hw + 0.16)}] [expr {$edge + 0.76}] [expr {$side * ($hw + 0.39)}]
+        rect m1 [expr {$side * ($edge + 0.44)}] [expr {-$hw - 0.39}] [expr {$side * ($edge + 0.76)}] [expr {$hw + 0.39}]
+    }
+
+    # Drains take their contacts to metal on the upper half of the finger and sources on the lower
+    # half, so that no drain metal runs beside source metal.
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {($k - $fingers / 2.) * $pitch}]
+        set side [expr {$k % 2 ? 1 : -1}]
+        rect m1 [expr {$x - 0.16}] [expr {$side * 0.15}] [expr {$x + 0.16}] [expr {$side * ($hw - 0.06)}]
+        rect m2 [expr {$x - 0.16}] [expr {$side * 0.15}] [expr {$x + 0.16}] [expr {$side * ($hw - 0.06)}]
+        rect via1 [expr {$x - 0.13}] [expr {$side * 0.21}] [expr {$x + 0.13}] [expr {$side * ($hw - 0.12)}]
+    }
+    return $edge
+}
+
+set edge [pair_cell pair_unit $nf]
+set dummy_edge [pair_cell pair_dummy $pair_dummy_fingers]
+rect m1 [expr {-$dummy_edge - 0.76}] [expr {-$hw - 0.39}] [expr {$dummy_edge + 0.76}] [expr {$hw + 0.39}]
+
+# load unit
+set rl_device [dict get {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} $rl_w]
+draw rl_unit sky130_fd_pr__res_high_po_$rl_device [list w $rl_w l $rl_l guard 0]
+set rl_half [expr {($rl_l - 0.16) / 2. + 2.16}]
+set rl_pad [expr {($rl_l - 0.16) / 2. + 2.1}]
+
+# MIM units; the generator puts the bottom plate's via3 on the east side
+foreach {cell w l} [list cf_unit $cf_w $cf_l cp_unit $cp_w $cp_l] {
+    draw $cell sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]
+    select top cell
+    set plate($cell) [expr {[lindex [box values] 2] / 200.}]
+    set offset($cell) [expr {-$plate($cell) + 0.2 + $w / 2.}]
+}
+
+load lna_core -silent
+
+# Floorplan, from the bottom: source lines, gate lines, the pair row, drain lines, load rows, the
+# vdd bus, the Cf array and the CP array.
+
+# pair row, Thue-Morse order (ABBA BAAB) for a common centroid that mirrors p into n
+set unit_pitch [expr {2 * ($edge + 0.76) + 0.4}]
+set gap 4.0
+set units [expr {2 * $pair_units}]
+for {set i 0} {$i < $units} {incr i} {
+    set j [expr {$i < $pair_units ? $pair_units - 1 - $i : $i - $pair_units}]
+    set sign [expr {$i < $pair_units ? -1 : 1}]
+    set x($i) [expr {$sign * ($gap / 2. + $unit_pitch / 2. + $j * $unit_pitch)}]
+    set ones 0
+    for {set b $i} {$b} {set b [expr {$b >> 1}]} { incr ones [expr {$b & 1}] }
+    set net($i) [expr {$ones % 2 ? "n" : "p"}]
+    place pair_unit $x($i) 0
+}
+set dummy_x [expr {$gap / 2. + $pair_units * $unit_pitch + $dummy_edge + 0.76}]
+place pair_dummy -$dummy_x 0
+place pair_dummy $dummy_x 0
+set row_x [expr {$dummy_x + $dummy_edge + 0.76}]
+set unit_span [expr {$gap / 2. + $pair_units * $unit_pitch - 0.2}]
+
+# track heights
+set bar [expr {$hw + 0.39}]
+set drain_low [expr {$bar + 0.8}]
+set drain_up [expr {$drain_low + 2.34}]
+set gate_up [expr {-$bar - 0.45}]
+set gate_low [expr {$gate_up - 0.9}]
+set source_up [expr {$gate_low - 1.6}]
+set source_low [expr {$source_up - 1.8}]
+
+# Spines join each side's pieces: sources (metal3) at the edges, drains (metal4) just outside
+# the MIM arrays, which keeps the Cf top plate lines short.
+set spine_source_in [expr {$row_x + 1.5}]
+set spine_source_out [expr {$spine_source_in + 2.0}]
+set ring_x [expr {$spine_source_out + 2.0}]
+
+# tracks of each net on the left half; the right half mirrors p into n
+array set drain_y [list p $drain_up n $drain_low]
+array set source_y [list n $source_up p $source_low]
+array set gate_y [list p $gate_up n $gate_low]
+proc other {side} { expr {$side eq "p" ? "n" : "p"} }
+proc track {table side x} {
+    upvar #0 $table y
+    return $y([expr {$x < 0 ? $side : [other $side]}])
+}
+
+cross m3 m4 $drain_up $drain_low 0.44 $unit_span $unit_span 0.6
+cross m1 m2 $gate_up $gate_low 0.3 $unit_span $unit_span 0.6
+cross m3 m4 $source_up $source_low 0.8 [expr {$spine_source_in + 0.5}] [expr {$spine_source_out + 0.5}] 0.9
+
+# pair drains up, sources down, gates through the strap on the outer side
+for {set i 0} {$i < $units} {incr i} {
+    set dir [expr {$x($i) < 0 ? -1 : 1}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {$x($i) + $dir * ($k - $nf / 2.) * $pitch}]
+        if {$k % 2} {
+            set y [track drain_y $net($i) $x($i)]
+            vline m2 $sx 0.15 $y 0.32
+        } else {
+            set y [track source_y $net($i) $x($i)]
+            vline m2 $sx -0.15 $y 0.32
+        }
+        stack $sx $y m2 m3
+    }
+    set gx [expr {$x($i) + $dir * ($edge + 0.6)}]
+    set y [track gate_y $net($i) $x($i)]
+    if {$y == $gate_up} {
+        vline m1 $gx $gate_up -$bar 0.32
+    } else {
+        stack $gx [expr {-$hw - 0.275}] m1 m2
+        vline m2 $gx $gate_low [expr {-$hw - 0.275}] 0.3
+        stack $gx $gate_low m1 m2
+    }
+}
+
+# gate pins leave on the axis
+set bottom [expr {$source_low - 2.0}]
+vline m1 -0.6 [expr {$gate_low - 0.9}] $gate_low 0.3
+stack -0.6 [expr {$gate_low - 0.9}] m1 m2
+vline m2 -0.6 [expr {$bottom - 0.8}] [expr {$gate_low - 0.9}] 0.3
+vline m2 0.6 [expr {$bottom - 0.8}] $gate_low 0.3
+
+# load rows: the p chain starts on the left of the bottom row and changes column every row
+set rl_x [expr {$rl_w / 2. + 0.9}]
+set rl_dummy_x [expr {$rl_x + $rl_w + 1.2}]
+set rl_pitch [expr {2 * $rl_half + 2.4}]
+set rl_base [expr {$drain_up + 0.56 + $rl_pad}]
+for {set k 0} {$k < $rl_units} {incr k} {
+    set row_y($k) [expr {$rl_base + $k * $rl_pitch}]
+    foreach ux [list -$rl_x $rl_x -$rl_dummy_x $rl_dummy_x] { place rl_unit $ux $row_y($k) }
+    foreach ux [list -$rl_dummy_x $rl_dummy_x] {
+        rect m1 [expr {$ux - $rl_w / 2.}] [expr {$row_y($k) - $rl_pad}] [expr {$ux + $rl_w / 2.}] [expr {$row_y($k) + $rl_pad}]
+        hline m1 $row_y($k) $ux [expr {$ux < 0 ? -$ring_x : $ring_x}] 0.6
+    }
+    if {$k > 0} {
+        set low [expr {$row_y([expr {$k - 1}]) + $rl_pad + 0.75}]
+        cross m1 m2 [expr {$low + 1.0}] $low 0.3 [expr {$rl_x + 0.5}] [expr {$rl_x + 0.5}] 0.6
+        foreach ux [list -$rl_x $rl_x] {
+            vline m1 $ux [expr {$row_y([expr {$k - 1}]) + $rl_pad - 0.1}] $low 1.0
+            vline m1 $ux [expr {$low + 1.0}] [expr {$row_y($k) - $rl_pad + 0.1}] 1.0
+        }
+    }
+}
+foreach ux [list -$rl_x $rl_x] {
+    vline m1 $ux $drain_up [expr {$rl_base - $rl_pad + 0.1}] 1.0
+    stack $ux $drain_up m1 m3
+}
+
+# vdd bus over the top row
+set top_pad [expr {$row_y([expr {$rl_units - 1}]) + $rl_pad}]
+set vdd_y [expr {$top_pad + 0.4}]
+rect m1 [expr {-$rl_x - 0.5}] [expr {$top_pad - 0.1}] [expr {$rl_x + 0.5}] [expr {$vdd_y + 0.3}]
+hline m2 $vdd_y [expr {-$ring_x - 0.6}] [expr {$ring_x + 0.6}] 0.8
+foreach ux [list -$rl_x $rl_x] { stack $ux $vdd_y m1 m2 }
+
+# MIM array: two rows, each unit's plates join the line on its side of the gap
+proc mim_array {cell w l base gap} {
+    global plate offset
+    set half [expr {$l / 2. + 0.2}]
+    set inner [expr {$w / 2. + 1.0}]
+    set outer [expr {$inner + $w + 3.2}]
+    set rows [list $base [expr {$base + 2 * $half + $gap}]]
+    foreach row $rows {
+        foreach cx [list -$inner $inner -$outer $outer] {
+            place $cell [expr {$cx - ($cx < 0 ? -1 : 1) * $offset($cell)}] $row
+        }
+    }
+    return [list $inner $outer [expr {$outer + $w / 2. + 1.86}] {*}$rows]
+}
+
+# top plate strip from a unit at (cx, row) into the gap at height y
+proc top_strip {cx row y l} {
+    vline m4 $cx [expr {$row + ($y > $row ? 1 : -1) * ($l / 2. - 0.4)}] $y 0.6
+}
+
+# dummy MIM: the top plate is tied to the bottom plate's via3
+proc short_mim {cell cx row l} {
+    global plate offset
+    set sign [expr {$cx < 0 ? -1 : 1}]
+    set pad_x [expr {$cx - $sign * $offset($cell) + $sign * ($plate($cell) - 0.26)}]
+    rect m4 $cx [expr {$row - $l / 2. + 0.4}] $pad_x [expr {$row + $l / 2. - 0.4}]
+}
+
+# Cf: top plates to the drains, bottom plates to the sources
+set cf_base [expr {$vdd_y + 0.6 + $cf_l / 2. + 0.2}]
+lassign [mim_array cf_unit $cf_w $cf_l $cf_base 4.4] cf_in cf_out cf_edge cf_low cf_up
+set spine_drain_in [expr {$cf_edge + 1.5}]
+set spine_drain_out [expr {$spine_drain_in + 2.4}]
+set cf_half [expr {$cf_l / 2. + 0.2}]
+set t_low [expr {$cf_low + $cf_half + 1.2}]
+set t_up [expr {$cf_up - $cf_half - 1.2}]
+set b_low [expr {$cf_low + $cf_half + 0.3}]
+set b_up [expr {$cf_up - $cf_half - 0.3}]
+foreach sign {-1 1} {
+    set cx [expr {$sign * $cf_in}]
+    set bx [expr {$cx - $sign * ($cf_w / 2. - 0.5)}]
+    top_strip $cx $cf_up $t_up $cf_l
+    top_strip $cx $cf_low $t_low $cf_l
+    hline m4 $t_up $cx [expr {$sign * $spine_drain_out}] 0.4
+    hline m4 $t_low $cx [expr {$sign * $spine_drain_in}] 0.4
+    rect m3 [expr {$bx - 0.4}] [expr {$cf_up - $cf_half}] [expr {$bx + 0.4}] [expr {$b_up - 0.3}]
+    rect m3 [expr {$bx - 0.4}] [expr {$cf_low + $cf_half}] [expr {$bx + 0.4}] [expr {$b_low + 0.3}]
+    stack $bx $b_up m2 m3
+    stack $bx $b_low m2 m3
+    hline m2 $b_up $bx [expr {$sign * $spine_source_out}] 0.3
+    hline m2 $b_low $bx [expr {$sign * $spine_source_in}] 0.3
+    stack [expr {$sign * $spine_source_out}] $b_up m2 m3
+    stack [expr {$sign * $spine_source_in}] $b_low m2 m3
+    foreach row [list $cf_low $cf_up] {
+        set dx [expr {$sign * $cf_out}]
+        short_mim cf_unit $dx $row $cf_l
+        set sx [expr {$sign * ($cf_edge + 0.3)}]
+        rect m3 $dx [expr {$row - 0.3}] $sx [expr {$row + 0.3}]
+        stack $sx $row m1 m3
+        hline m1 $row $sx [expr {$sign * $ring_x}] 0.6
+    }
+}
+
+# CP: top plates to the sources, bottom plates on one vss plate
+set cp_base [expr {$cf_up + $cf_half + 2.0 + $cp_l / 2. + 0.2}]
+lassign [mim_array cp_unit $cp_w $cp_l $cp_base 2.0] cp_in cp_out cp_edge cp_low cp_up
+set cp_half [expr {$cp_l / 2. + 0.2}]
+set top [expr {$cp_up + $cp_half + 1.2}]
+set p_low [expr {$cp_low + $cp_half + 0.5}]
+set p_up [expr {$cp_up - $cp_half - 0.5}]
+rect m3 -$cp_edge [expr {$cp_low - $cp_half}] $cp_edge $top
+foreach sign {-1 1} {
+    set cx [expr {$sign * $cp_in}]
+    top_strip $cx $cp_up $p_up $cp_l
+    top_strip $cx $cp_low $p_low $cp_l
+    hline m4 $p_up $cx [expr {$sign * $spine_source_out}] 0.4
+    hline m4 $p_low $cx [expr {$sign * $spine_source_in}] 0.4
+    stack [expr {$sign * $spine_source_out}] $p_up m3 m4
+    stack [expr {$sign * $spine_source_in}] $p_low m3 m4
+    foreach row [list $cp_low $cp_up] { short_mim cp_unit [expr {$sign * $cp_out}] $row $cp_l }
+}
+for {set vx [expr {-$cp_edge + 0.5}]} {$vx < $cp_edge - 0.4} {set vx [expr {$vx + 1.5}]} {
+    stack $vx $top m1 m3
+}
+
+# spines
+foreach sign {-1 1} {
+    vline m4 [expr {$sign * $spine_drain_in}] [expr {$drain_low - 0.2}] [expr {$t_low + 0.2}] 0.4
+    vline m4 [expr {$sign * $spine_drain_out}] [expr {$drain_up - 0.2}] [expr {$t_up + 0.2}] 0.4
+    stack [expr {$sign * $spine_drain_in}] $drain_low m3 m4
+    stack [expr {$sign * $spine_drain_out}] $drain_up m3 m4
+    vline m3 [expr {$sign * $spine_source_in}] [expr {$source_up - 0.4}] [expr {$p_low + 0.3}] 1.0
+    vline m3 [expr {$sign * $spine_source_out}] [expr {$bottom - 0.8}] [expr {$p_up + 0.3}] 1.0
+}
+
+# pair dummies to the ring
+foreach sign {-1 1} { hline m1 0 [expr {$sign * $dummy_x}] [expr {$sign * $ring_x}] 0.6 }
+
+# guard ring
+proc ring_side {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    rect li [expr {$x1 + 0.135}] [expr {$y1 + 0.135}] [expr {$x2 - 0.135}] [expr {$y2 - 0.135}]
+    set along [expr {$x2 - $x1 > $y2 - $y1 ? {0.5 0.215} : {0.215 0.5}}]
+    lassign $along dx dy
+    foreach layer {psc mcon} {
+        rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 - $dx}] [expr {$y2 - $dy}]
+    }
+}
+set r [expr {$ring_x + 0.3}]
+ring_side -$r [expr {$bottom - 0.3}] $r [expr {$bottom + 0.3}]
+ring_side -$r [expr {$top - 0.3}] $r [expr {$top + 0.3}]
+ring_side -$r [expr {$bottom - 0.3}] -[expr {$ring_x - 0.3}] [expr {$top + 0.3}]
+ring_side [expr {$ring_x - 0.3}] [expr {$bottom - 0.3}] $r [expr {$top + 0.3}]
+
+# pins
+proc pin {name layer x y} {
+    square $layer $x $y 0.3
+    label $name c $layer
+    port make
+}
+set edge_x [expr {$ring_x + 0.6}]
+foreach {name sign} {dp -1 dn 1} {
+    stack [expr {$sign * ($unit_span - 0.2)}] $drain_up m3 m4
+    hline m4 $drain_up [expr {$sign * ($unit_span - 0.2)}] [expr {$sign * $edge_x}] 0.4
+    pin $name m4 [expr {$sign * ($edge_x - 0.15)}] $drain_up
+}
+pin inp m3 -$spine_source_out [expr {$bottom - 0.65}]
+pin inn m3 $spine_source_out [expr {$bottom - 0.65}]
+pin gp m2 -0.6 [expr {$bottom - 0.65}]
+pin gn m2 0.6 [expr {$bottom - 0.65}]
+pin vdd m2 [expr {-$edge_x + 0.15}] $vdd_y
+pin vss m1 [expr {-$ring_x}] [expr {($bottom + $top) / 2.}]
+
+select top cell
+puts "lna_core: [format %.2f [expr {2 * $edge_x}]] x [format %.2f [expr {$top - $bottom + 1.4}]] um"
+file mkdir $out
+gds write $out/lna_core.gds
+quit -noprompt

@@ -1,0 +1,19 @@
+# lna_core sizes, kept equal to netlist/lna_cg.spice and netlist/lna_load.spice
+
+# pair, per side, split into units (a power of two, at least 4)
+set pair_fingers 48
+set pair_units 4
+set finger_w 2
+set finger_l 0.15
+set pair_dummy_fingers 2
+
+# MIM units, two per side
+set cf_w 4
+set cf_l 1.9
+set cp_w 4
+set cp_l 1.9
+
+# load units in series, per side
+set rl_w 2.85
+set rl_l 2.25
+set rl_units 2
