@@ -12,5 +12,4 @@ Xrg gp gn gcp gcn lna_gate_resistance
 Xsf dp dn outp outn vbsf vnsf vdd vss lna_sf
 Xbias trim2 trim1 trim0 vbcg vbsf vnsf vdd vss lna_bias
 Xwires inp inn dp dn outp outn vss lna_wires
-Xcorewires inp inn dp dn vss lna_core_wires
 .ends lna

@@ -8,15 +8,19 @@ XM1 dp gp inp vss sky130_fd_pr__nfet_01v8 L=0.15 W=112 nf=56 AD=16.24 AS=16.82 P
 XM2 dn gn inn vss sky130_fd_pr__nfet_01v8 L=0.15 W=112 nf=56 AD=16.24 AS=16.82 PD=128.24 PS=132.82
 
 * feedback, drain to own source
-* 169 fF, the matched value at 1.3 GHz from the simulated Rout, Co and gate divider. Bottom plate
-* on the source, where the wide metal is.
-XCF1 dp inp sky130_fd_pr__cap_mim_m3_1 W=9.05 L=9.05
-XCF2 dn inn sky130_fd_pr__cap_mim_m3_1 W=9.05 L=9.05
+* 169 fF, the matched value at 1.3 GHz from the simulated Rout, Co and gate divider, in two units
+* a side for the common-centroid array. Bottom plate on the source, where the wide metal is.
+XCF1A dp inp sky130_fd_pr__cap_mim_m3_1 W=6.35 L=6.35
+XCF1B dp inp sky130_fd_pr__cap_mim_m3_1 W=6.35 L=6.35
+XCF2A dn inn sky130_fd_pr__cap_mim_m3_1 W=6.35 L=6.35
+XCF2B dn inn sky130_fd_pr__cap_mim_m3_1 W=6.35 L=6.35
 
 * source shunt
 * Cgs across the cross-coupling, Csb and the Cc bottom plate already give the source 0.88 pF of
-* the 0.91 pF that the match asks for, so CP is a 30 fF trim.
-XCP1 inp vss sky130_fd_pr__cap_mim_m3_1 W=3.75 L=3.75
-XCP2 inn vss sky130_fd_pr__cap_mim_m3_1 W=3.75 L=3.75
+* the 0.91 pF that the match asks for, so CP is a 30 fF trim, in units as Cf.
+XCP1A inp vss sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6
+XCP1B inp vss sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6
+XCP2A inn vss sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6
+XCP2B inn vss sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6
 
 .ends lna_cg

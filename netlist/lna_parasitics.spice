@@ -3,12 +3,14 @@
 * percent of the MIM's own capacitance.
 
 * gate resistance of the pair, between the core's gate pins and lna_cross
-* The kit's MOS model has no gate resistance, so it is estimated here, outside the drawn core:
-* 56 fingers of 2 um / 0.15 um poly at 48.2 ohm/sq, contacted at both ends with one 152 ohm
-* licon each, give (48.2 * 13.3 / 12 + 152 / 2) / 56 = 2.31 ohm. It is noisy, as the gate is.
+* The kit's MOS model has no gate resistance, so it is estimated here, outside the drawn core.
+* As drawn, each of the 56 fingers (2 um of 0.15 um poly at 48.2 ohm/sq) is contacted at both
+* ends with one 152 ohm licon, reached through 0.11 um of the 0.15 um stem and 0.08 um of the
+* 0.33 um contact head (35 + 12 ohm). That gives (48.2 * 13.3 / 12 + (152 + 47) / 2) / 56
+* = 2.73 ohm. It is noisy, as the gate is.
 .subckt lna_gate_resistance gp gn gcp gcn
-RGP gp gcp 2.31
-RGN gn gcn 2.31
+RGP gp gcp 2.73
+RGN gn gcn 2.73
 .ends lna_gate_resistance
 
 * wire loads of the blocks that stay schematic
@@ -24,7 +26,8 @@ Coutp outp vss 10f
 Coutn outn vss 10f
 .ends lna_wires
 
-* wire loads of the core, until it is extracted
+* wire loads of the core, for schematic studies of it (the design-point sweep); the product
+* simulates the core extracted
 .subckt lna_core_wires inp inn dp dn vss
 * sources: Cf bottom plate 1 fF, wiring 10 fF
 Cinp inp vss 11f

@@ -200,6 +200,11 @@ class Product:
         shutil.copytree(ROOT / "bench", folder / "bench")
         shutil.copy(ROOT / "sweep/match.sp", folder / "bench/match.sp")
 
+        # The product simulates its core extracted; a schematic point carries the core's wire estimate.
+        top = (folder / "netlist/lna.spice").read_text()
+        top = substitute(top, r"^(Xwires .*)$", r"\1\nXcorewires inp inn dp dn vss lna_core_wires", 1)
+        (folder / "netlist/lna.spice").write_text(top)
+
         drain_area, source_area, drain_perimeter, source_perimeter = self.strip
         drains, sources = point.fingers // 2, point.fingers // 2 + 1
         pair = (f"W={point.fingers * self.finger_width:g} nf={point.fingers} AD={drains * drain_area:.4g} AS={sources * source_area:.4g} "
@@ -207,7 +212,7 @@ class Product:
         cg = substitute(self.cg, r"^(XM[12] .*) W=\S+ nf=\d+ AD=\S+ AS=\S+ PD=\S+ PS=\S+", rf"\1 {pair}", 2)
         for prefix, side in (("XCF", point.cf_side), ("XCP", point.cp_side)):
             replacement = rf"\1 W={side:g} L={side:g}" if side else ""
-            cg = substitute(cg, rf"^({prefix}[12] .*sky130_fd_pr__cap_mim_m3_1) W=\S+ L=\S+", replacement, 2)
+            cg = substitute(cg, rf"^({prefix}[12][AB] .*sky130_fd_pr__cap_mim_m3_1) W=\S+ L=\S+", replacement, 4)
         (folder / "netlist/lna_cg.spice").write_text(cg)
 
         load = substitute(self.load, r"^(XRL\w+ .* W=\S+) L=\S+", rf"\1 L={point.load_length:g}", 4)
@@ -320,8 +325,9 @@ def design(point, product):
     cf, cp_total = matched_pair(conductance, rout, co)
     floor = eq10_feedback(conductance, rout)
     present = match["yin_im_ms"] * 1e-3 / W_MATCH
-    point.cf_side = mim_side(max(cf, floor)) if max(cf, floor) > 0 else None
-    point.cp_side = mim_side(cp_total - present)
+    # Cf and CP are two equal units a side, as the core's common-centroid arrays draw them.
+    point.cf_side = mim_side(max(cf, floor) / 2) if max(cf, floor) > 0 else None
+    point.cp_side = mim_side((cp_total - present) / 2)
     point.match = dict(match, conductance_ms=conductance * 1e3, cf_match_ff=cf * 1e15, cf_eq10_ff=floor * 1e15,
                        cp_total_ff=cp_total * 1e15, cp_present_ff=present * 1e15)
 
@@ -333,7 +339,7 @@ def number(value, digits=2):
 
 
 def mim(side):
-    return "none" if side is None else f"{side:g} x {side:g} ({mim_capacitance(side) * 1e15:.1f} fF)"
+    return "none" if side is None else f"2 of {side:g} x {side:g} ({2 * mim_capacitance(side) * 1e15:.1f} fF)"
 
 
 def zin(point):
