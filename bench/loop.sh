@@ -13,9 +13,9 @@ awk '
     tolower($1) == ".ends" { inside = 0 }
     inside && tolower($1) ~ /^x(pref|pdeg|pset)$/ && $3 == "pgate" { $3 = "pgate_break"; moved++ }
     inside && tolower($1) == "xcmiller" && $2 == "pgate" { $2 = "pgate_break"; moved++ }
-    inside && tolower($1) == "xnrep" && $3 == "vbcg" { $3 = "vbcg_break"; moved++ }
+    inside && tolower($1) ~ /^xnrep[0-9]*$/ && $3 == "vbcg" { $3 = "vbcg_break"; replica++ }
     { print }
-    END { if (moved != 5) { print "loop: moved " moved + 0 " of 5 terminals" > "/dev/stderr"; exit 1 } }
+    END { if (moved != 4 || replica < 1) { print "loop: moved " moved + 0 " of 4 terminals at pgate and " replica + 0 " replica gates" > "/dev/stderr"; exit 1 } }
 ' "$SIGNOFF_NETLIST" > cells_open.spice
 
 # the deck's includes, with the cells as supplied

@@ -8,8 +8,8 @@ set finger_l 0.15
 set pair_dummy_fingers 2
 
 # MIM units, two per side
-set cf_w 6.35
-set cf_l 6.35
+set cf_w 5.95
+set cf_l 5.95
 set cp_w 2.6
 set cp_l 2.6
 

@@ -99,10 +99,35 @@ XRSET7 setchain6 setchain7 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 XRSET8 setchain7 setpoint vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 
 * replica of M1
-* 24 fingers of 2 um at the pair's density, 3/7 of M1. Its threshold mismatch moves the pair
+* 24 fingers of 2 um at the pair's density, 3/7 of M1, written finger by finger as the drawn pair
+* is extracted: the kit scales its corner threshold shift with each device's width, and one
+* 48 um device ran 6 percent more current than the extracted pair's fingers at ss_hot. Its threshold mismatch moves the pair
 * current by 0.9 percent per mV, so it gets the area that the first 1/16 replica lacked (7 percent
 * spread), for 0.37 mA more supply current.
-XNREP replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=24 AD=6.96 AS=7.54 PD=54.96 PS=59.54
+XNREP1 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP2 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP3 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP4 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP5 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP6 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP7 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP8 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP9 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP10 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP11 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP12 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP13 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP14 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP15 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP16 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP17 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP18 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP19 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP20 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP21 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP22 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP23 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP24 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
 * one unit of the setpoint chain
 XRREP1 vdd replica vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 

@@ -8,12 +8,13 @@ XM1 dp gp inp vss sky130_fd_pr__nfet_01v8 L=0.15 W=112 nf=56 AD=16.24 AS=16.82 P
 XM2 dn gn inn vss sky130_fd_pr__nfet_01v8 L=0.15 W=112 nf=56 AD=16.24 AS=16.82 PD=128.24 PS=132.82
 
 * feedback, drain to own source
-* 169 fF, the matched value at 1.3 GHz from the simulated Rout, Co and gate divider, in two units
-* a side for the common-centroid array. Bottom plate on the source, where the wide metal is.
-XCF1A dp inp sky130_fd_pr__cap_mim_m3_1 W=6.35 L=6.35
-XCF1B dp inp sky130_fd_pr__cap_mim_m3_1 W=6.35 L=6.35
-XCF2A dn inn sky130_fd_pr__cap_mim_m3_1 W=6.35 L=6.35
-XCF2B dn inn sky130_fd_pr__cap_mim_m3_1 W=6.35 L=6.35
+* The match at 1.3 GHz from the simulated Rout, Co and gate divider asks for 169 fF. The drawn
+* core adds 19 fF from drain to its own source, so the MIMs give 149 fF, in two units a side for
+* the common-centroid array. Bottom plate on the source, where the wide metal is.
+XCF1A dp inp sky130_fd_pr__cap_mim_m3_1 W=5.95 L=5.95
+XCF1B dp inp sky130_fd_pr__cap_mim_m3_1 W=5.95 L=5.95
+XCF2A dn inn sky130_fd_pr__cap_mim_m3_1 W=5.95 L=5.95
+XCF2B dn inn sky130_fd_pr__cap_mim_m3_1 W=5.95 L=5.95
 
 * source shunt
 * Cgs across the cross-coupling, Csb and the Cc bottom plate already give the source 0.88 pF of

@@ -3,10 +3,11 @@
 .subckt lna_cross inp inn gp gn vbcg vss
 
 * gate cross-coupling
-* 2 pF against about 0.4 pF of Cgs and Miller Cgd keeps the gate swing near 0.85 of the ideal
-* two times; the bottom plate sits on the source, where it adds to CP
-XCC1 gp inn sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
-XCC2 gn inp sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+* 4 pF against about 0.6 pF of Cgs and Miller Cgd keeps the gate swing near 0.85 of the ideal
+* two times. At 2 pF the divider was 0.75 and the noise figure 0.09 dB higher at ss_hot. The
+* bottom plate sits on the source, where it adds to CP.
+XCC1 gp inn sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
+XCC2 gn inp sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
 
 * gate bias
 * 21 kohm: its noise current into the floating gate node is negligible in band

@@ -15,9 +15,9 @@ RGN gn gcn 2.73
 
 * wire loads of the blocks that stay schematic
 .subckt lna_wires inp inn dp dn outp outn vss
-* sources: Cc bottom plate 30 fF, wiring to lna_cross 5 fF
-Cinp inp vss 35f
-Cinn inn vss 35f
+* sources: Cc bottom plate 60 fF, wiring to lna_cross 5 fF
+Cinp inp vss 65f
+Cinn inn vss 65f
 * drains: the follower coupling capacitors' bottom plates 5 fF
 Cdp dp vss 5f
 Cdn dn vss 5f
