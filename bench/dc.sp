@@ -83,7 +83,7 @@ let ifollower = 1e3 * (@m.xdut.xsf.xsp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xs
 meas tran pair_ma avg ipair from=7u to=8u
 meas tran replica_ma avg ireplica from=7u to=8u
 meas tran follower_ma avg ifollower from=7u to=8u
-let pair_ratio = pair_ma / (2.3333 * replica_ma)
+let pair_ratio = pair_ma / (2.1667 * replica_ma)
 print load_drop_v pair_ratio
 .endc
 .end

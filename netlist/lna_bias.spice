@@ -99,7 +99,7 @@ XRSET7 setchain6 setchain7 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 XRSET8 setchain7 setpoint vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 
 * replica of M1
-* 24 fingers of 2 um at the pair's density, 3/7 of M1, written finger by finger as the drawn pair
+* 24 fingers of 2 um at the pair's density, 6/13 of M1, written finger by finger as the drawn pair
 * is extracted: the kit scales its corner threshold shift with each device's width, and one
 * 48 um device ran 6 percent more current than the extracted pair's fingers at ss_hot. Its threshold mismatch moves the pair
 * current by 0.9 percent per mV, so it gets the area that the first 1/16 replica lacked (7 percent

@@ -157,10 +157,10 @@ class Point:
 def replica_fingers():
     """Finger count of the pair's replica XNREP in lna_bias."""
     bias = (ROOT / "netlist/lna_bias.spice").read_text()
-    found = re.search(r"^XNREP .* nf=(\d+)", bias, re.M)
-    if not found:
+    fingers = [int(nf) for nf in re.findall(r"^XNREP\d* .* nf=(\d+)", bias, re.M)]
+    if not fingers:
         raise SystemExit("sweep: no XNREP with nf= in netlist/lna_bias.spice")
-    return int(found[1])
+    return sum(fingers)
 
 
 def substitute(text, pattern, replacement, count):

@@ -86,6 +86,12 @@ res_high_po that carries a loop-derived current. The window stays narrow at ss_h
 of VSD against a VDSsat of 0.112 V (operating point of the whole amplifier, scratch deck, ss_hot).
 Every row holds there, but the follower bias has no margin left for a lower supply.
 
+The follower gate bias now stands on 9.5 kohm instead of 11 kohm (XRFOL1 and XRFOL2 at L = 19),
+which moved vbsf down by 40 mV at ss_hot. The transient operating point at ss_hot then gave XPFOL
+64 mV above its VDSsat and the sinks 58 mV above theirs (51 mV once the sinks were raised by 10
+percent for noise). A row of our own holds the follower current within 15 percent of its design
+value over ten seeds at ss_hot.
+
 ## Start-up mismatch row not measured
 
 The startup bench printed 0 us in all ten mismatch samples, because the loop settles before the
@@ -94,14 +100,69 @@ measurement now prints the settled pair current (final_ma) beside the time, and 
 
 ## Pair current spreads over mismatch
 
-The settled pair current of that start-up run spread from 1.41 to 1.95 mA over the ten samples at
-tt, against 1.74 mA without mismatch (`signoff run signoff/lna.toml`, 2026-12-23, startup bench,
-post.log of each sample). The likely cause is the constant-gm core: its reference devices are
-single 2 um fingers at L = 0.15, so their threshold mismatch (a few mV) is a large part of the
-71 mV that RB drops, and the 3-finger replica of M1 adds its own. No row misses with it (gain over
-mismatch 17.84 dB at worst, S11 -15.13 dB), so the first cut keeps it. The remedy, larger loop
-devices and replica at the same current density, costs loop current and is left to the corner
-and mismatch work, where the noise figure over mismatch is also to be looked at.
+The settled pair current of the first cut spread from 0.70 to 0.92 mA over ten seeds at ss_hot
+(sigma 7.7 percent of the mean) and 0.71 to 0.97 mA at tt (9 percent), with the noise figure at
+ss_hot moving over 3.56 to 3.95 dB (`signoff sim signoff/lna.toml dc noise --corner C`, ten
+seeds, schematic). The dc bench now prints the pair, replica and follower currents in mA, and a
+row of our own holds the spread (sigma over mean) to 4 percent at tt and ss_hot.
+
+To see where it came from, a scratch copy of the dc deck at ss_hot shifted each bias device's
+threshold by 2 mV (the BSIM4 instance parameter delvto) and read the pair current. Per mV, in
+percent of the pair current: XPDEG 2.2, XNREF 1.2, XNDEG 1.1, XPREF 1.2, XPSET 1.1, XNMIR and
+XNSET 0.9, the replica XNREP 0.9, and the two amplifiers' inputs 0.1 each. The kit's threshold
+mismatch is 3.36 mV um over the root of the area for nfet_01v8 and 5.86 mV um for pfet_01v8,
+raised by up to 1.4 times at L = 0.15 (models_global.spice and the device subcircuits of the
+kit). The single-finger reference devices and the 3-finger replica were therefore the largest
+terms. Each attempt below was run with the dc bench over ten seeds at tt and ss_hot.
+
+1. Loop devices four times the area at the same W/L (XNREF and XNDEG at L = 0.6, the mirror pfets
+   at L = 0.5, XNMIR and XNSET at L = 2) and the replica at 12 fingers: 5.2 percent at tt and 4.6
+   percent at ss_hot.
+2. The replica at 24 fingers (N = 2, 0.37 mA more supply current) and RB units of twice the width:
+   3.5 and 3.1 percent.
+3. XNREF and XNDEG at L = 1.2 and the mirror pfets at L = 1 (16 times the first area): 2.6 and 2.3
+   percent. The pair current moved by 1 percent at tt against the first cut and by up to 10
+   percent at ss_cold, because the long loop devices track the short pair less exactly; RB was
+   set again for 0.86 mA at tt.
+
+The bias's extra supply current is the replica's, 0.37 mA, or 0.67 mW. With the pair re-centred
+and the core extracted, the spread is 2.8 percent at ss_hot (`signoff run signoff/lna.toml`, see
+the README for the run).
+
+## Equalizer loop with too little phase margin
+
+The loop bench showed the drain equalizer of the constant-gm loop at 33 to 40 degrees of phase
+margin on the first cut (9.9 dB of gain margin at ss_cold), below the 45 degrees of our own row.
+After the mirror pfets were made long for matching they put about 8 pF on pgate, and the
+degenerated drain is a high-impedance node, so the loop had two low poles and only 16 to 19
+degrees. Two changes were tried with the loop bench at the four corners:
+
+1. A larger tail for the amplifier (two L = 1.2 fingers off the reference gate, near 9 uA):
+   29 to 36 degrees, worse, because the unity-gain frequency rose toward the second pole.
+2. A 0.8 pF Miller capacitor (XCMILLER) from pgate to the degenerated drain, across XPDEG, with
+   the amplifier's tail left at one short finger (about 2 uA): 61 to 79 degrees and 19 to 25 dB.
+
+The loop bench breaks the loop at pgate with XCMILLER on the mirror side of the break, because
+otherwise the capacitor closes a second loop around the amplifier that the break does not open.
+
+## Start-up circuit left on at fast transistors, high passives and -40 C
+
+At the crossing ff, 1.98 V, -40 C with high passives (`make crossings`), the trim codes all gave
+the same pair current (0.874 mA) and the equalizer loop showed -4 degrees of phase margin. A
+transient operating point showed the start-up kick node at 0.78 V and XSKICK sinking 10.8 uA from
+pgate: XSSENSE (one finger of 1 um at L = 0.5) could not pull the kick node down against the
+pull-up at that corner, so the start-up current kept the equalizer railed. XSSENSE is now four
+times wider, which leaves the kick node at 14 mV there, and every bench row holds at all five
+crossings.
+
+## Start-up pull-up in a failing model bin
+
+XSPULL was one pfet of W = 0.42 and L = 20. With the model check on (no ng_nomodcheck), a one-device
+deck of that geometry stops at ss with "Pclm = -0.00102272 is not positive"; L = 2, 4, 5 and 8 at
+W = 0.42 pass at tt, ss and ff, while W = 1 and L = 8 fails at ss as well. The pull-up is now four
+L = 5 devices in series. The dc bench of the whole amplifier, copied from a signoff run folder
+with a .spiceinit that sets only ngbehavior and the thread count, ran without error at tt, ss_hot,
+ss_cold and ff_cold, and gave the same figures as with the check off.
 
 ## Constant-gm loop moved 38 percent with the supply
 
