@@ -79,20 +79,33 @@ netlist/lna_cg.spice and netlist/lna_load.spice. The picture below is generated 
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-From the bottom, the core holds the source lines, the gate lines, the pair, the drain lines, the
-load rows, the vdd bus, the Cf array and the CP array, all inside one substrate guard ring on vss.
-Each side of the pair is split into four units of 12 fingers placed as ABBA BAAB with a shorted
-dummy at each end, which is a common centroid and also the mirror image of p into n about the
-vertical axis. Every pair of p and n lines that crosses the axis swaps tracks there, so both nets
-run the same length. The Cf and CP arrays are 2 x 2 cross-quads of 4 x 1.9 um units with shorted
-dummy columns, and the loads are two rows of two 400 ohm units, the p chain changing column from
-row to row. Metal4 spines just outside the Cf array join the drain lines to the Cf top plates, and
-metal3 spines at the edges join the source pieces. The load units lie on the substrate, so their
-body terminal in lna_load is vss.
+From the bottom, the core holds the lower row's source and gate lines, the lower pair row, the
+drain channel, the upper pair row (drawn upside down), its source and gate lines, the Cf array, the
+load rows, the vdd bus and the CP array, all inside one substrate guard ring on vss. Each side of
+the pair is split into four units of 14 fingers in two rows of four with a shorted dummy at each
+row end. The units form a cross-quad of unit pairs: p holds the lower left and the upper right, n
+the other two, which is a common centroid and also the mirror image of p into n about the vertical
+axis. Every pair of p and n lines that crosses the axis swaps tracks there, so both nets run the
+same length.
+
+The drains carry the costly wiring, so they are kept short, narrow and high. Each row faces its
+drains into the channel between the rows, where each half holds one p and one n track on metal4
+(0.3 um) with a tap row on vss between them. The tap row also keeps the upper row within the
+15 um that LU.2 allows. The drains swap tracks on the axis and rise there on metal4, 1.6 um to
+either side, through the gap of the upper row into the Cf array. Each drain takes its lower Cf
+unit below the array and its upper unit in the array's gap, where n jumps under p on metal3 half
+way between the rows (metal3 must keep 1.34 um from a MIM plate). The upper Cf units feed the loads
+above them. The sources carry the wide metal: the lower row's sources run to metal3 lines below it,
+the upper row's to metal4 lines above it, and metal3 spines at the edges join the pieces. The upper
+row's gates leave at the row ends and come down outside the dummies to the lower gate lines.
+
+The Cf and CP arrays are 2 x 2 cross-quads with shorted dummy columns, and the loads are two rows
+of two units, the p chain changing column from row to row. The load units lie on the substrate,
+so their body terminal in lna_load is vss.
 
 | Pin | Where |
 |---|---|
-| dp, dn | left and right edges, metal4 |
+| dp, dn | above the upper Cf units, left and right, metal4 |
 | inp, inn | bottom edge, left and right, metal3 |
 | gp, gn | bottom edge on the axis, metal2 |
 | vdd | left edge, metal2 (the bus reaches both edges) |
@@ -103,23 +116,32 @@ contact head. The gate resistance in netlist/lna_parasitics.spice is computed fr
 
 signoff/core.toml signs the core off on its own: Magic's and the KLayout deck's DRC, LVS, and S11
 from the whole amplifier's sp deck with the extracted core and every other block as its schematic.
-The figures below are from `signoff run signoff/core.toml` of 2026-12-23 (extracted layout; the
-schematic wire loads of the core, Xcorewires, were still in netlist/lna.spice and count twice).
+The figures below are from `signoff run signoff/core.toml` of 2026-12-23 (extracted layout).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S11, highest over 0.8-1.8 GHz (dB) | at most -7 | -14.01 | -13.72 | -14.29 | -12.63 |
+| S11, highest over 0.8-1.8 GHz (dB) | at most -7 | -16.13 | -11.54 | -12.12 | -18.65 |
 
-The same run gives an area of 4077 um^2 (lna_core.area_um2) and 214.7 fF of extracted wiring
-capacitance in all (lna_core.wiring_fF).
+The same run gives an area of 3638 um^2 (lna_core.area_um2) and 223.1 fF of extracted wiring
+capacitance in all (lna_core.wiring_fF). The extracted coupling of each side, summed by net pair
+from that run's netlist, is below.
 
-The drain wiring is larger than the schematic estimate. The extracted core has 11.1 fF from each
-drain to its own source (in parallel with Cf), 10.1 fF to vss, 7.4 fF between dp and dn and 5.9 fF
-to its own gate, mostly from the 75 um drain lines of the single pair row and the fingers' own
-metal. With the extracted core in place of the schematic core and its wire loads, the noise
-bench gives 2.96 dB at tt and 3.98 dB at ss_hot, and the ac bench a lowest gain of 17.69 dB at tt
-and 16.38 dB at ss_hot (scratch configuration of `signoff sim`, no mismatch), against 2.81, 3.69,
-18.75 and 17.86 dB on the schematic.
+| Nets | fF |
+|---|---|
+| drain to own source (in parallel with Cf) | 19.5 |
+| drain to vss | 5.6 |
+| dp to dn | 3.9 |
+| drain to own gate | 6.9 |
+| inp to inn | 17.0 |
+| source to vss | 30.5 |
+| gate to vss | 17.4 |
+| gp to gn | 2.7 |
+| gate to own source | 10.2 |
+
+About 10 fF of the drain to own source coupling and nearly all of the drain to own gate coupling
+sit in the fingers' own contacts and metal, so the wiring can't remove them. With the extracted
+core, `signoff sim signoff/lna.toml ac noise --samples 0` gives a noise figure of 2.99 dB at tt and
+4.10 dB at ss_hot, and a lowest gain of 15.04 dB at tt and 13.02 dB at ss_hot.
 
 ## Tools
 
