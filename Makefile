@@ -21,8 +21,8 @@ tables:
 sizing: tables
 	$(PYTHON) -m sizing.size build/gmid
 
-# every bench at the typical corner, mismatch rows left out
-bench:
+# every bench at the typical corner with the core extracted, mismatch rows left out
+bench: layout
 	signoff sim signoff/lna.toml $(BENCHES) --corner tt --samples 0
 
 # matched design points over the gm boost, into doc/design_sweep.md
@@ -30,7 +30,7 @@ sweep:
 	$(PYTHON) -m sweep.sweep
 
 # the crossings that CI leaves out, every bench once at each (results in doc/crossings.md)
-crossings:
+crossings: layout
 	@for corner in ff_hot_low_lowres ss_cold_lowres ss_hot_lowres ff_cold_highres ff_hot_highres; do \
 		signoff sim bench/crossings.toml $(BENCHES) --corner $$corner --samples 0 || exit 1; done
 

@@ -5,9 +5,13 @@ The plan was reviewed before any design work by reviewers who had only the speci
 the plan. They worked concrete cases by hand from eqs. (6), (9), (10), (12) and (14) of Ito,
 Okada and Matsuzawa, "A 0.8-1.8 GHz Wideband Low Noise Amplifier with Capacitive Feedback", and
 from the kit's model files. A second reading of the plan against the specification added SR1 and
-SR2. Every finding below changed the plan, and the last column names the row, bench or run that
-now covers it. Rows named as ``spec:ROW`` are rows of ``signoff/lna.toml`` (the locked limits and
-the project's own rows); ``crossing:ROW`` rows are in ``signoff/lna_crossings.toml``.
+SR2. The first cut was then reviewed from simulation (R1 to R8), with the project's benches and
+independent ones that agreed within 0.01 dB, and the revised plan once more by reading and hand
+calculation (C1 to C5). Every finding below changed the plan, and the last column names the row,
+bench or run that now covers it. Rows named as ``spec:ROW`` are rows of ``signoff/lna.toml``
+(the locked limits and the project's own rows), ``crossing:ROW`` rows are in
+``signoff/lna_crossings.toml`` and ``core:ROW`` rows in ``signoff/core.toml``. Figures in the last two groups come from ``signoff run`` of 2026-12-23 with
+the core extracted, unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +29,8 @@ the project's own rows); ``crossing:ROW`` rows are in ``signoff/lna_crossings.to
      - high
      - The budget is closed at ss_hot and 1.8 GHz. The noise bench takes the source at 290 K
        at every corner (noiseless port resistor, F = 1 + inoise^2 / (4 k 290 K RS)).
-     - spec:nf at ss_hot (noise bench); the extracted figure is added when the core is drawn
+     - spec:nf at ss_hot (noise bench): 3.88 dB with the core extracted, 3.60 dB with the same
+       core as a schematic without wiring (2026-12-23)
    * - DR2
      - Under the 0.9 V drop a gm boost of 1.5 lowers Rout and raises the load term, so the
        paper's boost is not the optimum.
@@ -39,8 +44,8 @@ the project's own rows); ``crossing:ROW`` rows are in ``signoff/lna_crossings.to
      - gm follows 1/RB, so the match moves with the resistor corner: S11 near -6.8 dB at
        ss_hot and 1.8 GHz.
      - high
-     - The match is centred for the passive corners. CP was cut to a 34 fF trim once the device
-       capacitances and the choke were counted, which also helps noise at 1.8 GHz.
+     - The match is centred for the passive corners. CP is sized from the input admittance with
+       the device capacitances and the choke counted (a 6 fF trim at the re-centred point).
      - spec:s11 at every corner; spec:s11_mismatch
    * - DR4
      - The load drop is (gm RL) / (gm/ID) and rises when hot: 0.86 to 0.90 V at ss_hot and
@@ -54,7 +59,7 @@ the project's own rows); ``crossing:ROW`` rows are in ``signoff/lna_crossings.to
        the benches biased the pair unlike silicon.
      - medium
      - The choke holds Q = 15 across the band with its series loss bypassed at DC and 1 ohm of
-       DC resistance. The dc bench prints the pair current over 16 times the replica current.
+       DC resistance. The dc bench prints the pair current over N times the replica current.
        The replica's own drain voltage turned out to matter more than the choke (see the design
        failures), and the replica now copies the pair's drain voltage.
      - spec:pair_ratio (0.9 to 1.1)
@@ -94,12 +99,11 @@ the project's own rows); ``crossing:ROW`` rows are in ``signoff/lna_crossings.to
      - With no gate resistance in any simulated netlist, an extracted 3.98 dB would pass while
        the budgeted gate resistance makes it 4.08 dB.
      - medium
-     - A noisy 2.7 ohm resistor at each gate of the pair in lna_cg, from 48 fingers of
-       2 um x 0.15 um poly (48.2 ohm/sq) contacted at both ends (152 ohm per licon). At ss_hot
-       it adds 0.015 to F (3.657 to 3.685 dB, noise bench with the resistors set to 1 mohm and
-       at 2.7 ohm, schematic). It must stay when the extracted core is substituted,
-       which is listed with the layout.
-     - spec:nf (noise bench); pending item layout
+     - A noisy resistor at each gate of the pair, computed from the fingers and contacts. It
+       first sat in lna_cg (2.7 ohm, 3.657 to 3.685 dB at ss_hot on the schematic), and now
+       sits in the parasitic file between the core and lna_cross (R3), so that it stays with
+       the extracted core.
+     - spec:nf (noise bench); R3
    * - SR2
      - The locked corners pair slow transistors with high resistors only. Slow transistors at
        85 C with low resistors raise gm by about 1.4 while gm RL stays fixed, gm/ID falls, and
@@ -109,3 +113,89 @@ the project's own rows); ``crossing:ROW`` rows are in ``signoff/lna_crossings.to
        with the load-drop row, run in CI. The first cut is sized for it: 0.827 V there against
        0.776 V at ss_hot (``signoff run`` of both configurations, 2026-12-23, schematic).
      - crossing:load_drop_slow_lowres_hot
+   * - R1
+     - Ten seeds at ss_hot spread the pair current 0.70 to 0.92 mA (sigma 7.8 percent), the noise
+       figure 3.56 to 3.95 dB and the drop up to 0.870 V. The replica was three 2 um fingers and
+       the loop devices single fingers.
+     - high
+     - The constant-gm devices are long and wide (L = 1.2, 16 times the area), the mirror pfets
+       L = 1, and the replica 24 fingers (0.67 mW more). Spread 2.9 percent at tt and 2.5 at
+       ss_hot; noise figure over the seeds 3.84 to 3.96 dB; drop at most 0.784 V.
+     - spec:pair_current_spread (tt, ss_hot); spec:nf_mismatch; spec:load_drop_mismatch
+   * - R2
+     - The first cut sat below the noise optimum, and Cf cost noise there.
+     - high
+     - ``make sweep`` writes the table of matched points (doc/design_sweep.md). The design is
+       re-centred at the boost of 1.3 (52 fingers, Cf from the match less the drawn
+       drain-source coupling). Extracted: 3.88 dB at ss_hot, 2.89 dB at tt.
+     - ``make sweep``; spec:nf; spec:nf_mismatch
+   * - R3
+     - The gate-resistance estimate sat inside lna_cg, and LVS refuses ideal elements.
+     - high
+     - The gates are ports of the core, Cc and the gate bias form lna_cross, and the estimate
+       (2.94 ohm, from the drawn fingers) sits in netlist/lna_parasitics.spice between them. It
+       costs 0.035 dB at ss_hot (3.848 dB with 1 mohm, 3.883 dB with the estimate, noise bench,
+       extracted core).
+     - core:lvs; the noise runs in the design failures
+   * - R4
+     - No bench showed the margins of the bias's two feedback amplifiers; a supply step rang vbcg
+       at ff_cold.
+     - medium
+     - The loop bench opens each loop by Tian's method on a copy of the cells. The equalizer
+       needed a Miller capacitor. Phase margin 61 degrees and gain margin 19 dB at worst
+       (ff_cold).
+     - spec:loop_pm_replica, loop_gm_replica, loop_pm_equalizer, loop_gm_equalizer
+   * - R5
+     - Nothing stepped the trim, so a dead or non-monotonic code would pass.
+     - medium
+     - The trim bench starts the amplifier at each code from a supply ramp. Smallest step
+       0.037 mA (ss_cold), range 0.27 to 0.40 mA over the corners.
+     - spec:trim_monotonic
+   * - R6
+     - The follower feed pfet had 2 mV over its VDSsat at ss_hot.
+     - medium
+     - The follower gate bias resistor is 14 percent lower, which gives XPFOL 64 mV and the sinks
+       51 mV at ss_hot. Follower current 1.90 to 1.98 mA over ten seeds at ss_hot.
+     - spec:follower_current
+   * - R7
+     - The start-up pull-up fell in a model bin that fails ngspice's model check at ss.
+     - low
+     - Four L = 5 devices in series. The dc bench ran with the check on at the four corners.
+     - the run recorded in the design failures
+   * - R8
+     - Three crossings were unrun or unnamed.
+     - medium
+     - ``make crossings`` runs every bench at five crossings (doc/crossings.md). It found the
+       start-up circuit left on at ff, -40 C, high passives, which was mended. The slow, hot,
+       low-passive drop stays a row in CI.
+     - doc/crossings.md; crossing:load_drop_slow_lowres_hot
+   * - C1
+     - A rule that only asked for the lowest noise figure with S11 of -10 dB would drive Cf to
+       zero, and S11 was to be swept at two corners only.
+     - high
+     - Only matched points are candidates, Cf never under eq. (10), S11 at all four corners;
+       the points without Cf and the plain stage stay in the table for comparison.
+     - doc/design_sweep.md; spec:s11; spec:s11_mismatch
+   * - C2
+     - Buying a 2.5 percent spread with current would push the power past 16 mW.
+     - high
+     - The target is 4 percent, reached by area; the bias costs 0.67 mW more. Power 12.14 mW at
+       tt.
+     - spec:pair_current_spread; spec:power
+   * - C3
+     - A model fault patched into lna_cg would leave the extracted core as it was.
+     - medium
+     - The model fault will sit in a block that stays schematic (lna_cross).
+     - the model fault, with the model (pending)
+   * - C4
+     - A core S11 bench with a fixed pair current would not let gm follow RB.
+     - medium
+     - core_sp is the whole amplifier's sp deck with only the core extracted. S11 -17.17,
+       -13.16, -14.14 and -18.13 dB at tt, ss_hot, ss_cold and ff_cold.
+     - core:s11
+   * - C5
+     - A layout fault that only adds drain wiring moves no row.
+     - low
+     - The planted slip returns one Cf unit a side to the opposite source in the layout script,
+       which LVS refuses.
+     - core:lvs under tests/faults/cf_opposite_source.patch

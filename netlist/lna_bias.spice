@@ -72,7 +72,7 @@ XSPULL1 kick vss pull1 vdd sky130_fd_pr__pfet_01v8 L=5 W=0.42 nf=1 AD=0.1218 AS=
 XSPULL2 pull1 vss pull2 vdd sky130_fd_pr__pfet_01v8 L=5 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XSPULL3 pull2 vss pull3 vdd sky130_fd_pr__pfet_01v8 L=5 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XSPULL4 pull3 vss vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* outweighs XSPULL once reference is near its working level
+* four times one finger, so that it outweighs the pull-up at every corner once reference is up
 XSSENSE kick reference vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 AD=0.58 AS=1.16 PD=4.58 PS=9.16
 * small; the loop runs before even a 1 us ramp ends
 XSKICK pgate kick vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58

@@ -17,58 +17,94 @@ Feedback" (Ito, Okada and Matsuzawa, sections II and III).
              off-chip (bench models)         |  hard IP "lna"
                                              |
  100 ohm   +--------+    inp   +------------------------------+  dp  +-----------+  outp   4 kohm
- port ---->| ideal  |---+----->| lna_cg: M1 M2 cross-coupled  |----->| lna_sf    |------> || Cmix
-           | balun  |   |  inn |  by Cc, feedback Cf, shunt CP |  dn  | AC-coupled|  outn   (mixer)
-           +--------+---|----->|  gate bias Rg from vbcg      |----->| lvt       |------>
+ port ---->| ideal  |---+----->| lna_cg: M1 M2, feedback Cf,  |----->| lna_sf    |------> || Cmix
+           | balun  |   |  inn |  shunt CP; gates on gp, gn   |  dn  | AC-coupled|  outn   (mixer)
+           +--------+---|----->|  lna_load: RL to vdd         |----->| lvt       |------>
                         |      +------------------------------+      | followers |
-                 Lchoke | x2          |  lna_load: RL to vdd  |      +-----------+
-                 (Q 15) to vss        +-----------------------+          ^    ^
-                                      lna_core (to be drawn)             |    |
-                                             ^ vbcg                 vbsf |    | vnsf
-                                      +------+----------------------------+----+--+
+                 Lchoke | x2     lna_core (drawn)   | gp gn          +-----------+
+                 (Q 15) to vss                      | gate resistance     ^    ^
+                                +-------------------+----------+ (lna_parasitics)
+                                | lna_cross: Cc to the opposite|          |    |
+                                | source, gate bias from vbcg  |          |    |
+                                +--------------+---------------+          |    |
+                                               ^ vbcg                vbsf |    | vnsf
+                                      +--------+--------------------------+----+--+
                             trim[2:0] | lna_bias: constant-gm, start-up, 3-bit trim |
                                       +---------------------------------------------+
 ```
+
+The kit's MOS model has no gate resistance, so the pair's is an estimate from the drawn fingers
+and contacts, placed in the top level's parasitic file (netlist/lna_parasitics.spice) between the
+core's gate pins and lna_cross. It can't sit inside the drawn core, because LVS refuses ideal
+elements. The same file holds the estimated wire loads and MIM bottom plates of the blocks that
+stay schematic.
 
 | Pin | Function |
 |---|---|
 | vdd, vss | supply, 1.62 to 1.98 V |
 | inp, inn | RF input: the sources of the pair, returned to vss through off-chip chokes |
 | outp, outn | RF output: the follower outputs into the mixer input |
-| trim2, trim1, trim0 | bias trim, binary, tied to vdd or vss; mid-scale is 100, about 4 percent of gm a step (10.4 to 13.9 mS over the eight codes at tt: schematic, scratch operating-point deck of the whole amplifier, 2026-12-23) |
+| trim2, trim1, trim0 | bias trim, binary, tied to vdd or vss; mid-scale is 100, about 6 percent of the pair current a step (0.72 to 1.10 mA over the eight codes at tt, trim bench) |
+
+## Design point
+
+The pair has 52 fingers of 2 um a side at 0.93 mA (gm about 13 mS, a boost 2 gm RS of 1.3), with
+RL of 740 ohm, Cf of 146 fF (128 fF of MIM and 17 fF of drawn drain-source coupling) and a 6 fF
+CP trim. It was chosen by `make sweep` (doc/design_sweep.md), which builds a matched point for
+each boost from 1.0 to 1.6 at the same drop, with Cf and CP from eqs. (9) and (10) at 1.3 GHz and
+the simulated Rout, Co and gate divider, and keeps the one with the lowest noise figure at ss_hot
+over ten mismatch seeds that holds S11 at -10 dB at every corner. The table also holds each boost
+without Cf and the plain cross-coupled stage at the same drop, for comparison only. Without Cf
+the schematic reads 0.2 to 0.4 dB less noise and 3 to 5 dB more gain, but it is no longer matched
+at the high boosts, where S11 rises above -10 dB at ff_cold.
 
 ## Results
 
-Every figure below comes from the schematic: ngspice with the kit's models, junction areas on
-every transistor, and estimated wire loads, MIM bottom plates and the pair's gate resistance (netlist/lna_parasitics.spice). None
-comes from an extracted layout, because this configuration still simulates the core's schematic
-(the drawn core has its own sign-off, below), and none from the model, which
-is not written yet. The run that made them is `signoff run signoff/lna.toml` of 2026-12-23 (trim
-at 100), except the crossing, from `signoff run signoff/lna_crossings.toml` of the same day.
+Every figure below comes from `signoff run signoff/lna.toml` of 2026-12-23 (trim at 100) with the
+core extracted from its layout (Magic, capacitance only) and lna_cross, lna_sf and lna_bias as
+their schematics, with junction areas on every transistor, the estimated wire loads of the
+schematic blocks and the gate-resistance estimate. None comes from the model, which is not
+written yet.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain, lowest over 0.8-1.8 GHz (dB) | at least 11 | 18.75 | 17.88 | 18.58 | 19.51 |
-| gain at 1.2 GHz (dB) | spread at most 2 (stretch) | 19.73 | 19.26 | 19.86 | 20.20 |
-| noise figure, highest over the band (dB) | at most 4.0 | 2.81 | 3.69 | 2.32 | 2.10 |
-| S11, highest over the band (dB) | at most -7 | -15.83 | -15.37 | -15.99 | -14.75 |
-| Rollett K, lowest over 0.1-10 GHz | above 1 | 38.0 | 39.0 | 38.7 | 39.8 |
-| \|delta\|, highest over 0.1-10 GHz | at most 1 | 0.196 | 0.242 | 0.220 | 0.160 |
+| gain, lowest over 0.8-1.8 GHz (dB) | at least 11 | 15.97 | 14.28 | 14.69 | 17.75 |
+| gain at 1.2 GHz (dB) | spread at most 2 (stretch) | 18.05 | 16.79 | 17.16 | 19.37 |
+| noise figure, highest over the band (dB) | at most 4.0 | 2.89 | 3.88 | 2.50 | 1.98 |
+| S11, highest over the band (dB) | at most -7 | -17.17 | -13.16 | -14.14 | -18.13 |
+| Rollett K, lowest over 0.1-10 GHz | above 1 | 24.5 | 23.9 | 23.2 | 26.0 |
+| \|delta\|, highest over 0.1-10 GHz | at most 1 | 0.279 | 0.326 | 0.315 | 0.234 |
 | start-up after a 10 us ramp (us) | at most 2 | 0 | 0 | 0 | 0 |
-| load drop, larger side (V) | at most 0.9 | 0.697 | 0.776 | 0.626 | 0.588 |
-| pair current over 16 x replica | 0.9 to 1.1 (own row) | 1.006 | 1.029 | 1.029 | 0.972 |
-| supply power (mW) | at most 16, at tt | 10.72 | | | |
-| transient tone gain at 1.2 GHz from start-up (dB) | at least 11 | 19.73 | 19.25 | 19.86 | 20.19 |
+| load drop, larger side (V) | at most 0.9 | 0.687 | 0.750 | 0.565 | 0.614 |
+| supply power (mW) | at most 16, at tt | 12.14 | | | |
+| transient tone gain at 1.2 GHz from start-up (dB) | at least 11 | 18.04 | 16.78 | 17.14 | 19.36 |
+| pair current over 52/24 x replica | 0.9 to 1.1 (own row) | 1.005 | 1.010 | 1.003 | 0.997 |
+| replica loop, phase / gain margin | 45 deg / 10 dB (own rows) | 80.9 / 21.8 | 86.3 / 24.9 | 87.3 / 23.8 | 73.8 / 19.1 |
+| equalizer loop, phase / gain margin | 45 deg / 10 dB (own rows) | 65.8 / 19.8 | 68.9 / 20.3 | 78.8 / 24.9 | 61.2 / 19.3 |
+| trim, smallest step (mA) | above 0 (own row) | 0.051 | 0.047 | 0.037 | 0.054 |
 | IIP3 at 0.8 GHz (dBm) | at least -12, on the model | open: no model yet | | | |
 | model against transistors at 1.2 GHz (dB) | at most 1 | open: no model yet | | | |
 
-Mismatch, ten fixed seeds at tt: gain 17.84 to 19.18 dB, S11 -16.33 to -15.13 dB, start-up 0 us in
-every sample. The gain spread at 1.2 GHz over the corners is 0.94 dB. Slow transistors with low
-passives at 85 C (a crossing the locked corners leave out) give a load drop of 0.827 V.
+Ten fixed mismatch seeds, same run:
 
-What is not built yet, and every row not met, stands in signoff/pending with its best figure: the
-Python model and its two rows, the extracted core in the whole amplifier's rows, the model fault,
-the other crossings and the datasheet.
+| Figure | Limit | tt | ss_hot |
+|---|---|---|---|
+| gain, lowest (dB) | at least 11 | 15.71 to 16.14 | |
+| S11, highest (dB) | at most -7 | -17.46 to -16.81 | |
+| start-up (us) | at most 2 | 0 in every seed | |
+| noise figure, highest (dB) | at most 4.0 | | 3.84 to 3.96 |
+| load drop (V) | at most 0.9 | | 0.735 to 0.784 |
+| pair current spread, sigma over mean | at most 0.04 (own row) | 0.029 | 0.025 |
+| follower current (mA) | 1.73 to 2.35 (own row) | | 1.90 to 1.98 |
+
+The gain at 1.2 GHz spreads 2.57 dB over the corners, which misses the 2 dB stretch goal (printed,
+not gating). The noise figure at tt meets the 3.0 dB stretch row. Slow transistors with low
+passives at 85 C, a crossing that the locked corners leave out, give a load drop of 0.806 V
+(`signoff run signoff/lna_crossings.toml`, same day, extracted core). The other crossings were run
+once with `make crossings` and are recorded in doc/crossings.md; every row held there.
+
+What is not built yet stands in signoff/pending: the Python model with its two rows, the model
+fault and the datasheet.
 
 ## Drawn core
 
@@ -82,7 +118,7 @@ netlist/lna_cg.spice and netlist/lna_load.spice. The picture below is generated 
 From the bottom, the core holds the lower row's source and gate lines, the lower pair row, the
 drain channel, the upper pair row (drawn upside down), its source and gate lines, the Cf array, the
 load rows, the vdd bus and the CP array, all inside one substrate guard ring on vss. Each side of
-the pair is split into four units of 14 fingers in two rows of four with a shorted dummy at each
+the pair is split into four units of 13 fingers in two rows of four with a shorted dummy at each
 row end. The units form a cross-quad of unit pairs: p holds the lower left and the upper right, n
 the other two, which is a common centroid and also the mirror image of p into n about the vertical
 axis. Every pair of p and n lines that crosses the axis swaps tracks there, so both nets run the
@@ -120,36 +156,38 @@ The figures below are from `signoff run signoff/core.toml` of 2026-12-23 (extrac
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S11, highest over 0.8-1.8 GHz (dB) | at most -7 | -16.13 | -11.54 | -12.12 | -18.65 |
+| S11, highest over 0.8-1.8 GHz (dB) | at most -7 | -17.17 | -13.16 | -14.14 | -18.13 |
 
-The same run gives an area of 3638 um^2 (lna_core.area_um2) and 223.1 fF of extracted wiring
+The same run gives an area of 3284 um^2 (lna_core.area_um2) and 203.6 fF of extracted wiring
 capacitance in all (lna_core.wiring_fF). The extracted coupling of each side, summed by net pair
 from that run's netlist, is below.
 
 | Nets | fF |
 |---|---|
-| drain to own source (in parallel with Cf) | 19.5 |
-| drain to vss | 5.6 |
-| dp to dn | 3.9 |
+| drain to own source (in parallel with Cf) | 16.9 |
+| drain to vss | 5.8 |
+| dp to dn | 3.7 |
 | drain to own gate | 6.9 |
-| inp to inn | 17.0 |
-| source to vss | 30.5 |
-| gate to vss | 17.4 |
-| gp to gn | 2.7 |
-| gate to own source | 10.2 |
+| inp to inn | 16.0 |
+| source to vss | 26.3 |
+| gate to vss | 16.6 |
+| gp to gn | 2.6 |
+| gate to own source | 9.0 |
 
 About 10 fF of the drain to own source coupling and nearly all of the drain to own gate coupling
-sit in the fingers' own contacts and metal, so the wiring can't remove them. With the extracted
-core, `signoff sim signoff/lna.toml ac noise --samples 0` gives a noise figure of 2.99 dB at tt and
-4.10 dB at ss_hot, and a lowest gain of 15.04 dB at tt and 13.02 dB at ss_hot.
+sit in the fingers' own contacts and metal, so the wiring can't remove them. The drawn Cf is
+smaller than the match asks for by the drain to own source coupling. The results above are those
+of this layout.
 
 ## Tools
 
-The project needs ngspice, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, and
-`signoff`, the machine's sign-off command (`signoff help`). `signoff` is the project's sign-off:
-the project writes the circuits, benches and measurements, and `signoff` judges them against the
-locked limits in signoff/lna.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice, Magic, KLayout, netgen, the SKY130 kit under `$PDK_ROOT`, Python 3.11
+with numpy, and `signoff`, the machine's sign-off command (`signoff help`). `signoff` is the
+project's sign-off: the project writes the circuits, benches, measurements and layout script,
+and `signoff` judges them against the locked limits in signoff/lna.limits.toml and
+signoff/core.limits.toml, with its own DRC, LVS and extraction of the drawn core. Its last line
+is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
+failed stands in signoff/pending.
 
 ## Use
 

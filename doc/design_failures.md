@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while designing the first cut, with its cause and fix. Figures come from the
+Each failure met while designing, with its cause and fix. Figures come from the
 schematic (ngspice with the kit's models, estimated wire loads) unless a note says otherwise, and
 each names the deck and corner that gave it. Scratch decks are not kept in the project; where a
 figure came from one, the note says what it held.
@@ -171,3 +171,55 @@ lvt self-cascodes), and a pfet diode with a cascode does not fit in 1.62 V at ss
 VSG is about 1.07 V. A small amplifier now holds the degenerated branch's drain at the reference
 branch's drain, and the replica current moves 0.24 percent over the supply range at tt (scratch
 deck of the bias block with a stand-in pair).
+
+## Noise figure above 4.0 dB with the core extracted
+
+At the boost of 1.4 from the first sweep (56 fingers, Cf 169 fF), the whole amplifier with the
+first drawing of the core extracted gave 4.19 dB at ss_hot and 3.06 dB at tt, against 3.80 and
+2.84 dB on the schematic (`signoff sim signoff/lna.toml noise ac --corner C --samples 0`). Two
+causes were found.
+
+- The pair current at ss_hot was 6 percent lower with the extracted core. Magic extracts each
+  finger as its own 2 um device, and the kit scales its corner threshold shift with each device's
+  width, so at ss the extracted fingers ran at a higher threshold than the one 48 um replica. The
+  replica is now written as 24 one-finger devices, which brought the pair ratio back to 1.01 at
+  ss_hot.
+- The drawn drains carried about 40 fF besides Cf (11.7 fF to vss, 8.8 fF to the other drain,
+  6.8 fF to their own gate) and 19 fF to their own source, against the 10 fF of the schematic
+  estimate. The noise of the followers is referred to the input through the drain's gain, and
+  at ss_hot it was 22 percent of F - 1 (noise contributions of the noise bench at 1.8 GHz).
+
+The steps, each measured with the noise bench at ss_hot with the core extracted:
+
+| Step | Noise figure (dB) |
+|---|---|
+| first drawing, replica as one device | 4.19 |
+| replica finger by finger | 4.10 |
+| Cf drawn 19 fF smaller, for the drain-source coupling of the layout | 4.05 |
+| follower sinks 10 percent up (0.7 mW) | 4.01 |
+| Cc from 2 to 4 pF (gate divider 0.75 to about 0.85) | 3.94 |
+| re-centred at the boost of 1.3 from the second sweep | 3.97 |
+| pair in two rows, drains on a narrow channel between them | 3.88 |
+
+Two other changes were tried and not kept. RL 5 percent higher read 3.94 dB against 3.94, because
+the pair current fell with it. Cc at 6 pF read 3.93 dB against 3.94 at 4 pF, which is not worth
+the area. With the two-row core the drains carry 5.6 fF to vss, 3.9 fF to the other drain and
+6.9 fF to their own gate, most of the last inside the fingers. Over ten seeds at ss_hot the
+noise figure is 3.84 to 3.96 dB (`signoff run signoff/lna.toml`, 2026-12-23), so the row is met
+with 0.04 dB to spare. The same core as a schematic without its wiring gives 3.60 dB at ss_hot
+and 2.75 dB at tt.
+
+## Re-centring between two boosts
+
+The first sweep, on the first-cut bias, ranked the matched point at a boost of 1.4 first. After
+the bias was rebuilt and Cc doubled, `make sweep` ranked 1.3 first (3.766 dB at the worst seed at
+ss_hot) and 1.4 second (3.777 dB), so the design was re-centred at 1.3. With the first drawing
+of the core extracted, the two points read 4.05 dB each at ss_hot with Cc at 2 pF, and 3.94 dB
+(1.4) against 3.97 dB (1.3) with Cc at 4 pF, so the rule's choice costs 0.03 dB there. The sweep is a schematic study with the core's wire estimate; it does not
+know the drawn drain-source coupling, which the drawn Cf makes up.
+
+## Gate resistance
+
+With the gate-resistance estimate of the drawn core (2.94 ohm a side) the noise bench gives
+3.883 dB at ss_hot, and 3.848 dB with it set to 1 mohm (extracted core, 2026-12-23).
+
