@@ -145,6 +145,20 @@ degrees. Two changes were tried with the loop bench at the four corners:
 The loop bench breaks the loop at pgate with XCMILLER on the mirror side of the break, because
 otherwise the capacitor closes a second loop around the amplifier that the break does not open.
 
+## No plain deck can open a loop inside the bias
+
+Tian's method needs a series source at a point that every path of the loop passes. ngspice's
+.probe inserts such sources only at the terminals of top-level instances ("Could not find the
+instance line" for a terminal inside Xdut), and a hierarchical node name reaches an inner node
+for a current injection but can't split it. A 0 V source inside lna_bias would be an ideal
+element in the product. The loop bench is therefore a plain deck (bench/loop.sp) that a command
+(bench/loop.sh) runs on its own copy of the cells, in which the gates of the mirror pfets, the
+Miller capacitor's pgate plate and the replica's gates are moved to nodes of their own. The deck
+closes both loops again with its own sources and checks that pgate and vbcg agree with a plain
+supply-ramp run within 2 mV. The method gave 51.90 degrees for a two-pole loop of ideal elements
+whose margin is 51.90 degrees by hand, and 47.48 degrees and 20.84 dB with a third pole
+(scratch decks outside the project).
+
 ## Start-up circuit left on at fast transistors, high passives and -40 C
 
 At the crossing ff, 1.98 V, -40 C with high passives (`make crossings`), the trim codes all gave
