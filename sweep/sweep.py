@@ -155,11 +155,11 @@ class Point:
 
 
 def replica_fingers():
-    """Finger count of the pair's replica XNREP in lna_bias."""
+    """Finger count of the pair's replica in lna_bias, summed over its XNREP instances."""
     bias = (ROOT / "netlist/lna_bias.spice").read_text()
     fingers = [int(nf) for nf in re.findall(r"^XNREP\d* .* nf=(\d+)", bias, re.M)]
     if not fingers:
-        raise SystemExit("sweep: no XNREP with nf= in netlist/lna_bias.spice")
+        raise SweepError("no XNREP with nf= in netlist/lna_bias.spice")
     return sum(fingers)
 
 

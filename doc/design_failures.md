@@ -126,8 +126,8 @@ terms. Each attempt below was run with the dc bench over ten seeds at tt and ss_
    set again for 0.86 mA at tt.
 
 The bias's extra supply current is the replica's, 0.37 mA, or 0.67 mW. With the pair re-centred
-and the core extracted, the spread is 2.8 percent at ss_hot (`signoff run signoff/lna.toml`, see
-the README for the run).
+and the core extracted, the spread is 2.9 percent at tt and 2.5 percent at ss_hot
+(`signoff run signoff/lna.toml`, 2026-12-23).
 
 ## Equalizer loop with too little phase margin
 
@@ -140,7 +140,8 @@ degrees. Two changes were tried with the loop bench at the four corners:
 1. A larger tail for the amplifier (two L = 1.2 fingers off the reference gate, near 9 uA):
    29 to 36 degrees, worse, because the unity-gain frequency rose toward the second pole.
 2. A 0.8 pF Miller capacitor (XCMILLER) from pgate to the degenerated drain, across XPDEG, with
-   the amplifier's tail left at one short finger (about 2 uA): 61 to 79 degrees and 19 to 25 dB.
+   the amplifier's tail left at one short finger (about 2 uA): 61 to 79 degrees and 19 to 25 dB
+   (`signoff sim signoff/lna.toml loop`, schematic core; the same with the core extracted).
 
 The loop bench breaks the loop at pgate with XCMILLER on the mirror side of the break, because
 otherwise the capacitor closes a second loop around the amplifier that the break does not open.
