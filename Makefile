@@ -2,7 +2,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
-BENCHES = ac noise sp startup dc supply function loop trim
+BENCHES = ac noise sp startup dc supply function loop trim model
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup tables sizing bench sweep crossings test layout layout-png signoff pending lock clean
