@@ -1,5 +1,6 @@
 """The model bench: the blocks simulated at the corner, the model's parameters, and its figures."""
 
+import argparse
 import math
 import os
 import re
@@ -90,17 +91,22 @@ def substitute(text, values):
     return text
 
 
-def lna_body():
+def subcircuit(path, name):
+    """The lines of .subckt NAME in a netlist file, from its .subckt line to its .ends."""
+    text = Path(path).read_text()
+    block = re.search(rf"^\.subckt {name} (.*?)\n(.*?)^\.ends {name}\b", text, re.M | re.S | re.I)
+    if not block:
+        raise BenchError(f"{path} holds no subckt {name}")
+    return block[1].split(), block[2]
+
+
+def lna_body(netlist=ROOT / "netlist"):
     """The lines of subckt lna with the trim at code 100 and vss on ground."""
-    text = (ROOT / "netlist/lna.spice").read_text()
-    body = re.search(r"^\.subckt lna (.*?)\n(.*?)^\.ends lna", text, re.M | re.S | re.I)
-    if not body:
-        raise BenchError("netlist/lna.spice holds no subckt lna")
-    ports = body[1].split()
+    ports, body = subcircuit(Path(netlist) / "lna.spice", "lna")
     if ports != ["inp", "inn", "outp", "outn", "trim2", "trim1", "trim0", "vdd", "vss"]:
         raise BenchError(f"subckt lna has the ports {' '.join(ports)}")
     nodes = {"trim2": "vdd", "trim1": "0", "trim0": "0", "vss": "0"}
-    lines = [" ".join(nodes.get(word, word) for word in line.split()) for line in body[2].splitlines()]
+    lines = [" ".join(nodes.get(word, word) for word in line.split()) for line in body.splitlines()]
     return "\n".join(line for line in lines if line and not line.startswith("*")) + "\n"
 
 
@@ -108,15 +114,23 @@ def lna_body():
 class Run:
     folder: Path
     header: str
-    netlist: str
+    cells: str
+    netlist: Path = ROOT / "netlist"
 
     def deck(self, name, values=None):
         """Runs model/NAME.sp with the corner's header and cells; returns its log."""
         template = (HERE / f"{name}.sp").read_text()
         title, body = template.split("\n", 1)
-        includes = [self.header, self.netlist, ROOT / "netlist/lna_parasitics.spice", ROOT / "bench/board.spice"]
+        includes = [self.header, self.cells, self.netlist / "lna_parasitics.spice", ROOT / "bench/board.spice"]
+
+        # A configuration that lists the core's children in place of lna_core (the design-point
+        # sweep's) gets lna_core from the netlist folder.
+        if not re.search(r"^\.subckt lna_core ", Path(self.cells).read_text(), re.M | re.I):
+            ports, core = subcircuit(self.netlist / "lna_core.spice", "lna_core")
+            (self.folder / "lna_core.spice").write_text(f".subckt lna_core {' '.join(ports)}\n{core}.ends lna_core\n")
+            includes.append(self.folder / "lna_core.spice")
         if name == "amplifier":
-            (self.folder / "lna_body.spice").write_text(lna_body())
+            (self.folder / "lna_body.spice").write_text(lna_body(self.netlist))
             includes.append(self.folder / "lna_body.spice")
         deck = [title] + [f".include {path}" for path in includes] + [substitute(body, values or {})]
         path = self.folder / f"{name}.sp"
@@ -270,10 +284,13 @@ def environment(name):
     return value
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.bench")
+    parser.add_argument("--netlist", type=Path, default=ROOT / "netlist", help="folder of lna.spice, lna_core.spice and lna_parasitics.spice")
+    options = parser.parse_args(arguments)
     try:
         folder = Path(environment("SIGNOFF_DIR"))
-        run = Run(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+        run = Run(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), options.netlist.resolve())
         temperature = float(environment("SIGNOFF_TEMP"))
         (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
         figures = evaluate(simulate(run, temperature), temperature)

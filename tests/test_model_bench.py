@@ -101,7 +101,7 @@ def test_body_of_lna_ties_trim_and_vss():
 def test_main_fails_outside_signoff(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
-    assert bench.main() == 1
+    assert bench.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
