@@ -22,5 +22,8 @@ ac lin 101 0.8e9 1.8e9
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 meas ac gain_min_db min gain from=0.8e9 to=1.8e9
 meas ac gain_1g2_db find gain at=1.2e9
+set wr_vecnames
+set wr_singlescale
+wrdata gain.txt gain
 .endc
 .end

@@ -25,5 +25,8 @@ setplot noise1
 let nf = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 100))
 let nf_max_db = vecmax(nf)
 print nf_max_db
+set wr_vecnames
+set wr_singlescale
+wrdata nf.txt nf
 .endc
 .end

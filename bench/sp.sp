@@ -27,5 +27,8 @@ meas sp s11_max_db max s11 from=0.8e9 to=1.8e9
 let k_min = vecmin(k)
 let delta_max = vecmax(mag(delta))
 print k_min delta_max
+set wr_vecnames
+set wr_singlescale
+wrdata sp.txt s11 k mag(delta)
 .endc
 .end
