@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 BENCHES = ac noise sp startup dc supply function loop trim
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sizing bench sweep crossings test layout layout-png signoff pending lock clean
+.PHONY: all setup tables sizing bench sweep crossings test layout layout-png plots signoff pending lock clean
 
 all: tables test
 
@@ -49,6 +49,16 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/lna_core_png.py build/layout/lna_core.gds doc/lna_core_layout.png \
 		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# The datasheet's plots are generated files (doc/lna_gain_nf_s11.png, lna_stability.png,
+# lna_startup.png and lna_trim.png), drawn from one run of the benches at the four corners and
+# committed after it. The layout's picture is reused, and drawn only when it is missing.
+PLOTS_RUN = build/plots/run
+plots: layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
+	signoff sim signoff/lna.toml ac noise sp startup trim --samples 0 -j 2 --out $(PLOTS_RUN)
+	$(PYTHON) -m plots.draw $(PLOTS_RUN) doc
+	@test -s doc/lna_core_layout.png || $(MAKE) layout-png
 
 # the project's sign-off: every configuration, whole; signoff/core.toml reads the built layout
 signoff: layout
