@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 BENCHES = ac noise sp startup dc supply function loop trim model
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sizing bench sweep crossings test layout layout-png plots signoff pending lock clean
+.PHONY: all setup tables sizing bench sweep compare crossings test layout layout-png plots signoff pending lock clean
 
 all: tables test
 
@@ -28,6 +28,10 @@ bench: layout
 # matched design points over the gm boost, into doc/design_sweep.md
 sweep:
 	$(PYTHON) -m sweep.sweep
+
+# the amplifier beside the plain cross-coupled stage and itself without Cf, into doc/comparison.md
+compare:
+	$(PYTHON) -m sweep.compare
 
 # the crossings that CI leaves out, every bench once at each (results in doc/crossings.md)
 crossings: layout

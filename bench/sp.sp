@@ -19,16 +19,22 @@ Xmixp outp 0 mixer
 Xmixn outn 0 mixer
 
 .control
-sp dec 100 0.1e9 10e9
+set wr_vecnames
+set wr_singlescale
+
+* match over the band, with points on both edges
+sp lin 101 0.8e9 1.8e9
 let s11 = db(S_1_1)
+meas sp s11_max_db max s11 from=0.8e9 to=1.8e9
+wrdata sp_band.txt s11
+
+* stability, 0.1 to 10 GHz
+sp dec 100 0.1e9 10e9
 let delta = S_1_1 * S_2_2 - S_1_2 * S_2_1
 let k = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2) / (2 * mag(S_1_2 * S_2_1))
-meas sp s11_max_db max s11 from=0.8e9 to=1.8e9
 let k_min = vecmin(k)
 let delta_max = vecmax(mag(delta))
 print k_min delta_max
-set wr_vecnames
-set wr_singlescale
-wrdata sp.txt s11 k mag(delta)
+wrdata sp.txt k mag(delta)
 .endc
 .end

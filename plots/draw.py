@@ -106,7 +106,7 @@ def draw_band(run, path):
         for bench, file, name, row, worst, axes in (
                 ("ac", "gain.txt", "gain", "gain", min, gain_axes),
                 ("noise", "nf.txt", "nf", "nf", max, nf_axes),
-                ("sp", "sp.txt", "s11", "s11", max, s11_axes)):
+                ("sp", "sp_band.txt", "s11", "s11", max, s11_axes)):
             columns = runs.curves(run.folder(bench, corner) / file)
             frequency, curve = runs.curve(columns, "frequency"), runs.curve(columns, name)
             _, simulated = runs.band(frequency, curve, *BAND)
