@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 BENCHES = ac noise sp startup dc supply function loop trim model
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sizing bench sweep compare crossings test layout layout-png plots signoff pending lock clean
+.PHONY: all setup tables sizing bench sweep compare noise-budget crossings test layout layout-png plots signoff pending lock clean
 
 all: tables test
 
@@ -32,6 +32,11 @@ sweep:
 # the amplifier beside the plain cross-coupled stage and itself without Cf, into doc/comparison.md
 compare:
 	$(PYTHON) -m sweep.compare
+
+# each block's share of the noise at the four corners, beside the model, into doc/noise_budget.md
+noise-budget: layout
+	signoff sim bench/budget.toml budget noise model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/budget
+	$(PYTHON) -m measure.budget --table build/budget/spec/values.csv doc/noise_budget.md
 
 # the crossings that CI leaves out, every bench once at each (results in doc/crossings.md)
 crossings: layout

@@ -1,0 +1,65 @@
+"""The noise budget's grouping of device contributions."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from measure import budget
+from measure.waveform import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.mark.parametrize("name, frequency", [("budget_contributions.txt", 0.8), ("budget_contributions_rising.txt", 1.8)])
+def test_budget_at_the_worst_point_in_either_order(name, frequency):
+    figures = budget.figures(budget.read_all(CASES / name))
+    assert figures["frequency_ghz"] == pytest.approx(frequency)
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-6)
+    assert figures["share_pair_pct"] == pytest.approx(50, abs=1e-6)
+    assert figures["share_loads_pct"] == pytest.approx(25, abs=1e-6)
+    assert figures["share_followers_pct"] == pytest.approx(20, abs=1e-6)
+    assert figures["share_gate_resistance_pct"] == pytest.approx(4, abs=1e-6)
+    assert figures["share_chokes_pct"] == pytest.approx(1, abs=1e-6)
+    assert figures["nf_without_followers_db"] == pytest.approx(10 * math.log10(1.8), abs=1e-6)
+    assert figures["nf_core_db"] == pytest.approx(10 * math.log10(1.75), abs=1e-6)
+
+
+def test_partials_are_not_counted_twice():
+    columns = budget.read_all(CASES / "budget_contributions.txt")
+    assert budget.device("onoise.m.xdut.xcore.x5.msky130_fd_pr__nfet_01v8.id") is None
+    assert budget.device("onoise_r.xdut.xcore.x8.x0.rbody_thermal") is None
+    assert budget.device("onoise_r.xdut.xcore.x8.x0.rbody") == "r.xdut.xcore.x8.x0.rbody."
+    assert budget.budget(columns, 0)[1]["pair"] == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["budget_unknown_device.txt", "budget_missing_device.txt", "nan_waveform.txt",
+                                  "garbled_waveform.txt", "ragged_waveform.txt", "empty_waveform.txt", "no_such_file.txt"])
+def test_budget_fails_on_a_bad_file(name):
+    with pytest.raises(MeasureError):
+        budget.figures(budget.read_all(CASES / name))
+
+
+def test_duplicate_columns_must_agree(tmp_path):
+    path = tmp_path / "budget.txt"
+    path.write_text("frequency frequency inoise_spectrum\n8e8 8e8 1e-9\n9e8 9.1e8 1e-9\n")
+    with pytest.raises(MeasureError):
+        budget.read_all(path)
+
+
+def test_main_fails_without_its_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert budget.main([]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_table_lists_every_corner_and_fails_on_a_missing_figure(tmp_path):
+    values = {(row, corner): 1.25 for _, row, _ in budget.TABLE_ROWS for corner in budget.CORNERS}
+    values[("nf_model", "ss_hot")] = 3.19
+    out = tmp_path / "budget.md"
+    budget.write_table(values, out, "2026-12-23")
+    line = next(line for line in out.read_text().splitlines() if "model" in line)
+    assert line.split("|")[1:5] == [" Noise figure of the model, eq. (12) (dB) ", " 1.25 ", " 3.19 ", " 1.25 "]
+    del values[("share_pair", "ff_cold")]
+    with pytest.raises(MeasureError):
+        budget.write_table(values, out, "2026-12-23")
