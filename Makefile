@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 BENCHES = ac noise sp startup dc supply function loop trim model
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sizing bench sweep compare noise-budget crossings test layout layout-png plots signoff pending lock clean
+.PHONY: all setup tables sizing bench sweep compare noise-budget chokes crossings test layout layout-png plots signoff pending lock clean
 
 all: tables test
 
@@ -37,6 +37,10 @@ compare:
 noise-budget: layout
 	signoff sim bench/budget.toml budget noise model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/budget
 	$(PYTHON) -m measure.budget --table build/budget/spec/values.csv doc/noise_budget.md
+
+# noise figure, match and gain against the bench's source choke (60 nH in every other run)
+chokes: layout
+	signoff sim signoff/lna.toml noise sp ac --corner tt,ss_hot --samples 0 --at choke_l=15n,30n,60n,120n --out build/chokes
 
 # the crossings that CI leaves out, every bench once at each (results in doc/crossings.md)
 crossings: layout

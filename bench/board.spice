@@ -14,7 +14,8 @@ Fprimary 0 p Vsense 1
 * resistance, as it would in a real chip inductor. Both losses are noisy. 60 nH is the design's
 * choice: 300 ohm or more across the band against the 50 ohm half-circuit port, and it cancels
 * part of the source capacitance at the bottom of the band, which lna_cg counts on for its CP.
-.subckt choke a b l=60n
+.param choke_l=60n
+.subckt choke a b l={choke_l}
 .param w1=5.026548e9 w2=11.309734e9
 Lchoke a n1 {l}
 Rseries n1 b {w1*w2*l/(15*(w1+w2))}
