@@ -238,3 +238,31 @@ know the drawn drain-source coupling, which the drawn Cf makes up.
 With the gate-resistance estimate of the drawn core (2.94 ohm a side) the noise bench gives
 3.883 dB at ss_hot, and 3.848 dB with it set to 1 mohm (extracted core, 2026-12-23).
 
+
+## Model gain 0.43 dB low, and its S11 on the wrong side at two corners
+
+The first model bench put the channel's gds into Rout, to ground, as the paper's half circuit
+does. At tt it gave 17.62 dB at 1.2 GHz against the transistors' 18.05 dB, and S11 of -16.8 dB
+against -12.7 dB at ss_hot and -12.4 dB against -18.9 dB at ff_cold (`signoff sim
+signoff/lna.toml model`, 2026-12-23, extracted core). The input conductance was the cause: the
+amplifier's own, read from the port with the choke taken off, was 17.6 mS at 1.2 GHz and tt, and
+the model's 21.5 mS. gds sits from drain to source, so its current gds (vd - vs) carries the drain's
+swing back into the source and lowers the input conductance by about gds times the drain gain
+(0.66 mS times 8). The model now takes the feedback admittance Yf = gds + jwC from the run with the
+drains driven and the sources held, and Rout from what is left at the drain. The gain error fell
+to 0.14 to 0.35 dB, and the model's S11 came within 0.8 dB of the transistors' at every corner.
+
+CP is taken from the run with the drains held. The gate divider is a little higher there than
+with the drain swinging, so it reads 15 to 20 fF below what the amplifier's own input admittance
+asks for beside the pair's (cp_needed_ff of the same bench), which moves the model's noise figure
+by under 0.01 dB.
+
+## S11 measured between the band's edges
+
+The sp bench took the highest S11 over 0.8 to 1.8 GHz from its logarithmic sweep of 0.1 to
+10 GHz, which has no point on either edge. The highest S11 lies at the top edge, and the last
+point in the band was 1.778 GHz, so the printed figure read 0.10 to 0.18 dB better than the curve
+at 1.8 GHz (found when the datasheet's S11 curve ran past the printed figure). The match is now
+measured on a linear sweep of 101 points from 0.8 to 1.8 GHz, and stability keeps the logarithmic
+one. S11 at ss_hot went from -13.16 to -13.06 dB (`signoff sim signoff/lna.toml sp`, 2026-12-23,
+extracted core).
