@@ -67,8 +67,11 @@ the core extracted, unless they say otherwise.
      - A model with a real Rout reads 2 dB high at 1.2 GHz, and an ideal gate divider another
        0.8 to 1.7 dB.
      - high
-     - The model takes Co, the gate divider and the follower gain from block simulations.
-     - spec:model_agreement, when the model lands (pending)
+     - The model takes Co, the gate divider and the follower gain from block simulations. It
+       also needed the channel's gds from drain to source, beside C, to get the input
+       conductance right (see the design failures). Model against transistors at 1.2 GHz: 0.14
+       to 0.35 dB over the corners.
+     - spec:model_agreement; spec:model_gain; tests/test_model.py
    * - DR7
      - "Settled within 2 percent" passed a dead loop at 0 us and failed a loop that settled
        during the ramp.
@@ -185,8 +188,9 @@ the core extracted, unless they say otherwise.
    * - C3
      - A model fault patched into lna_cg would leave the extracted core as it was.
      - medium
-     - The model fault will sit in a block that stays schematic (lna_cross).
-     - the model fault, with the model (pending)
+     - The model fault sits in lna_cross, which stays schematic: one Cc returned to its own
+       source. The model's lowest gain falls to 9.2 dB at ss_hot.
+     - tests/faults/cc_own_source.patch, which fails spec:model_gain
    * - C4
      - A core S11 bench with a fixed pair current would not let gm follow RB.
      - medium

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from .waveform import MeasureError, run_file
+from .waveform import MeasureError, read, run_file
 
 K = 1.380649e-23
 SOURCE = 4 * K * 290 * 100
@@ -58,42 +58,6 @@ def budget(columns, index):
     if total <= 0 or not math.isclose(found, total, rel_tol=1e-3):
         raise MeasureError(f"the contributions add up to {found:.4g} V^2/Hz against a total of {total:.4g}")
     return F, {name: value / total for name, value in shares.items()}
-
-
-def read_all(path):
-    """{vector: values} of a wrdata file of every vector of a noise plot.
-
-    Written with 'all', the file carries the frequency twice, as the scale and as a vector; the
-    copy must equal the scale.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing: the deck wrote no contributions")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise MeasureError(f"{path} holds no contributions")
-    names = lines[0]
-    rows = []
-    for number, words in enumerate(lines[1:], 2):
-        if len(words) != len(names):
-            raise MeasureError(f"{path}, line {number}: {len(words)} values under {len(names)} names")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}, line {number}: a value is not a number") from None
-        if not all(map(math.isfinite, row)):
-            raise MeasureError(f"{path}, line {number}: a value is not finite")
-        rows.append(row)
-    columns = {}
-    for index, name in enumerate(names):
-        values = [row[index] for row in rows]
-        if name in columns and values != columns[name]:
-            raise MeasureError(f"{path}: two columns named {name} differ")
-        columns.setdefault(name, values)
-    scale = columns[names[0]]
-    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
-        raise MeasureError(f"{path}: the scale {names[0]} does not rise")
-    return columns
 
 
 def figures(columns):
@@ -155,7 +119,7 @@ def main(arguments=None):
                 raise MeasureError(str(error)) from None
             write_table(values, options.table[1], datetime.date.today().isoformat())
             return 0
-        figures_found = figures(read_all(run_file(options.file)))
+        figures_found = figures(read(run_file(options.file)))
     except MeasureError as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1

@@ -18,7 +18,7 @@ def read(path):
     if len(lines) < 3:
         raise MeasureError(f"{path} holds no waveform")
     names, rows = [name.lower() for name in lines[0]], lines[1:]
-    columns = {name: [] for name in names}
+    table = [[] for _ in names]
     for number, words in enumerate(rows, 2):
         if len(words) != len(names):
             raise MeasureError(f"{path}, line {number}: {len(words)} values under {len(names)} names")
@@ -28,8 +28,15 @@ def read(path):
             raise MeasureError(f"{path}, line {number}: not a number in {' '.join(words)!r}") from None
         if not all(map(math.isfinite, values)):
             raise MeasureError(f"{path}, line {number}: a value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
+        for values_of_name, value in zip(table, values):
+            values_of_name.append(value)
+
+    # Written with 'all', a file carries its scale twice, as the scale and as a vector.
+    columns = {}
+    for name, values in zip(names, table):
+        if name in columns and values != columns[name]:
+            raise MeasureError(f"{path}: two columns named {name} differ")
+        columns.setdefault(name, values)
     time = columns[names[0]]
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path}: the scale {names[0]} does not rise")

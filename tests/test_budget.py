@@ -6,14 +6,14 @@ from pathlib import Path
 import pytest
 
 from measure import budget
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, read
 
 CASES = Path(__file__).parent / "cases"
 
 
 @pytest.mark.parametrize("name, frequency", [("budget_contributions.txt", 0.8), ("budget_contributions_rising.txt", 1.8)])
 def test_budget_at_the_worst_point_in_either_order(name, frequency):
-    figures = budget.figures(budget.read_all(CASES / name))
+    figures = budget.figures(read(CASES / name))
     assert figures["frequency_ghz"] == pytest.approx(frequency)
     assert figures["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-6)
     assert figures["share_pair_pct"] == pytest.approx(50, abs=1e-6)
@@ -26,7 +26,7 @@ def test_budget_at_the_worst_point_in_either_order(name, frequency):
 
 
 def test_partials_are_not_counted_twice():
-    columns = budget.read_all(CASES / "budget_contributions.txt")
+    columns = read(CASES / "budget_contributions.txt")
     assert budget.device("onoise.m.xdut.xcore.x5.msky130_fd_pr__nfet_01v8.id") is None
     assert budget.device("onoise_r.xdut.xcore.x8.x0.rbody_thermal") is None
     assert budget.device("onoise_r.xdut.xcore.x8.x0.rbody") == "r.xdut.xcore.x8.x0.rbody."
@@ -37,14 +37,14 @@ def test_partials_are_not_counted_twice():
                                   "garbled_waveform.txt", "ragged_waveform.txt", "empty_waveform.txt", "no_such_file.txt"])
 def test_budget_fails_on_a_bad_file(name):
     with pytest.raises(MeasureError):
-        budget.figures(budget.read_all(CASES / name))
+        budget.figures(read(CASES / name))
 
 
 def test_duplicate_columns_must_agree(tmp_path):
     path = tmp_path / "budget.txt"
     path.write_text("frequency frequency inoise_spectrum\n8e8 8e8 1e-9\n9e8 9.1e8 1e-9\n")
     with pytest.raises(MeasureError):
-        budget.read_all(path)
+        read(path)
 
 
 def test_main_fails_without_its_file(tmp_path, monkeypatch, capsys):
