@@ -105,6 +105,13 @@ def test_floor_margin():
     assert low["im3"] - low["floor"] == pytest.approx(40.0, abs=0.05)
 
 
+@pytest.mark.parametrize("low_floor, high_floor, margin", [(-150.0, -120.0, 50.0), (-120.0, -150.0, 40.0)])
+def test_floor_margin_is_the_lesser_level(low_floor, high_floor, margin):
+    low = {"pin": -35.0, "fundamental": -34.0, "im3": -80.0, "iip3": -10.0, "floor": low_floor}
+    high = {"pin": -30.0, "fundamental": -29.0, "im3": -70.0, "iip3": -10.0, "floor": high_floor}
+    assert twotone.figures(low, high)["floor_margin_db"] == pytest.approx(margin)
+
+
 def test_two_spacing_periods_read_the_same():
     one = twotone.analyse(*cubic_level(-30, 0), FIRST, SECOND)
     two = twotone.analyse(*cubic_level(-30, 0, time=grid(periods=2)), FIRST, SECOND)
