@@ -13,14 +13,14 @@ BENCH = "twotone"
 
 # (row in values.csv, line of the table, digits)
 FIGURES = (
-    ("pin_low_dbm", "lower level, a tone (dBm)", 1),
-    ("pin_high_dbm", "higher level, a tone (dBm)", 1),
-    ("fund_slope_db_per_db", "fundamental slope (dB/dB)", 3),
+    ("pin_low_dbm", "input level per tone, lower (dBm)", 1),
+    ("pin_high_dbm", "input level per tone, higher (dBm)", 1),
+    ("fund_slope_db_per_db", "slope of the output tones (dB/dB)", 3),
     ("im3_slope_db_per_db", "IM3 slope (dB/dB)", 3),
-    ("iip3_low_dbm", "IIP3 at the lower level, transistors (dBm)", 2),
-    ("iip3_high_dbm", "IIP3 at the higher level, transistors (dBm)", 2),
+    ("iip3_low_dbm", "IIP3 from the lower level, transistors (dBm)", 2),
+    ("iip3_high_dbm", "IIP3 from the higher level, transistors (dBm)", 2),
     ("iip3", "IIP3, model (dBm)", 2),
-    ("floor_margin_db", "IM3 above the solver's floor, least (dB)", 1),
+    ("floor_margin_db", "IM3 over the solver's floor, least (dB)", 1),
 )
 
 MODEL = "iip3"
@@ -33,7 +33,7 @@ class TableError(Exception):
 
 
 def read_run(folder):
-    """(values, date, core, settings) of one signoff sim folder (its --out)."""
+    """(corner, values, date, core, settings) of one signoff sim folder (its --out)."""
     folder = Path(folder)
     values_path = folder / "spec" / "values.csv"
     try:

@@ -35,7 +35,7 @@ def test_page_from_hand_written_runs(runs, tmp_path):
     assert "lna_core extracted from its layout" in text
     assert "| Figure | tt | ss_hot |" in text
     assert "| IM3 slope (dB/dB) | 2.987 | 3.412 |" in text
-    assert "| IIP3 at the higher level, transistors (dBm) | 1.26 | -1.56 |" in text
+    assert "| IIP3 from the higher level, transistors (dBm) | 1.26 | -1.56 |" in text
     assert "| IIP3, model (dBm) | 3.40 | 2.10 |" in text
     assert "    tran 5p 1.25u 1u 2.5p" in text
 
@@ -88,4 +88,4 @@ def test_model_row_open_only_when_asked(runs, tmp_path):
     text = page.read_text()
     assert "| IIP3, model (dBm) | open: no model bench yet | open: no model bench yet |" in text
     assert "written with --no-model" in text
-    assert "| IIP3 at the lower level, transistors (dBm) | 1.23 | -0.50 |" in text
+    assert "| IIP3 from the lower level, transistors (dBm) | 1.23 | -0.50 |" in text
