@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 BENCHES = ac noise sp startup dc supply function loop trim
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sizing bench sweep crossings test layout layout-png signoff pending lock clean
+.PHONY: all setup tables sizing bench sweep crossings twotone test layout layout-png signoff pending lock clean
 
 all: tables test
 
@@ -33,6 +33,15 @@ sweep:
 crossings: layout
 	@for corner in ff_hot_low_lowres ss_cold_lowres ss_hot_lowres ff_cold_highres ff_hot_highres; do \
 		signoff sim bench/crossings.toml $(BENCHES) --corner $$corner --samples 0 || exit 1; done
+
+# two-tone IIP3 on transistors beside the model's, into doc/twotone.md
+# Each corner gets its own folder, run after the other, so that the first's values survive.
+TWOTONE_CORNERS = tt ss_hot
+twotone: layout
+	@for corner in $(TWOTONE_CORNERS); do \
+		signoff sim bench/twotone.toml twotone model --corner $$corner --samples 0 -j 2 \
+			--out build/twotone/$$corner || exit 1; done
+	$(PYTHON) -m measure.twotone_table $(addprefix build/twotone/,$(TWOTONE_CORNERS))
 
 test: setup
 	$(PYTHON) -m pytest -q tests
