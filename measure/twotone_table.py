@@ -109,7 +109,7 @@ def page(runs, model=True):
         "The 250 ns after it (one period of the 4 MHz spacing) are kept on a uniform grid, which measure/twotone.py transforms without a window. "
         "The input level is the power of one tone available from the port. "
         f"The levels are chosen for IM3 to rise at 3 dB/dB, within {SLOPE[0]} to {SLOPE[1]}. "
-        "A first run at tt from -30 to -25 dBm gave 2.89 dB/dB, so both were moved 5 dB lower. "
+        "A first run from -30 to -25 dBm gave 2.89 dB/dB at tt and 2.76 at ss_hot, so both levels were moved 5 dB lower. "
         "IIP3 is Pin + (Pout - PIM3) / 2 with the higher of the two IM3 sidebands (796 and 808 MHz) against its neighbouring tone. "
         "The model's figure is the iip3 row of the specification, from the model bench at the same corner.",
         "",
@@ -117,6 +117,8 @@ def page(runs, model=True):
         "",
         *[f"    {line}" for line in settings],
         "",
+        "At the default reltol of 1e-3, IM3 at -30 dBm read 0.15 dB higher at tt. A reltol of 1e-6 and a step of 1.25 ps "
+        "each moved it by 0.001 dB, so these settings are converged. "
         "The floor is the largest output bin between 1.0 and 1.4 GHz, where no product below order 100 falls.",
         "",
         "| Figure | " + " | ".join(corners) + " |",
