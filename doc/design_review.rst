@@ -90,8 +90,10 @@ the core extracted, unless they say otherwise.
    * - DR9
      - The model's IIP3 leaves out the followers and the drain swing.
      - medium
-     - A two-tone transient of the transistors checks it once, outside CI.
-     - make target with the model (pending)
+     - A two-tone transient of the transistors checks it once, outside CI. It gives -4.9 dBm
+       at tt and -6.0 dBm at ss_hot against the model's 2.9 and 2.8 dBm. The followers cost
+       3.5 dB of that at tt.
+     - make twotone, doc/twotone.md; the datasheet
    * - DR10
      - The gate resistance allowed in the budget could not be checked: the kit model has none
        and the extraction is capacitance only.
@@ -194,8 +196,8 @@ the core extracted, unless they say otherwise.
    * - C4
      - A core S11 bench with a fixed pair current would not let gm follow RB.
      - medium
-     - core_sp is the whole amplifier's sp deck with only the core extracted. S11 -17.17,
-       -13.16, -14.14 and -18.13 dB at tt, ss_hot, ss_cold and ff_cold.
+     - core_sp is the whole amplifier's sp deck with only the core extracted. S11 -16.99,
+       -13.06, -14.03 and -18.01 dB at tt, ss_hot, ss_cold and ff_cold (band edges included).
      - core:s11
    * - C5
      - A layout fault that only adds drain wiring moves no row.

@@ -60,30 +60,32 @@ at the high boosts, where S11 rises above -10 dB at ff_cold.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lna.toml` of 2026-12-23 (trim at 100) with the
-core extracted from its layout (Magic, capacitance only) and lna_cross, lna_sf and lna_bias as
-their schematics, with junction areas on every transistor, the estimated wire loads of the
-schematic blocks and the gate-resistance estimate. None comes from the model, which is not
-written yet.
+Every figure below comes from `signoff run --release signoff/lna.toml` of 2026-12-23 (trim at 100)
+with the core extracted from its layout (Magic, capacitance only) and lna_cross, lna_sf and
+lna_bias as their schematics, with junction areas on every transistor, the estimated wire loads of
+the schematic blocks and the gate-resistance estimate. The IIP3 and model rows come from the model
+(model/lna.py), with every parameter simulated at the corner by the model bench; the rest are the
+transistors'.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | gain, lowest over 0.8-1.8 GHz (dB) | at least 11 | 15.97 | 14.28 | 14.69 | 17.75 |
 | gain at 1.2 GHz (dB) | spread at most 2 (stretch) | 18.05 | 16.79 | 17.16 | 19.37 |
 | noise figure, highest over the band (dB) | at most 4.0 | 2.89 | 3.88 | 2.50 | 1.98 |
-| S11, highest over the band (dB) | at most -7 | -17.17 | -13.16 | -14.14 | -18.13 |
+| S11, highest over the band (dB) | at most -7 | -16.99 | -13.06 | -14.03 | -18.01 |
 | Rollett K, lowest over 0.1-10 GHz | above 1 | 24.5 | 23.9 | 23.2 | 26.0 |
 | \|delta\|, highest over 0.1-10 GHz | at most 1 | 0.279 | 0.326 | 0.315 | 0.234 |
 | start-up after a 10 us ramp (us) | at most 2 | 0 | 0 | 0 | 0 |
 | load drop, larger side (V) | at most 0.9 | 0.687 | 0.750 | 0.565 | 0.614 |
 | supply power (mW) | at most 16, at tt | 12.14 | | | |
+| IIP3 at 0.8 GHz, model (dBm) | at least -12 | 2.87 | 2.83 | -0.68 | 3.34 |
+| model against transistors, gain at 1.2 GHz (dB) | at most 1 | 0.22 | 0.14 | 0.15 | 0.35 |
+| model's gain, lowest over the band (dB) | at least 11 (own row) | 15.84 | 14.21 | 14.61 | 17.51 |
 | transient tone gain at 1.2 GHz from start-up (dB) | at least 11 | 18.04 | 16.78 | 17.14 | 19.36 |
 | pair current over 52/24 x replica | 0.9 to 1.1 (own row) | 1.005 | 1.010 | 1.003 | 0.997 |
 | replica loop, phase / gain margin | 45 deg / 10 dB (own rows) | 80.9 / 21.8 | 86.3 / 24.9 | 87.3 / 23.8 | 73.8 / 19.1 |
 | equalizer loop, phase / gain margin | 45 deg / 10 dB (own rows) | 65.8 / 19.8 | 68.9 / 20.3 | 78.8 / 24.9 | 61.2 / 19.3 |
 | trim, smallest step (mA) | above 0 (own row) | 0.051 | 0.047 | 0.037 | 0.054 |
-| IIP3 at 0.8 GHz (dBm) | at least -12, on the model | open: no model yet | | | |
-| model against transistors at 1.2 GHz (dB) | at most 1 | open: no model yet | | | |
 
 Ten fixed mismatch seeds, same run:
 
@@ -100,11 +102,52 @@ Ten fixed mismatch seeds, same run:
 The gain at 1.2 GHz spreads 2.57 dB over the corners, which misses the 2 dB stretch goal (printed,
 not gating). The noise figure at tt meets the 3.0 dB stretch row. Slow transistors with low
 passives at 85 C, a crossing that the locked corners leave out, give a load drop of 0.806 V
-(`signoff run signoff/lna_crossings.toml`, same day, extracted core). The other crossings were run
-once with `make crossings` and are recorded in doc/crossings.md; every row held there.
+(`signoff run --release signoff/lna_crossings.toml`, same day, extracted core). The other
+crossings were run once with `make crossings` and are recorded in doc/crossings.md; every row held
+there.
 
-What is not built yet stands in signoff/pending: the Python model with its two rows, the model
-fault and the datasheet.
+A two-tone transient of the whole amplifier at 0.8 GHz (`make twotone`, doc/twotone.md, same day,
+extracted core) gives an IIP3 of -4.9 dBm at tt and -6.0 dBm at ss_hot on the transistors, against
+the model's 2.87 and 2.83 dBm. The model reads 7.7 to 8.8 dB high. It leaves out the followers,
+which cost 3.5 dB at tt (the same transient taken at the drains gives -1.5 dBm), and the drain's
+swing and the pair's second-order current. Both figures clear the specification's -12 dBm.
+
+The datasheet for the engineer who integrates the block is doc/datasheet.md. It adds the curves,
+the model beside the transistors at each corner with the noise budget that explains where they
+part, the comparison with the plain cross-coupled stage, and the known limits.
+
+### Release check
+
+`signoff run --release` of 2026-12-23 on every configuration in signoff/ ended as follows, and
+signoff/pending is empty.
+
+| Configuration | Verdict |
+|---|---|
+| signoff/lna.toml | RELEASE_LNA |
+| signoff/core.toml | SIGNOFF PASS |
+| signoff/lna_crossings.toml | SIGNOFF PASS |
+
+## The model
+
+model/lna.py holds the paper's equations in its own symbols: the input impedance (eq. 6), the
+gain (eq. 14), the noise factor (eq. 12) with a closed form derived under the match (eqs. 9 and
+10), and IIP3 from the power series of the pair's drain current. Three things are added that the
+transistors need: the output admittance 1/Rout + jwCo, the gate divider a in G = gm (1 + a) + gmb
+where the paper has 2 gm, and the channel's gds beside C from drain to source. The printed eq. (13)
+has its gamma term as gamma / (2 + w^2 C^2 RS^2 / u^2), u = 1 + w^2 C^2 Rout^2; eq. (12) under the
+match gives gamma / (2 + 2 w^2 C^2 RS^2 / u^2), which the model uses, and tests/test_model.py
+holds the closed form to eq. (12) within 1e-9 and the limit C to 0 at 1 + gamma/2 + 4 RS/Rout
+(1.5606 for 50 ohm, 880 ohm and gamma of 2/3).
+
+The model bench (model/bench.py, bench model of signoff/lna.toml) simulates the blocks at each
+corner through signoff's header and netlist, so the core is read from its extraction: the whole
+amplifier from the port (the transistors' gain, the gate divider), with the drains driven and the
+sources held (Rout, Co, gds and C), with the sources driven and the drains held (CP), the core
+alone (gm and its first two derivatives, gmb, gds, the channel noise), and the followers alone
+(their gain into the mixer). It exits non-zero when a simulation fails or a figure is missing, and
+writes no cache. The planted model fault (tests/faults/cc_own_source.patch) returns one Cc of
+lna_cross to its own source, and the model's lowest gain then falls to 9.2 dB at ss_hot, which
+fails the own row model_gain.
 
 ## Drawn core
 
@@ -152,11 +195,11 @@ contact head. The gate resistance in netlist/lna_parasitics.spice is computed fr
 
 signoff/core.toml signs the core off on its own: Magic's and the KLayout deck's DRC, LVS, and S11
 from the whole amplifier's sp deck with the extracted core and every other block as its schematic.
-The figures below are from `signoff run signoff/core.toml` of 2026-12-23 (extracted layout).
+The figures below are from `signoff run --release signoff/core.toml` of 2026-12-23 (extracted layout).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S11, highest over 0.8-1.8 GHz (dB) | at most -7 | -17.17 | -13.16 | -14.14 | -18.13 |
+| S11, highest over 0.8-1.8 GHz (dB) | at most -7 | -16.99 | -13.06 | -14.03 | -18.01 |
 
 The same run gives an area of 3284 um^2 (lna_core.area_um2) and 203.6 fF of extracted wiring
 capacitance in all (lna_core.wiring_fF). The extracted coupling of each side, summed by net pair
@@ -182,7 +225,7 @@ of this layout.
 ## Tools
 
 The project needs ngspice, Magic, KLayout, netgen, the SKY130 kit under `$PDK_ROOT`, Python 3.11
-with numpy, and `signoff`, the machine's sign-off command (`signoff help`). `signoff` is the
+with numpy (matplotlib for `make plots` only), and `signoff`, the machine's sign-off command (`signoff help`). `signoff` is the
 project's sign-off: the project writes the circuits, benches, measurements and layout script,
 and `signoff` judges them against the locked limits in signoff/lna.limits.toml and
 signoff/core.limits.toml, with its own DRC, LVS and extraction of the drawn core. Its last line
@@ -196,15 +239,25 @@ On a fresh machine, these two commands do all the set-up that each needs.
     make bench     # the main job: every bench at typical, printing its figures
     make test      # the tests (installs pytest if it is missing)
 
-Other targets: `make sizing` sweeps the gm/ID tables into build/gmid and prints the first-cut
-sizes and the gm-boost noise table; `make layout` draws the core into build/layout/lna_core.gds
-(Magic) and `make layout-png` redraws its picture (KLayout's Python module under `$PYTHON_EXE`);
-`make sweep` simulates the matched design points over the gm boost and writes doc/design_sweep.md
-(about a minute, two simulations at a time); `make crossings` runs the benches at the crossings
-that CI leaves out; `make signoff` draws the core and then runs `signoff run` on every
-configuration in signoff/; `make pending` prints the open items. `bash .ci/run` is CI: it installs
-what it uses, builds the tables, runs `make test`, signs off every configuration and prints
-signoff/pending.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make sizing` | sweeps the gm/ID tables into build/gmid and prints the first-cut sizes and the gm-boost noise table |
+| `make layout` | draws the core into build/layout/lna_core.gds (Magic) |
+| `make layout-png` | redraws the core's picture (KLayout's Python module under `$PYTHON_EXE`) |
+| `make sweep` | simulates the matched design points over the gm boost into doc/design_sweep.md (about a minute) |
+| `make compare` | the amplifier beside itself without Cf and the plain cross-coupled stage, transistors and model, into doc/comparison.md (under a minute) |
+| `make noise-budget` | each block's share of the noise at the four corners beside the model's figure, into doc/noise_budget.md |
+| `make chokes` | noise figure, match and gain against the bench's source choke, 15 to 120 nH |
+| `make twotone` | the two-tone transient at 0.8 GHz at tt and ss_hot beside the model's IIP3, into doc/twotone.md (about 12 minutes) |
+| `make plots` | the datasheet's curves from one `signoff sim` (installs matplotlib if it is missing) |
+| `make crossings` | every bench at the crossings that CI leaves out |
+| `make signoff` | draws the core, then `signoff run` on every configuration in signoff/ |
+| `make pending` | prints the open items |
+
+`bash .ci/run` is CI: it installs what it uses, builds the tables, runs `make test`, signs off
+every configuration and prints signoff/pending.
 While designing, one bench at one corner is `signoff sim signoff/lna.toml BENCH --corner tt`.
 
 ## Layout of the project
@@ -213,10 +266,12 @@ While designing, one bench at one corner is `signoff sim signoff/lna.toml BENCH 
 |---|---|
 | layout/ | the script that draws lna_core, its sizes, and the script that draws its picture |
 | netlist/ | one hand-written subcircuit a block: lna_cg, lna_load, lna_core, lna_cross, lna_sf, lna_bias, lna (top), and lna_parasitics, the estimated parasitics between blocks |
-| bench/ | plain ngspice decks: ac, noise, sp, startup, dc, supply, function, trim, and board.spice with the balun, choke and mixer models; loop.sp with loop.sh, which runs it on a copy of the cells with the bias loops opened |
-| measure/ | the project's measurements on transient waveforms (start-up time, tone gain) |
+| bench/ | plain ngspice decks: ac, noise, sp, startup, dc, supply, function, trim, and board.spice with the balun, choke and mixer models; loop.sp with loop.sh, which runs it on a copy of the cells with the bias loops opened; the noise budget and two-tone decks with their configurations, outside CI |
+| model/ | the model (lna.py), its command bench (bench.py) and the bench's decks of the amplifier, the core and the followers |
+| measure/ | the project's measurements: start-up time, tone gain, two-tone IM3, the noise budget, and the wrdata reader |
+| plots/ | the datasheet's plot script and the reading of the runs it draws from |
 | sizing/ | the gm/ID table generator and the first-cut sizing script |
-| sweep/ | the design-point sweep and its match deck (Rout, Co, gate divider and input admittance at 1.3 GHz) |
+| sweep/ | the design-point sweep, its match deck, and the comparison with the plain stage |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review table, the design failures, the sweep's table, the crossing runs and the generated picture of the core |
+| doc/ | the datasheet, the design review table, the design failures, the generated tables (sweep, comparison, noise budget, two-tone), the crossing runs and the generated pictures |

@@ -184,7 +184,23 @@ is within 0.15 dB of the model at every corner, the model reading higher.
 
 ## Two-tone check of IIP3
 
-(two-tone results)
+`make twotone` (doc/twotone.md) drives the whole amplifier from the port with two equal tones at
+800 and 804 MHz and takes IM3 from a coherent transform of one period of the spacing, at -35 and
+-30 dBm a tone. The figures are from its runs of 2026-12-23 with the core extracted.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| IM3 slope (dB/dB) | 3.05 | 2.92 |
+| IIP3 from -35 / -30 dBm, transistors (dBm) | -4.87 / -5.03 | -5.97 / -5.80 |
+| IIP3, model (dBm) | 2.87 | 2.83 |
+
+The model reads 7.7 dB high at tt and 8.8 dB at ss_hot. A copy of the two-tone deck that takes
+its output at the drains instead of the mixer load gives -1.50 dBm at tt (a one-off `signoff sim`,
+2026-12-23, extracted core), so the followers cost 3.5 dB of IIP3, and the pair reads 4.4 dB below
+the model. The model takes the power series of the drain current at a fixed drain voltage, so it
+leaves out the drain's swing of about ten times the source's, and it leaves out the common-mode
+path of the second-order current. The transistors clear the specification's -12 dBm by about
+6 dB, and the row itself is judged on the model, as the specification sets it.
 
 ## Beside the plain cross-coupled stage
 

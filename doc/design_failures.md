@@ -266,3 +266,15 @@ at 1.8 GHz (found when the datasheet's S11 curve ran past the printed figure). T
 measured on a linear sweep of 101 points from 0.8 to 1.8 GHz, and stability keeps the logarithmic
 one. S11 at ss_hot went from -13.16 to -13.06 dB (`signoff sim signoff/lna.toml sp`, 2026-12-23,
 extracted core).
+
+## Model IIP3 8 dB above the transistors
+
+The model bench gives an IIP3 of 2.87 dBm at tt and 2.83 dBm at ss_hot. The two-tone transient of
+the transistors (`make twotone`, 2026-12-23, extracted core) gives -4.87 and -5.97 dBm at -35 dBm
+a tone, with IM3 rising at 3.05 and 2.92 dB/dB. A copy of the deck that takes the output at the
+drains gives -1.50 dBm at tt, so 3.5 dB belongs to the followers, which the model leaves out as
+the plan said it would. The other 4.4 dB belong to the pair at its drains. The model's power
+series is taken at a fixed drain voltage, while in the amplifier the drain swings about ten times
+the source, and the pair's second-order current, which the model drops as common mode, still
+returns to the gates through (1 - a). The row is judged on the model by the specification and
+both figures clear -12 dBm, so the model was left as it is and the gap is recorded in the datasheet.
