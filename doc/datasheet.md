@@ -199,7 +199,7 @@ its output at the drains instead of the mixer load gives -1.50 dBm at tt (a one-
 2026-12-23, extracted core), so the followers cost 3.5 dB of IIP3, and the pair reads 4.4 dB below
 the model. The model takes the power series of the drain current at a fixed drain voltage, so it
 leaves out the drain's swing of about ten times the source's, and it leaves out the common-mode
-path of the second-order current. The transistors clear the specification's -12 dBm by about
+path of the second-order current. How the 4.4 dB splits between the two was not run. The transistors clear the specification's -12 dBm by about
 6 dB, and the row itself is judged on the model, as the specification sets it.
 
 ## Beside the plain cross-coupled stage

@@ -273,8 +273,9 @@ The model bench gives an IIP3 of 2.87 dBm at tt and 2.83 dBm at ss_hot. The two-
 the transistors (`make twotone`, 2026-12-23, extracted core) gives -4.87 and -5.97 dBm at -35 dBm
 a tone, with IM3 rising at 3.05 and 2.92 dB/dB. A copy of the deck that takes the output at the
 drains gives -1.50 dBm at tt, so 3.5 dB belongs to the followers, which the model leaves out as
-the plan said it would. The other 4.4 dB belong to the pair at its drains. The model's power
-series is taken at a fixed drain voltage, while in the amplifier the drain swings about ten times
-the source, and the pair's second-order current, which the model drops as common mode, still
-returns to the gates through (1 - a). The row is judged on the model by the specification and
+the plan said it would. The other 4.4 dB belong to the pair at its drains. Two things there are
+outside the model: its power series is taken at a fixed drain voltage, while in the amplifier the
+drain swings about ten times the source, and the pair's second-order current, which the model
+drops as common mode, still returns to the gates through (1 - a). How the 4.4 dB splits between
+them was not run. The row is judged on the model by the specification and
 both figures clear -12 dBm, so the model was left as it is and the gap is recorded in the datasheet.
