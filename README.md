@@ -92,7 +92,7 @@ Ten fixed mismatch seeds, same run:
 | Figure | Limit | tt | ss_hot |
 |---|---|---|---|
 | gain, lowest (dB) | at least 11 | 15.71 to 16.14 | |
-| S11, highest (dB) | at most -7 | -17.46 to -16.81 | |
+| S11, highest (dB) | at most -7 | -17.28 to -16.64 | |
 | start-up (us) | at most 2 | 0 in every seed | |
 | noise figure, highest (dB) | at most 4.0 | | 3.84 to 3.96 |
 | load drop (V) | at most 0.9 | | 0.735 to 0.784 |
@@ -123,7 +123,7 @@ signoff/pending is empty.
 
 | Configuration | Verdict |
 |---|---|
-| signoff/lna.toml | RELEASE_LNA |
+| signoff/lna.toml | SIGNOFF PASS |
 | signoff/core.toml | SIGNOFF PASS |
 | signoff/lna_crossings.toml | SIGNOFF PASS |
 

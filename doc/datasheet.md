@@ -78,7 +78,7 @@ Extracted core, trim 100. Min and max are over the four corners; typ is tt.
 | IIP3 at 0.8 GHz, model (dBm) | at least -12 | -0.68 | 2.87 | 3.34 | ss_cold |
 | Model against transistors, gain at 1.2 GHz (dB) | at most 1 | 0.14 | 0.22 | 0.35 | ff_cold |
 | Tone gain at 1.2 GHz, transient from a supply ramp (dB) | at least 11 | 16.78 | 18.04 | 19.36 | ss_hot |
-| Pair current, each side (mA) | | 0.69 | 0.93 | 0.99 | |
+| Pair current, each side, trim bench at code 100 (mA) | | 0.69 | 0.93 | 0.98 | |
 | Pair current over 52/24 times the replica's | 0.9 to 1.1 | 0.997 | 1.005 | 1.010 | |
 | Trim, pair current over the eight codes at tt (mA) | rising | | 0.72 to 1.10 | | |
 | Trim, smallest step between codes (mA) | above 0 | 0.037 | 0.051 | 0.054 | ss_cold |
@@ -95,7 +95,7 @@ Same run, ten fixed seeds of the kit's mismatch on every device.
 | Figure | Limit | tt | ss_hot |
 |---|---|---|---|
 | Gain, lowest (dB) | at least 11 | 15.71 to 16.14 | |
-| S11, highest (dB) | at most -7 | -17.46 to -16.81 | |
+| S11, highest (dB) | at most -7 | -17.28 to -16.64 | |
 | Start-up (us) | at most 2 | 0 in every seed | |
 | Noise figure, highest (dB) | at most 4.0 | | 3.84 to 3.96 |
 | Load drop (V) | at most 0.9 | | 0.735 to 0.784 |
