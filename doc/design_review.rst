@@ -191,7 +191,8 @@ the core extracted, unless they say otherwise.
      - A model fault patched into lna_cg would leave the extracted core as it was.
      - medium
      - The model fault sits in lna_cross, which stays schematic: one Cc returned to its own
-       source. The model's lowest gain falls to 9.2 dB at ss_hot.
+       source. The model's lowest gain falls to 9.2 dB at ss_hot (model bench on a patched
+       copy, signoff sim of 2026-12-23, extracted core).
      - tests/faults/cc_own_source.patch, which fails spec:model_gain
    * - C4
      - A core S11 bench with a fixed pair current would not let gm follow RB.

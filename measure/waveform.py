@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 from pathlib import Path
 
 
@@ -53,3 +54,18 @@ def column(columns, name):
 def run_file(name):
     """A file in this run's folder: $SIGNOFF_DIR under signoff, else the current folder."""
     return Path(os.environ.get("SIGNOFF_DIR", ".")) / name
+
+
+def printed(text, name):
+    """The number that an ngspice log prints exactly once as "name = number" (a meas line may
+    carry its from= and to= after it)."""
+    found = re.findall(rf"^[ \t]*{re.escape(name)}[ \t]*=[ \t]*(\S+)", text, re.M | re.I)
+    if len(found) != 1:
+        raise MeasureError(f"{name} printed {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{name} = {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} = {found[0]} is not finite")
+    return value

@@ -11,12 +11,13 @@ from pathlib import Path
 
 import numpy
 
+from measure import waveform
 from measure.waveform import MeasureError, column, read
 from model import lna
 
 ROOT = Path(__file__).resolve().parent.parent
 HERE = Path(__file__).resolve().parent
-SWEEP_SPAN = {"gate": 0.06, "source": 0.06, "drain": 0.06}
+SWEEP_SPAN = 0.06
 FIT_DEGREE = 5
 GAIN_FREQUENCY = 1.2e9
 IIP3_FREQUENCY = 0.8e9
@@ -31,20 +32,11 @@ class BenchError(Exception):
 # reading what ngspice printed
 
 def printed(text, names):
-    """{name: value} of the "name = value" lines that ngspice printed; every name must be there."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise BenchError(f"{name} printed {len(found)} times")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise BenchError(f"{name} = {found[0]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{name} = {found[0]} is not finite")
-        values[name] = value
-    return values
+    """{name: value} of the "name = value" lines that ngspice printed; every name must be there once."""
+    try:
+        return {name: waveform.printed(text, name) for name in names}
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def table(path, *names):
@@ -198,9 +190,9 @@ def simulate(run, temperature):
     w = 2 * math.pi * frequency
 
     levels = {"gate": bias["bias_gate_v"], "source": bias["bias_source_v"], "drain": bias["bias_drain_v"]}
-    for name, span in SWEEP_SPAN.items():
-        levels[f"{name}_low"] = levels[name] - span
-        levels[f"{name}_high"] = levels[name] + span
+    for name in ("gate", "source", "drain"):
+        levels[f"{name}_low"] = levels[name] - SWEEP_SPAN
+        levels[f"{name}_high"] = levels[name] + SWEEP_SPAN
     log = run.deck("pair", levels)
     pair = printed(log, ["load_ohm", "channel_noise"])
     voltage, (current,) = table(folder / "pair_gate.txt", "id")

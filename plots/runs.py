@@ -7,6 +7,7 @@ import re
 import tomllib
 from pathlib import Path
 
+from measure import waveform
 from measure.waveform import MeasureError, read
 
 
@@ -100,21 +101,14 @@ def value(table, row, where):
 
 
 def printed(path, name):
-    """The last value that an ngspice log prints as "name = number"."""
+    """The value that an ngspice log prints once as "name = number"."""
     path = Path(path)
     if not path.is_file():
         raise RunError(f"{path} is missing")
-    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE)
-    found = [match.group(1) for match in map(pattern.match, path.read_text().splitlines()) if match]
-    if not found:
-        raise RunError(f"{path} prints no {name}")
     try:
-        number = float(found[-1])
-    except ValueError:
-        raise RunError(f"{path}: {name} = {found[-1]!r} is not a number") from None
-    if not math.isfinite(number):
-        raise RunError(f"{path}: {name} is not finite")
-    return number
+        return waveform.printed(path.read_text(), name)
+    except MeasureError as error:
+        raise RunError(f"{path}: {error}") from None
 
 
 def agree(curve_value, figure, what, tolerance=1e-3):

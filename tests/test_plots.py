@@ -15,10 +15,10 @@ LIMITS = Path(os.path.dirname(__file__)).parent / "signoff" / "lna.limits.toml"
 def test_curves_read_back_exactly():
     columns = runs.curves(CASES / "plots_sp.txt")
     assert list(columns) == ["frequency", "s11", "k", "mag(delta)"]
-    assert columns["frequency"] == [1e8, 1.0232929923e8, 1.0471285481e8]
-    assert columns["s11"] == [-6.8191690703, -6.9180642164, -7.0182205430]
-    assert columns["k"] == [581.39956491, 561.25690817, 541.81218466]
-    assert runs.curve(columns, "MAG(delta)") == [1.8685684766e-2, 1.8496534394e-2, 1.8309310170e-2]
+    assert columns["frequency"] == [1e8, 2e8, 4e8]
+    assert columns["s11"] == [-6.5, -7.25, -8.0]
+    assert columns["k"] == [580.0, 560.5, 540.0]
+    assert runs.curve(columns, "MAG(delta)") == [0.0185, 0.0125, 0.25]
 
 
 def test_missing_column_fails():
@@ -97,16 +97,20 @@ def test_bad_values_fail(case):
 # ngspice logs
 
 def test_printed_figures():
-    assert runs.printed(CASES / "plots_trim.log", "pair_code000_ma") == 0.7219667
-    assert runs.printed(CASES / "plots_trim.log", "pair_code001_ma") == 0.7731577
-    assert runs.printed(CASES / "plots_trim.log", "pair_000") == 7.219667e-4
+    assert runs.printed(CASES / "plots_printed.txt", "pair_code000_ma") == 0.7219667
+    assert runs.printed(CASES / "plots_printed.txt", "pair_code001_ma") == 0.7731577
+    assert runs.printed(CASES / "plots_printed.txt", "pair_000") == 7.219667e-4
 
 
 def test_printed_missing_or_garbled_fails():
-    with pytest.raises(RunError, match="prints no pair_code111_ma"):
-        runs.printed(CASES / "plots_trim.log", "pair_code111_ma")
+    with pytest.raises(RunError, match="pair_code111_ma printed 0 times"):
+        runs.printed(CASES / "plots_printed.txt", "pair_code111_ma")
     with pytest.raises(RunError, match="not a number"):
-        runs.printed(CASES / "plots_trim.log", "pair_code010_ma")
+        runs.printed(CASES / "plots_printed.txt", "pair_code010_ma")
+    with pytest.raises(RunError, match="printed 0 times"):
+        runs.printed(CASES / "plots_printed.txt", "pair_code011_ma")
+    with pytest.raises(RunError, match="printed 2 times"):
+        runs.printed(CASES / "plots_printed.txt", "pair_code100_ma")
     with pytest.raises(RunError):
         runs.printed(CASES / "absent.log", "pair_code000_ma")
 

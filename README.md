@@ -44,7 +44,7 @@ stay schematic.
 | vdd, vss | supply, 1.62 to 1.98 V |
 | inp, inn | RF input: the sources of the pair, returned to vss through off-chip chokes |
 | outp, outn | RF output: the follower outputs into the mixer input |
-| trim2, trim1, trim0 | bias trim, binary, tied to vdd or vss; mid-scale is 100, about 6 percent of the pair current a step (0.72 to 1.10 mA over the eight codes at tt, trim bench) |
+| trim2, trim1, trim0 | bias trim, binary, tied to vdd or vss; mid-scale is 100, about 6 percent of the pair current a step (0.72 to 1.10 mA over the eight codes at tt, trim bench of the release run in Results, extracted core) |
 
 ## Design point
 
@@ -146,7 +146,8 @@ sources held (Rout, Co, gds and C), with the sources driven and the drains held 
 alone (gm and its first two derivatives, gmb, gds, the channel noise), and the followers alone
 (their gain into the mixer). It exits non-zero when a simulation fails or a figure is missing, and
 writes no cache. The planted model fault (tests/faults/cc_own_source.patch) returns one Cc of
-lna_cross to its own source, and the model's lowest gain then falls to 9.2 dB at ss_hot, which
+lna_cross to its own source, and the model's lowest gain then falls to 9.2 dB at ss_hot (model bench on a patched copy,
+signoff sim of 2026-12-23, extracted core), which
 fails the own row model_gain.
 
 ## Drawn core

@@ -39,7 +39,7 @@ mid-scale code 100 and the figures are from `signoff run --release signoff/lna.t
 
 | Pin | Direction | Function |
 |---|---|---|
-| inp, inn | input | RF input, the sources of the pair. Each needs a choke to vss on the board, which carries the pair's DC current (about 0.93 mA at tt). |
+| inp, inn | input | RF input, the sources of the pair. Each needs a choke to vss on the board, which carries the pair's DC current (0.93 mA at tt in the trim bench of the release run, extracted core). |
 | outp, outn | output | RF output, the follower sources, for a mixer input of 4 kohm and 100 fF on each side (AC-coupled in the benches). |
 | trim2, trim1, trim0 | input | Bias trim, binary, tied statically to vdd (1) or vss (0). The code 100 is mid-scale. |
 | vdd | supply | 1.62 to 1.98 V |

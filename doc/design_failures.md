@@ -279,3 +279,27 @@ drain swings about ten times the source, and the pair's second-order current, wh
 drops as common mode, still returns to the gates through (1 - a). How the 4.4 dB splits between
 them was not run. The row is judged on the model by the specification and
 both figures clear -12 dBm, so the model was left as it is and the gap is recorded in the datasheet.
+
+## Faults in the model and budget benches while they were built
+
+Three faults were met while the model bench and the noise budget were first run at tt, and each
+was mended before any figure was taken from them.
+
+- The core deck's noise run named its plot with `setplot noise1`, which ngspice refused after
+  the op and dc plots, and the bench failed on the error. The deck now reads the spectrum from
+  the plot that the noise run leaves current.
+- The core deck wrote its sweeps to source.txt and drain.txt, the names of the amplifier deck's
+  held-source and held-drain sweeps, so a later read would have found the wrong file. The core's
+  files are now pair_gate.txt, pair_source.txt and pair_drain.txt.
+- The noise budget writes every vector of the noise plot with wrdata, which repeats the frequency
+  as a vector beside the scale, and the waveform reader refused the file ("the scale does not
+  rise"). The reader now takes a repeated column when it equals the first, and fails when it
+  differs.
+
+## Two-tone IM3 off its 3 dB/dB line
+
+The first two-tone runs at -30 and -25 dBm a tone gave IM3 slopes of 2.89 dB/dB at tt and 2.76 at
+ss_hot, so the intercept taken from them would not have been a small-signal figure. Both levels
+were moved 5 dB lower, to -35 and -30 dBm, where the slopes are 3.05 and 2.92 (`make twotone`,
+2026-12-23, extracted core). At the solver's default reltol of 1e-3, IM3 at -30 dBm also read
+0.15 dB high, so the deck runs at 1e-5.
