@@ -7,6 +7,7 @@ import re
 import sys
 from pathlib import Path
 
+from .values import ValuesError, read_values
 from .waveform import MeasureError, read, run_file
 
 K = 1.380649e-23
@@ -112,10 +113,9 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         if options.table:
-            from sweep.sweep import SweepError, read_values
             try:
                 values = read_values(options.table[0])
-            except SweepError as error:
+            except ValuesError as error:
                 raise MeasureError(str(error)) from None
             write_table(values, options.table[1], datetime.date.today().isoformat())
             return 0

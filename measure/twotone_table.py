@@ -5,7 +5,7 @@ import datetime
 import sys
 from pathlib import Path
 
-from sweep.sweep import SweepError, read_values
+from measure.values import ValuesError, read_values
 
 ROOT = Path(__file__).resolve().parent.parent
 PAGE = ROOT / "doc" / "twotone.md"
@@ -38,7 +38,7 @@ def read_run(folder):
     values_path = folder / "spec" / "values.csv"
     try:
         values = read_values(values_path)
-    except SweepError as error:
+    except ValuesError as error:
         raise TableError(str(error)) from None
     date = datetime.date.fromtimestamp(values_path.stat().st_mtime)
     corners = {where for _, where in values}

@@ -1,6 +1,5 @@
 """Reading a signoff sim run's folder for the datasheet's plots."""
 
-import csv
 import datetime
 import math
 import re
@@ -8,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 from measure import waveform
+from measure.values import ValuesError, read_values
 from measure.waveform import MeasureError, read
 
 
@@ -65,33 +65,10 @@ def interpolate(scale, values, at):
 
 def values(path):
     """{(row, where): value} of signoff's values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise RunError(f"{path} is missing: signoff sim wrote no figures")
-    with open(path, newline="") as stream:
-        lines = [line for line in csv.reader(stream) if line]
-    if not lines:
-        raise RunError(f"{path} is empty")
-    header = [name.strip().lower() for name in lines[0]]
-    if header[:3] != ["row", "where", "value"]:
-        raise RunError(f"{path}: the header {','.join(lines[0])!r} does not begin with row,where,value")
-    if len(lines) < 2:
-        raise RunError(f"{path} holds no figures")
-    table = {}
-    for number, line in enumerate(lines[1:], 2):
-        if len(line) != len(header):
-            raise RunError(f"{path}, line {number}: {len(line)} fields under {len(header)} names")
-        row, where, text = (field.strip() for field in line[:3])
-        try:
-            value = float(text)
-        except ValueError:
-            raise RunError(f"{path}, line {number}: {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise RunError(f"{path}, line {number}: {row} at {where} is not finite")
-        if (row, where) in table:
-            raise RunError(f"{path}, line {number}: {row} at {where} appears twice")
-        table[row, where] = value
-    return table
+    try:
+        return read_values(path)
+    except ValuesError as error:
+        raise RunError(str(error)) from None
 
 
 def value(table, row, where):

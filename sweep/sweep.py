@@ -1,6 +1,5 @@
 """Sweep of matched design points over the gm boost, written to doc/design_sweep.md."""
 
-import csv
 import datetime
 import math
 import re
@@ -11,6 +10,8 @@ import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from measure import values as values_file
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "sweep"
@@ -99,26 +100,11 @@ def matched_pair(conductance, rout, co, w=W_MATCH):
 # reading signoff's figures
 
 def read_values(path):
-    """{(row, where): value} from a values.csv that signoff wrote."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path} is missing: signoff left no figures")
-    with open(path, newline="") as stream:
-        rows = list(csv.reader(stream))
-    if not rows or rows[0][:3] != ["row", "where", "value"]:
-        raise SweepError(f"{path} does not start with the header row,where,value")
-    values = {}
-    for number, fields in enumerate(rows[1:], 2):
-        if len(fields) < 3:
-            raise SweepError(f"{path}, line {number}: {len(fields)} fields")
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise SweepError(f"{path}, line {number}: {fields[2]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise SweepError(f"{path}, line {number}: {fields[2]!r} is not finite")
-        values[(fields[0], fields[1])] = value
-    return values
+    """{(row, where): value} of a values.csv that signoff wrote, through the project's one reader."""
+    try:
+        return values_file.read_values(path)
+    except values_file.ValuesError as error:
+        raise SweepError(str(error)) from None
 
 
 def worst_seed(values, row, corner, seeds=SEEDS):

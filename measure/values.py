@@ -1,0 +1,41 @@
+"""Reading the values.csv that signoff sim and signoff run write beside their runs."""
+
+import csv
+import math
+from pathlib import Path
+
+
+class ValuesError(Exception):
+    pass
+
+
+def read_values(path):
+    """{(row, where): value}; every line must hold a finite number, and no figure may appear twice."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValuesError(f"{path} is missing: signoff left no figures")
+    with open(path, newline="") as stream:
+        lines = [line for line in csv.reader(stream) if line]
+    if not lines:
+        raise ValuesError(f"{path} is empty")
+    header = [name.strip().lower() for name in lines[0]]
+    if header[:3] != ["row", "where", "value"]:
+        raise ValuesError(f"{path}: the header {','.join(lines[0])!r} does not begin with row,where,value")
+    if len(lines) < 2:
+        raise ValuesError(f"{path} holds no figures")
+
+    table = {}
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) != len(header):
+            raise ValuesError(f"{path}, line {number}: {len(line)} fields under {len(header)} names")
+        row, where, text = (field.strip() for field in line[:3])
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValuesError(f"{path}, line {number}: {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ValuesError(f"{path}, line {number}: {row} at {where} is not finite")
+        if (row, where) in table:
+            raise ValuesError(f"{path}, line {number}: {row} at {where} appears twice")
+        table[row, where] = value
+    return table
