@@ -1,4 +1,4 @@
-* model amplifier: operating point, gain, gate divider and the half circuit's admittances
+* model amplifier: operating point, gain, gate divider, the half circuit's admittances and the common mode
 * The lna's body is included flat (lna_body.spice), so that the drains and gates are nodes here.
 
 * supply, trim at mid-scale (100)
@@ -31,6 +31,10 @@ Choldsp inp hsp 1e-18
 Choldsn inn hsn 1e-18
 Vholdsp hsp 0 0
 Vholdsn hsn 0 0
+
+* a common-mode current in both channels, drain to source, off until the last run
+Ichannelp dp inp dc 0 ac 0
+Ichanneln dn inn dc 0 ac 0
 
 .control
 set wr_vecnames
@@ -95,5 +99,25 @@ let ysource = 2 / (v(inp) - v(inn))
 let ysource_re = real(ysource)
 let ysource_im = imag(ysource)
 wrdata source.txt ysource_re ysource_im
+
+* common mode at the two-tone spacing and at twice the tone, sources and drains free
+alter Isourcep acmag = 0
+alter Isourcen acmag = 0
+alter Cholddp = 1e-18
+alter Cholddn = 1e-18
+alter Ichannelp acmag = 1
+alter Ichanneln acmag = 1
+* ngspice makes one point of ac lin 2, so three are taken
+ac lin 3 @spacing@ @double@
+let common_vgs = v(gp) - v(inp)
+let common_vds = v(dp) - v(inp)
+let common_vbs = -v(inp)
+let common_vgs_re = real(common_vgs)
+let common_vgs_im = imag(common_vgs)
+let common_vds_re = real(common_vds)
+let common_vds_im = imag(common_vds)
+let common_vbs_re = real(common_vbs)
+let common_vbs_im = imag(common_vbs)
+wrdata common.txt common_vgs_re common_vgs_im common_vds_re common_vds_im common_vbs_re common_vbs_im
 .endc
 .end

@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 from dataclasses import dataclass
+from itertools import product
 from pathlib import Path
 
 import numpy
@@ -17,12 +18,17 @@ from model import lna
 
 ROOT = Path(__file__).resolve().parent.parent
 HERE = Path(__file__).resolve().parent
-SWEEP_SPAN = 0.06
+GATE_SPAN, GATE_STEP = 0.06, 0.01
+DRAIN_SPAN, DRAIN_STEP = 0.2, 0.05
+SOURCE_SPAN, SOURCE_LEVELS = 0.15, 11
 FIT_DEGREE = 5
 GAIN_FREQUENCY = 1.2e9
 IIP3_FREQUENCY = 0.8e9
 BAND = (0.8e9, 1.8e9)
 KELVIN = 273.15
+
+# The two-tone bench's spacing, so that its IIP3 and the model's are taken alike
+TONE_SPACING = 4e6
 
 
 class BenchError(Exception):
@@ -72,11 +78,42 @@ def derivatives(voltage, current, centre, degree=FIT_DEGREE):
     return tuple(coefficients[k] * math.factorial(k) for k in range(4))
 
 
+def derivatives_grid(points, current, centre, degree=FIT_DEGREE):
+    """{powers: derivative} at centre up to the third order, from a least-squares polynomial of the
+    given total degree in every coordinate of the points (one row a point).
+
+    The points must lie on both sides of the centre in every coordinate and number at least twice
+    the polynomial's terms.
+    """
+    points, current = numpy.asarray(points, float), numpy.asarray(current, float)
+    if points.ndim != 2 or current.shape != points.shape[:1]:
+        raise BenchError(f"{current.size} currents for points of the shape {points.shape}")
+    if not (numpy.all(numpy.isfinite(points)) and numpy.all(numpy.isfinite(current))):
+        raise BenchError("the grid holds a value that is not finite")
+    terms = [powers for powers in product(range(degree + 1), repeat=points.shape[1]) if sum(powers) <= degree]
+    if len(points) < 2 * len(terms):
+        raise BenchError(f"{len(points)} points for a polynomial of {len(terms)} terms")
+    offset = points - numpy.asarray(centre, float)
+    if not (numpy.all(offset.min(axis=0) < 0) and numpy.all(offset.max(axis=0) > 0)):
+        raise BenchError(f"the grid does not surround {centre}")
+
+    # scaled to the grid's reach, so that every column of the fit is of order one
+    reach = abs(offset).max(axis=0)
+    matrix = numpy.column_stack([numpy.prod((offset / reach) ** numpy.array(powers), axis=1) for powers in terms])
+    coefficients, _, rank, _ = numpy.linalg.lstsq(matrix, current, rcond=None)
+    if rank < len(terms):
+        raise BenchError("the grid does not fix every term of the polynomial")
+    return {powers: coefficients[k] * math.prod(math.factorial(power) for power in powers) / numpy.prod(reach ** numpy.array(powers))
+            for k, powers in enumerate(terms) if sum(powers) <= 3}
+
+
 # the run folder
 
 def substitute(text, values):
+    """Fills each @name@ with its number, or with its numbers in a row."""
     for name, value in values.items():
-        text = text.replace(f"@{name}@", f"{value:.6g}")
+        words = " ".join(f"{number:.6g}" for number in value) if isinstance(value, (list, tuple)) else f"{value:.6g}"
+        text = text.replace(f"@{name}@", words)
     left = re.findall(r"@\w+@", text)
     if left:
         raise BenchError(f"no value for {', '.join(sorted(set(left)))}")
@@ -121,7 +158,7 @@ class Run:
             ports, core = subcircuit(self.netlist / "lna_core.spice", "lna_core")
             (self.folder / "lna_core.spice").write_text(f".subckt lna_core {' '.join(ports)}\n{core}.ends lna_core\n")
             includes.append(self.folder / "lna_core.spice")
-        if name == "amplifier":
+        if name in ("amplifier", "noise"):
             (self.folder / "lna_body.spice").write_text(lna_body(self.netlist))
             includes.append(self.folder / "lna_body.spice")
         deck = [title] + [f".include {path}" for path in includes] + [substitute(body, values or {})]
@@ -157,6 +194,17 @@ class Parameters:
     gain_db: numpy.ndarray
     yin: numpy.ndarray
     ychoke: numpy.ndarray
+    series: dict
+    common_low: numpy.ndarray
+    common_double: numpy.ndarray
+    follower_slope: float
+    follower_quadratic: float
+    follower_cubic: float
+    follower_low: complex
+    follower_double: complex
+    drain_noise: numpy.ndarray
+    nf_frequency: numpy.ndarray
+    nf_db: numpy.ndarray
 
     @property
     def G(self):
@@ -167,54 +215,81 @@ class Parameters:
         return lna.output_admittance(self.Rout, self.Co, 2 * math.pi * self.frequency)
 
 
+def same_frequencies(scale, frequency, what):
+    if scale.shape != frequency.shape or not numpy.allclose(scale, frequency):
+        raise BenchError(f"{what} does not share the amplifier's frequencies")
+
+
 def simulate(run, temperature):
     """The model's parameters at each frequency of the amplifier's sweep.
 
-    The amplifier is run whole four times over: from the port (the transistors' gain, the gate
+    The amplifier is run whole five times over: from the port (the transistors' gain, the gate
     divider and the input admittance), with the drains driven and the sources held (Rout, Co and
-    the feedback admittance gds + jwC), with the sources driven and the drains held, and the choke
-    alone. The core alone gives gm and its derivatives, gmb, gds and the channel noise, and the
-    followers alone their gain into the mixer.
+    the feedback admittance gds + jwC), with the sources driven and the drains held, the choke
+    alone, and with a common-mode current in both channels. The core alone gives the drain
+    current's series and the channel noise, and the followers alone their gain, noise and cubic
+    term. A .noise run of the whole amplifier gives the transistors' noise figure.
     """
-    log = run.deck("amplifier")
-    bias = printed(log, ["bias_gate_v", "bias_source_v", "bias_drain_v"])
     folder = run.folder
+    log = run.deck("amplifier", {"spacing": TONE_SPACING, "double": 2 * IIP3_FREQUENCY})
+    bias = printed(log, ["bias_gate_v", "bias_source_v", "bias_drain_v"])
     frequency, (gain_db, divider_re, divider_im, yin_re, yin_im) = table(folder / "port.txt", "gain_db", "divider_re", "divider_im", "yin_re", "yin_im")
     sweeps = [table(folder / "choke.txt", "ychoke_re", "ychoke_im"),
               table(folder / "drain.txt", "ydrain_re", "ydrain_im", "ytransfer_re", "ytransfer_im"),
               table(folder / "source.txt", "ysource_re", "ysource_im")]
     for scale, _ in sweeps:
-        if scale.shape != frequency.shape or not numpy.allclose(scale, frequency):
-            raise BenchError("the amplifier's sweeps do not share their frequencies")
+        same_frequencies(scale, frequency, "one of the amplifier's sweeps")
     (ychoke_re, ychoke_im), (ydrain_re, ydrain_im, ytransfer_re, ytransfer_im), (ysource_re, ysource_im) = (columns for _, columns in sweeps)
     w = 2 * math.pi * frequency
+    scale, columns = table(folder / "common.txt", *(f"common_{name}_{part}" for name in ("vgs", "vds", "vbs") for part in ("re", "im")))
+    common = numpy.array([columns[k] + 1j * columns[k + 1] for k in (0, 2, 4)]).T
 
-    levels = {"gate": bias["bias_gate_v"], "source": bias["bias_source_v"], "drain": bias["bias_drain_v"]}
-    for name in ("gate", "source", "drain"):
-        levels[f"{name}_low"] = levels[name] - SWEEP_SPAN
-        levels[f"{name}_high"] = levels[name] + SWEEP_SPAN
+    # the core on a grid about the operating point
+    # Each sweep ends half a step past its last point, which ngspice would otherwise drop now and
+    # then to rounding.
+    gate_level, drain_level = bias["bias_gate_v"], bias["bias_drain_v"]
+    levels = {"gate": gate_level, "source": bias["bias_source_v"], "drain": drain_level,
+              "gate_low": gate_level - GATE_SPAN, "gate_high": gate_level + GATE_SPAN + GATE_STEP / 2, "gate_step": GATE_STEP,
+              "drain_low": drain_level - DRAIN_SPAN, "drain_high": drain_level + DRAIN_SPAN + DRAIN_STEP / 2,
+              "drain_step": DRAIN_STEP,
+              "source_span": SOURCE_SPAN, "source_step": 2 * SOURCE_SPAN / (SOURCE_LEVELS - 1),
+              "indices": list(range(SOURCE_LEVELS))}
     log = run.deck("pair", levels)
     pair = printed(log, ["load_ohm", "channel_noise"])
-    voltage, (current,) = table(folder / "pair_gate.txt", "id")
-    _, gm, gm1, gm2 = derivatives(voltage, current, levels["gate"])
-    voltage, (current,) = table(folder / "pair_source.txt", "id")
-    source_slope = derivatives(voltage, current, levels["source"])[1]
-    voltage, (current,) = table(folder / "pair_drain.txt", "id")
-    gds_dc = derivatives(voltage, current, levels["drain"])[1]
-    gmb = -source_slope - gm - gds_dc
+    grid = [table(folder / f"pair_grid_{index}.txt", "gate", "drain", "source", "id")[1] for index in range(SOURCE_LEVELS)]
+    gate, drain, source, current = (numpy.concatenate(values) for values in zip(*grid))
+    centre = (levels["gate"] - levels["source"], levels["drain"] - levels["source"], -levels["source"])
+    series = derivatives_grid(numpy.column_stack([gate - source, drain - source, -source]), current, centre)
+    gm, gm1, gm2 = series[(1, 0, 0)], series[(2, 0, 0)], series[(3, 0, 0)]
     gamma = pair["channel_noise"] ** 2 / (4 * lna.K * (temperature + KELVIN) * gm)
 
-    run.deck("follower", {"drain": levels["drain"]})
-    scale, (follower_re, follower_im) = table(folder / "follower.txt", "follower_re", "follower_im")
-    if scale.shape != frequency.shape or not numpy.allclose(scale, frequency):
-        raise BenchError("the follower's sweep does not match the amplifier's")
+    # the followers alone
+    run.deck("follower", {"drain": levels["drain"], "spacing": TONE_SPACING, "double": 2 * IIP3_FREQUENCY})
+    scale_follower, (follower_re, follower_im) = table(folder / "follower.txt", "follower_re", "follower_im")
+    same_frequencies(scale_follower, frequency, "the followers' gain")
+    scale_follower, (output_noise,) = table(folder / "follower_noise.txt", "output_noise")
+    same_frequencies(scale_follower, frequency, "the followers' noise")
+    follower = follower_re + 1j * follower_im
+    shift, (output,) = table(folder / "follower_sweep.txt", "output")
+    _, follower_slope, follower_second, follower_third = derivatives(shift, output, 0.0)
+    scale_common, (common_re, common_im) = table(folder / "follower_common.txt", "common_re", "common_im")
+    follower_common = common_re + 1j * common_im
 
-    return Parameters(frequency, gm, gm1, gm2, gmb, gds_dc, gamma, pair["load_ohm"], divider_re + 1j * divider_im,
-                      gds=ytransfer_re, C=ytransfer_im / w,
+    run.deck("noise")
+    nf_frequency, (nf_db,) = table(folder / "noise.txt", "nf")
+
+    return Parameters(frequency, gm, gm1, gm2, series[(0, 0, 1)], series[(0, 1, 0)], gamma, pair["load_ohm"],
+                      divider_re + 1j * divider_im, gds=ytransfer_re, C=ytransfer_im / w,
                       Rout=1 / (ydrain_re - ytransfer_re), Co=(ydrain_im - ytransfer_im) / w,
                       CP=(ysource_im - ychoke_im - ytransfer_im) / w,
-                      follower=follower_re + 1j * follower_im, gain_db=gain_db,
-                      yin=yin_re + 1j * yin_im, ychoke=ychoke_re + 1j * ychoke_im)
+                      follower=follower, gain_db=gain_db,
+                      yin=yin_re + 1j * yin_im, ychoke=ychoke_re + 1j * ychoke_im,
+                      series={powers: value for powers, value in series.items() if sum(powers) >= 1},
+                      common_low=at(scale, common, TONE_SPACING), common_double=at(scale, common, 2 * IIP3_FREQUENCY),
+                      follower_slope=follower_slope, follower_quadratic=follower_second / 2, follower_cubic=follower_third / 6,
+                      follower_low=at(scale_common, follower_common, TONE_SPACING),
+                      follower_double=at(scale_common, follower_common, 2 * IIP3_FREQUENCY),
+                      drain_noise=output_noise**2 / abs(follower) ** 2, nf_frequency=nf_frequency, nf_db=nf_db)
 
 
 def shunt_needed(p):
@@ -226,27 +301,60 @@ def shunt_needed(p):
 
 # the model at each frequency
 
+def within_band(frequency):
+    return (frequency >= BAND[0] * (1 - 1e-9)) & (frequency <= BAND[1] * (1 + 1e-9))
+
+
 def evaluate(p, temperature):
     w = 2 * math.pi * p.frequency
+    T = temperature + KELVIN
     G, Yo = p.G, p.Yo
     gain = abs(lna.voltage_gain(G, p.C, Yo, w, p.follower, p.gds))
-    F = lna.noise_factor(p.gm, G, p.C, p.CP, p.Rout, w, p.gamma, T=temperature + KELVIN, gds=p.gds)
+    F = lna.noise_factor_past_drain(p.gm, G, p.C, p.CP, p.Rout, p.Co, w, p.gamma, p.drain_noise, T=T, gds=p.gds)
+    F12 = lna.noise_factor(p.gm, G, p.C, p.CP, p.Rout, w, p.gamma, T=T, gds=p.gds)
     Zin = lna.input_impedance(G, p.C, p.CP, Yo, w, p.gds)
     s11_model = abs(lna.reflection(1 / (1 / Zin + p.ychoke)))
     s11 = abs(lna.reflection(1 / p.yin))
-    band = (p.frequency >= BAND[0] * (1 - 1e-9)) & (p.frequency <= BAND[1] * (1 + 1e-9))
+    band = within_band(p.frequency)
+    nf_band = within_band(p.nf_frequency)
+    if not nf_band.any():
+        raise BenchError("the noise run holds no point of the band")
     k = lambda values: at(p.frequency, values, GAIN_FREQUENCY)
     i = lambda values: at(p.frequency, values, IIP3_FREQUENCY)
+    worst = numpy.flatnonzero(band)[numpy.argmax(F[band])]
     gain_model_db = 20 * math.log10(k(gain))
+    nf_model_max_db = 10 * math.log10(F[worst])
+    nf_max_db = float(p.nf_db[nf_band].max())
+
+    # IIP3 at 0.8 GHz: the pair with its drain and common mode, and the followers
+    stage = dict(G=i(G), C=i(p.C), CP=i(p.CP), Yo=i(Yo), w=2 * math.pi * IIP3_FREQUENCY, gds=i(p.gds))
+    pair = lna.pair_intercept(p.series, a=i(p.divider.real), common_low=p.common_low, common_double=p.common_double, **stage)
+    follower = lna.follower_intercept(p.follower_slope, p.follower_cubic, i(p.follower))
+    mixing = lna.follower_mixing_intercept(p.series, a=i(p.divider.real), common_low=p.common_low,
+                                           common_double=p.common_double, slope=p.follower_slope,
+                                           quadratic=p.follower_quadratic, gain=i(p.follower),
+                                           follower_low=p.follower_low, follower_double=p.follower_double, **stage)
+    drain = abs(lna.port_to_drain(**stage)[1])
+
     return {
-        "iip3_dbm": lna.iip3_dbm(p.gm2, i(G), i(p.C), i(p.CP), i(Yo), i(p.divider.real), 2 * math.pi * IIP3_FREQUENCY, gds=i(p.gds)),
+        "iip3_dbm": lna.iip3_past_drain_dbm(p.series, a=i(p.divider.real), follower=follower, common_low=p.common_low,
+                                            common_double=p.common_double, mixing=mixing, **stage),
+        "iip3_pair_dbm": lna.available_dbm(pair),
+        "iip3_follower_dbm": lna.available_dbm(follower / drain),
+        "iip3_mixing_dbm": lna.available_dbm(mixing),
+        "iip3_gate_only_dbm": lna.iip3_dbm(p.gm2, a=i(p.divider.real), **stage),
         "gain_error_db": abs(gain_model_db - k(p.gain_db)),
         "gain_model_db": gain_model_db,
         "gain_db": k(p.gain_db),
         "gain_model_min_db": float(20 * numpy.log10(gain[band]).min()),
         "gain_min_db": float(p.gain_db[band].min()),
-        "nf_model_max_db": float(10 * numpy.log10(F[band]).max()),
+        "nf_model_max_db": nf_model_max_db,
+        "nf_max_db": nf_max_db,
+        "nf_error_db": abs(nf_model_max_db - nf_max_db),
         "nf_model_1g2_db": 10 * math.log10(k(F)),
+        "nf_eq12_max_db": float(10 * numpy.log10(F12[band]).max()),
+        "follower_share_pct": 100 * (F[worst] - F12[worst]) / (F[worst] - 1),
+        "drain_noise_nv": 1e9 * math.sqrt(p.drain_noise[worst]),
         "s11_model_max_db": float(20 * numpy.log10(s11_model[band]).max()),
         "s11_max_db": float(20 * numpy.log10(s11[band]).max()),
         "gm_ms": 1e3 * p.gm,
@@ -254,6 +362,16 @@ def evaluate(p, temperature):
         "gm2_ms_per_v2": 1e3 * p.gm2,
         "gmb_ms": 1e3 * p.gmb,
         "gds_dc_ms": 1e3 * p.gds_dc,
+        "gm_drain_ms_per_v": 1e3 * p.series[(1, 1, 0)],
+        "gm_body_ms_per_v": 1e3 * p.series[(1, 0, 1)],
+        "gm1_drain_ms_per_v2": 1e3 * p.series[(2, 1, 0)],
+        "gm1_body_ms_per_v2": 1e3 * p.series[(2, 0, 1)],
+        "common_drain_ohm": abs(p.common_low[1]),
+        "common_source_ohm": abs(p.common_double[2]),
+        "follower_slope": p.follower_slope,
+        "follower_quadratic_per_v": p.follower_quadratic,
+        "follower_cubic_per_v2": p.follower_cubic,
+        "follower_low_db": 20 * math.log10(abs(p.follower_low)),
         "gds_ms": 1e3 * k(p.gds),
         "gamma": p.gamma,
         "load_ohm": p.load,
