@@ -80,7 +80,7 @@ TABLE_ROWS = [
     ("Noise figure, budget's worst point (dB)", "budget_nf", 2),
     ("Frequency of that point (GHz)", "budget_frequency", 1),
     ("Noise figure with only the pair and loads (dB)", "budget_nf_core", 2),
-    ("Noise figure of the model, eq. (12) (dB)", "nf_model", 2),
+    ("Noise figure of the model (dB)", "nf_model", 2),
     ("Noise figure without the followers (dB)", "budget_nf_without_followers", 2),
 ] + [(f"Share: {name.replace('_', ' ')} (%)", f"share_{name}", 1) for name, _ in BLOCKS]
 
@@ -97,7 +97,8 @@ def write_table(values, out, today):
         "The budget is one .noise run over 0.8 to 1.8 GHz in eleven points with every device's contribution at the "
         "output. Each share is of the amplifier's own noise (F - 1) at the budget's worst point. The source is the "
         "noiseless port's 290 K, so F - 1 holds every other contribution. The model's figure is the model bench's, "
-        "eq. (12) with its parameters simulated at the corner.", "",
+        "eq. (12) with the followers' noise referred to the input through the model's drain gain, every parameter "
+        "simulated at the corner.", "",
         "| Figure | " + " | ".join(CORNERS) + " |",
         "|---|" + "---|" * len(CORNERS),
     ]

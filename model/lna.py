@@ -141,8 +141,8 @@ def follower_noise_factor(drain_noise, G, C, CP, Yo, w, RS=RS, gds=0.0):
 def noise_factor_past_drain(gm, G, C, CP, Rout, Co, w, gamma, drain_noise, RS=RS, T=T0, gds=0.0):
     """F = F(12) + F_sf: eq. (12) of the pair and its loads, plus the followers and their sinks.
 
-    As an example, at tt and 1.8 GHz the drain gain Ad of about 4 and a vnd of 2.2 nV/rtHz give
-    F_sf = 4.8e-18 / (4 k T0 100 16), about 0.19, beside 0.7 from eq. (12).
+    For example, a drain gain |Ad| of 4.3 and vnd of 2.2 nV/rtHz give F_sf = 4.9e-18 / (1.6e-18 x 18.5),
+    about 0.17, which is what the followers add at 1.8 GHz to the 0.76 of eq. (12) at tt.
     """
     Yo = output_admittance(Rout, Co, w)
     return (noise_factor(gm, G, C, CP, Rout, w, gamma, RS, T, gds)
@@ -156,8 +156,8 @@ def iip3_dbm(gm2, G, C, CP, Yo, a, w, RS=RS, gds=0.0):
     amplitude V at the gate-source into an IM3 current of gm2 V^3 / 8 (3/4 of the cubic term),
     which flows in the channel like its noise. The half circuit takes each from vsrc, the
     half-source's open-circuit amplitude, to the drain. The gm1 term makes only common-mode
-    current in the balanced pair, which the cross-coupling cancels at vgs but for (1 - a), so it
-    is left out, as are the followers and the drain's own swing.
+    current in the balanced pair, so it is left out here, as are the followers and the drain's own
+    swing. iip3_past_drain_dbm carries all three.
     """
     Yf = gds + 1j * w * C
     A = 1 / RS + G + Yf + 1j * w * CP

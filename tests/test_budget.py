@@ -59,7 +59,7 @@ def test_table_lists_every_corner_and_fails_on_a_missing_figure(tmp_path):
     out = tmp_path / "budget.md"
     budget.write_table(values, out, "2026-12-23")
     line = next(line for line in out.read_text().splitlines() if line.startswith("| Noise figure of the model"))
-    assert line.split("|")[1:5] == [" Noise figure of the model, eq. (12) (dB) ", " 1.25 ", " 3.19 ", " 1.25 "]
+    assert line.split("|")[1:5] == [" Noise figure of the model (dB) ", " 1.25 ", " 3.19 ", " 1.25 "]
     del values[("share_pair", "ff_cold")]
     with pytest.raises(MeasureError):
         budget.write_table(values, out, "2026-12-23")
