@@ -303,3 +303,89 @@ ss_hot, so the intercept taken from them would not have been a small-signal figu
 were moved 5 dB lower, to -35 and -30 dBm, where the slopes are 3.05 and 2.92 (`make twotone`,
 2026-12-23, extracted core). At the solver's default reltol of 1e-3, IM3 at -30 dBm also read
 0.15 dB high, so the deck runs at 1e-5.
+
+## Model carried past the drain
+
+The model stopped at the drain, so it read the noise figure 0.2 to 0.7 dB low and IIP3 7 to 9 dB
+high against the transistors. It now refers the followers' noise to the input through its own drain
+gain, and takes IIP3 from the pair's drain current as a series in vgs, vds and vbs, with the
+common-mode path of its quadratic terms, cascaded with the followers. The table gives the model
+bench before and after, beside the transistors (`signoff sim signoff/lna.toml model noise --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0`, 2026-12-23, extracted core). The two-tone figures at tt and
+ss_hot are those of doc/twotone.md. Those at ss_cold and ff_cold come from `signoff sim
+bench/twotone.toml twotone --corner C --samples 0` of the same day, with IM3 rising at 3.08 and
+3.13 dB/dB, so the ff_cold figure sits just outside the 2.9 to 3.1 dB/dB that the two-tone page
+asks of its levels.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Noise figure, noise bench (dB) | 2.89 | 3.88 | 2.50 | 1.98 |
+| Noise figure, model before (dB) | 2.45 | 3.19 | 2.09 | 1.76 |
+| Noise figure, model after (dB) | 2.84 | 3.75 | 2.44 | 2.01 |
+| IIP3, two-tone transient (dBm) | -4.87 | -5.97 | -6.74 | -3.42 |
+| IIP3, model before (dBm) | 2.87 | 2.83 | -0.68 | 3.34 |
+| IIP3, model after (dBm) | -4.41 | -5.46 | -6.10 | -3.43 |
+
+The noise figure now agrees within 0.13 dB and IIP3 within 0.64 dB at every corner. The model's
+follower share of F - 1 (18, 21, 19 and 16 percent) agrees with the noise budget's followers,
+sinks and gate bias.
+
+IIP3 took six steps, each tried at tt with the model's parameters from the model bench. The first
+three were computed by a scratch script from that run's folder and a scratch grid deck of the core.
+
+1. Third-order terms in vgs and vds from a 2-D grid (source held), driven by the model's drain
+   swing: 8.36 dBm, further from the transistors than before. The drain swings 5.7 times vgs and
+   nearly in opposite phase, so the vgs^2 vds term (dgm1/dvds of 44 mS/V^2) cancels most of the
+   cubic in vgs (gm2 of 584 mS/V^2).
+2. The quadratic terms' common-mode current added, with the amplifier's common-mode response to a
+   channel current at the 4 MHz spacing and at 1.6 GHz: 1.11 dBm. At the spacing the drains move
+   by 479 ohm per unit current, and the quadratic terms mix that back into the differential
+   current.
+3. The body added. Along the source the core's current has a third derivative of 1.48 S/V^2,
+   against 0.72 from vgs and vds alone, and at 1.6 GHz the sources swing by 250 ohm per unit of
+   common-mode current, which moves vbs. With a 3-D grid: -1.77 dBm for the pair, against -1.50 dBm
+   from a copy of the two-tone deck that takes its output at the drains (`signoff sim` of that
+   copy at tt, same day, extracted core).
+4. That first 3-D grid swept the gate over a fixed range at each source level, so vgs reached
+   120 mV at the corners of the grid. The fit then moved the pair's intercept from -1.2 to
+   -1.9 dBm with its degree and reach, mostly through the body's curvature. The grid now carries
+   the gate and drain sweeps with each source level (vgs 60 mV, vds 0.2 V and vbs 0.15 V each way,
+   1287 points, degree 5), and a dense scratch grid of the same reach gave -1.87 to -1.90 dBm over
+   degrees 5 and 6 and over every fourth point. The bench gives -1.85 dBm.
+5. The followers' own cubic, from a DC sweep of their gates, cascaded with the pair: -4.17 dBm at
+   tt and -5.08 dBm at ss_hot.
+6. The followers' quadratic term, which mixes the pair's common-mode drain swing into the
+   differential one: -4.41 and -5.46 dBm. It costs 0.2 to 0.4 dB, and depends on the spacing,
+   because the coupling capacitors pass only half of the 4 MHz drain swing.
+
+The model reads 0.35 dB low for the pair at the drains and 0.46 to 0.64 dB high for the whole
+amplifier at tt, ss_hot and ss_cold, so the followers cost more in the transient than the model
+gives them. Not modelled are the followers' nonlinearity at RF (their series is a DC sweep), the
+charge nonlinearity of the junctions, and the phase between the stages' IM3, which the cascade
+adds in phase.
+
+## The followers' deck solved its operating point as a transient
+
+The follower deck's wire loads left their source pins (inp, inn) with no DC path. ngspice reported
+a singular matrix at inp, gmin and source stepping failed, and the operating point came from a
+transient op. With the tolerances that the followers' cubic needs (reltol 1e-7) the deck took
+42 s at tt. The wire loads' source pins now go to ground, and the deck takes 1.7 s with the
+operating point found by gmin stepping. The followers' gain at 1.2 GHz read -2.113 dB before and
+after (model bench at tt, extracted core).
+
+At the default tolerances the same sweep gave a cubic term of -0.15 to -0.78 V^-2 over sweep spans
+of 60 to 200 mV and fit degrees of 4 to 6, with 9 uV rms left by the fit. At reltol 1e-7 it holds
+at -0.20 to -0.21 V^-2 over the same choices (scratch copy of the follower deck at tt). The core's
+grid is solved at the same tolerances.
+
+## ngspice traps met while the model bench was extended
+
+- `ac lin 2 F1 F2` gives one point (F1) only. The common-mode runs take three points and use the
+  two ends.
+- A vector made with `let` before a `foreach` is lost once the loop's first analysis makes a new
+  plot, so a counter kept that way fails ("no such variable"). The pair deck loops over the
+  indices themselves.
+- `wrdata pair_grid_$index.txt` reads the variable as `index.txt`; it must be written
+  `pair_grid_{$index}.txt`.
+- A dc sweep sometimes drops its last point to rounding (8 drain levels of 9 in the first grid),
+  so every sweep ends half a step past it.
