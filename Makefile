@@ -17,7 +17,7 @@ setup:
 tables:
 	$(PYTHON) -m sizing.gmid --out build/gmid --jobs $(JOBS)
 
-# first-cut sizes and the gm boost table
+# first-cut sizes beside the kept point of the netlists, and the gm boost table
 sizing: tables
 	$(PYTHON) -m sizing.size build/gmid
 
@@ -42,19 +42,31 @@ noise-budget: layout
 chokes: layout
 	signoff sim signoff/lna.toml noise sp ac --corner tt,ss_hot --samples 0 --at choke_l=15n,30n,60n,120n --out build/chokes
 
-# the crossings that CI leaves out, every bench once at each (results in doc/crossings.md)
+# The crossings and the two-tone corners each run into their own --out folder, two at a time on
+# one core each, so no two runs share a build folder. A missed row makes signoff sim exit 1, so
+# that status is ignored and the page records the miss. A run that failed leaves no figure, and the
+# page's generator stops on that. Each folder is removed first, because signoff leaves the old one
+# in place when it can't start.
+
+# the crossings that CI leaves out, every bench once at each, into doc/crossings.md
+CROSSINGS = ff_hot_low_lowres ss_cold_lowres ss_hot_lowres ff_cold_highres ff_hot_highres
 crossings: layout
-	@for corner in ff_hot_low_lowres ss_cold_lowres ss_hot_lowres ff_cold_highres ff_hot_highres; do \
-		signoff sim bench/crossings.toml $(BENCHES) --corner $$corner --samples 0 || exit 1; done
+	@$(MAKE) --no-print-directory -j 2 -O $(addprefix crossing-,$(CROSSINGS))
+	$(PYTHON) -m measure.crossings_table $(addprefix build/crossings/,$(CROSSINGS))
+
+crossing-%:
+	@rm -rf build/crossings/$*
+	-signoff sim bench/crossings.toml $(BENCHES) --corner $* --samples 0 -j 1 --out build/crossings/$*
 
 # two-tone IIP3 on transistors beside the model's, into doc/twotone.md
-# Each corner gets its own folder, run after the other, so that the first's values survive.
-TWOTONE_CORNERS = tt ss_hot
+TWOTONE_CORNERS = tt ss_hot ss_cold ff_cold
 twotone: layout
-	@for corner in $(TWOTONE_CORNERS); do \
-		signoff sim bench/twotone.toml twotone model --corner $$corner --samples 0 -j 2 \
-			--out build/twotone/$$corner || exit 1; done
+	@$(MAKE) --no-print-directory -j 2 -O $(addprefix twotone-,$(TWOTONE_CORNERS))
 	$(PYTHON) -m measure.twotone_table $(addprefix build/twotone/,$(TWOTONE_CORNERS))
+
+twotone-%:
+	@rm -rf build/twotone/$*
+	-signoff sim bench/twotone.toml twotone model --corner $* --samples 0 -j 1 --out build/twotone/$*
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,4 @@
+* The cells of bench ac
+* lna_core, extracted by Magic
+.subckt lna_core inp inn dp dn gp gn vdd vss
+.ends lna_core
