@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sizing import kit
+from sizing import kept, kit
 from sizing.gmid import COLUMNS
 
 T0 = 290.0
@@ -226,8 +226,20 @@ def table_text(headings, rows, left=()):
     return "\n".join([line(headings), line(["-" * width for width in widths])] + [line(row) for row in rows])
 
 
+def kept_rows(first, point):
+    """The first cut beside the kept point, one row a device."""
+    return [
+        ("M1, M2", f"nfet_01v8 L {first['length']:g}, {first['fingers']} x {first['finger_width']:g} um",
+         f"nfet_01v8 L {point['length']:g}, {point['fingers']} x {point['finger_width']:g} um"),
+        ("RL", f"{first['rl']:.0f} ohm", f"{point['rl']:.0f} ohm ({point['rl_units']})"),
+        ("Cf", f"{first['cf'] * 1e15:.1f} fF", f"{point['cf'] * 1e15:.1f} fF of MIM ({point['cf_units']})"),
+        ("CP", f"{first['cp'] * 1e15:.1f} fF", f"{point['cp'] * 1e15:.1f} fF of MIM ({point['cp_units']})"),
+    ]
+
+
 def report(folder):
     folder = Path(folder)
+    point = kept.kept_point()
 
     def rows(corner, device, length):
         return length_rows(read_table(folder / corner / f"{device}.csv"), length)
@@ -294,13 +306,20 @@ def report(folder):
         ("sink", f"nfet_01v8 {sink_count} x {FINGER:g} / {SINK_LENGTH:g} um", f"{follower_current * 1e6:.0f} uA",
          f"{source(sink)}, VDS 1.0 V"),
     ]
-    print("First-cut sizes at tt, each side")
+    print("First cut at tt, each side (the design's starting point, not the kept point below)")
     print(table_text(("device", "size", "current", "table and operating point"), sizes, left=(0, 1, 3)))
     print(f"gm/ID {PAIR_GM_ID} at {source(pair)} gives {raw_fingers:.1f} fingers for {PAIR_GM * 1e3:g} mS;"
           f" the count is rounded to a multiple of {REPLICA_RATIO} for the replica.")
     print(f"The follower count keeps the follower and sink noise under {FOLLOWER_SHARE} of F - 1 at ss_hot and"
           f" {TOP / 1e9:g} GHz, with a drain gain of {abs(gain):.2f} from the source voltage at b = {best['boost']:g} ({one_finger:.2f} for one finger)."
           f" Its gate load is about {follower_gate:.0f} fF of the {DRAIN_BUDGET * 1e15:.0f} fF drain budget.")
+    print()
+
+    first = dict(length=PAIR_LENGTH, fingers=fingers, finger_width=FINGER, rl=rl, cf=c_full, cp=cp_full)
+    print("First cut beside the kept point of netlist/lna_cg.spice and netlist/lna_load.spice, each side")
+    print(table_text(("device", "first cut", "kept"), kept_rows(first, point), left=(0, 1, 2)))
+    print("The first cut's Cf and CP are the exact match with Co. The kept Cf and CP are the MIM units alone at"
+          " nominal, and the drawn core adds its own drain-to-source coupling to Cf.")
     print()
 
     print(f"Noise figure against gm boost at ss_hot, {TOP / 1e9:g} GHz, devices at {hot_kelvin:.0f} K")
@@ -323,7 +342,7 @@ def main(argv=None):
     folder = Path(argv[0]) if argv else kit.ROOT / "build" / "gmid"
     try:
         report(folder)
-    except (TableError, kit.KitError, ValueError) as error:
+    except (TableError, kept.NetlistError, kit.KitError, ValueError) as error:
         sys.exit(f"size: {error}")
 
 

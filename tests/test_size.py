@@ -3,11 +3,13 @@ from pathlib import Path
 
 import pytest
 
-from sizing import size
+from sizing import kept, size
 
 ROOT = Path(__file__).resolve().parent.parent
 
 CASE = ROOT / "tests" / "cases" / "gmid_table.csv"
+KEPT_CG = ROOT / "tests" / "cases" / "kept_lna_cg.spice"
+KEPT_LOAD = ROOT / "tests" / "cases" / "kept_lna_load.spice"
 RS = 50.0
 
 
@@ -159,3 +161,73 @@ def test_report_fails_without_tables(tmp_path):
     with pytest.raises(SystemExit) as stop:
         size.main([str(tmp_path)])
     assert "missing" in str(stop.value.code)
+
+
+# kept point from the netlists
+
+def test_kit_passives_at_nominal():
+    assert kept.poly_resistance(2.85, 1.98) == pytest.approx(369.14, abs=0.01)
+    assert kept.poly_resistance(1.41, 3.0) == pytest.approx(969.96, abs=0.01)
+    assert kept.mim_capacitance(5.5, 5.5) == pytest.approx(63.845e-15, rel=1e-9)
+    assert kept.mim_capacitance(2.0, 1.0) == pytest.approx(2e-15 * 2.15 * 1.15, rel=1e-9)
+
+
+def test_kept_point_from_case():
+    point = kept.kept_point(KEPT_CG, KEPT_LOAD)
+
+    # two instances of 20 fingers a side
+    assert (point["fingers"], point["finger_width"], point["length"]) == (40, 2.0, 0.15)
+
+    # Cf in two units, one written source first, and one CP unit
+    assert point["cf"] == pytest.approx(127.69e-15, rel=1e-6)
+    assert point["cf_units"] == "2 x 5.5 x 5.5 um"
+    assert point["cp"] == pytest.approx(9.245e-15, rel=1e-6)
+
+    # 369.14 ohm in series with two units of 969.96 ohm in parallel
+    assert point["rl"] == pytest.approx(369.14 + 969.96 / 2, abs=0.02)
+    assert point["rl_units"] == "2 x 1.41 x 3 um, 1 x 2.85 x 1.98 um"
+
+
+def test_product_netlists_read():
+    point = kept.kept_point()
+    assert point["fingers"] > 0 and point["rl"] > 0 and point["cf"] > 0 and point["cp"] > 0
+
+
+def test_kept_beside_first_cut():
+    first = dict(length=0.15, fingers=48, finger_width=2.0, rl=753.4, cf=69.94e-15, cp=612.3e-15)
+    rows = dict((row[0], row[1:]) for row in size.kept_rows(first, kept.kept_point(KEPT_CG, KEPT_LOAD)))
+    assert rows["M1, M2"] == ("nfet_01v8 L 0.15, 48 x 2 um", "nfet_01v8 L 0.15, 40 x 2 um")
+    assert rows["RL"] == ("753 ohm", "854 ohm (2 x 1.41 x 3 um, 1 x 2.85 x 1.98 um)")
+    assert rows["Cf"] == ("69.9 fF", "127.7 fF of MIM (2 x 5.5 x 5.5 um)")
+    assert rows["CP"] == ("612.3 fF", "9.2 fF of MIM (1 x 2 x 2 um)")
+
+
+def test_netlist_without_the_pair_fails():
+    with pytest.raises(kept.NetlistError, match="pair is missing"):
+        kept.kept_point(ROOT / "tests" / "cases" / "kept_lna_cg_no_pair.spice", KEPT_LOAD)
+
+
+def test_sides_that_differ_fail(tmp_path):
+    path = tmp_path / "lna_cg.spice"
+    path.write_text(KEPT_CG.read_text().replace("XCF2B inn dn sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5", ""))
+    with pytest.raises(kept.NetlistError, match="differ in cf"):
+        kept.kept_point(path, KEPT_LOAD)
+
+
+def test_open_load_fails(tmp_path):
+    path = tmp_path / "lna_load.spice"
+    path.write_text(KEPT_LOAD.read_text().replace("XRL1A vdd dla", "XRL1A vss dla"))
+    with pytest.raises(kept.NetlistError, match="open|no sky130_fd_pr__res_high_po network"):
+        kept.kept_point(KEPT_CG, path)
+
+
+def test_garbled_size_fails(tmp_path):
+    path = tmp_path / "lna_cg.spice"
+    path.write_text(KEPT_CG.read_text().replace("W=2 L=2", "W=2x L=2", 1))
+    with pytest.raises(kept.NetlistError, match="not a number"):
+        kept.kept_point(path, KEPT_LOAD)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(kept.NetlistError, match="missing"):
+        kept.kept_point(tmp_path / "lna_cg.spice", KEPT_LOAD)
