@@ -2,7 +2,7 @@
 .include ../netlist/lna.spice
 .include board.spice
 
-* IM3 sits 60 and 50 dB under the tones. At the default reltol of 1e-3 it read 0.15 dB high at
+* IM3 sits 70 and 60 dB under the tones. At the default reltol of 1e-3 it read 0.15 dB high at
 * -30 dBm, so the tolerances are tightened (1e-6 moved it by 0.001 dB, a 1.25 ps step by 0.001 dB).
 .options reltol=1e-5 abstol=1e-14 vntol=1e-9
 
@@ -10,7 +10,7 @@
 Vdd vdd 0 {vdd}
 
 * two tones in series at the port, each of {tone} volts peak at the source
-.param tone=15.9054m
+.param tone=8.94427m
 Vtone1 pp mid dc 0 sin(0 {tone} 800e6)
 Vtone2 mid 0 dc 0 sin(0 {tone} 804e6)
 Rport pp p 100 noisy=0
@@ -32,8 +32,9 @@ save pp inp inn outp outn
 set wr_vecnames
 set wr_singlescale
 
-* The levels keep IM3 on its 3 dB/dB line: from -30 to -25 dBm it rose at 2.9 dB/dB at tt.
-* -35 dBm a tone, available from the 100 ohm port
+* The levels keep IM3 on its 3 dB/dB line at every corner: from -35 to -30 dBm it rose at
+* 3.13 dB/dB at ff_cold.
+* -40 dBm a tone, available from the 100 ohm port
 tran 5p 750n 500n 5p
 linearize v(pp) v(inp) v(inn) v(outp) v(outn)
 let last = length(time) - 2
@@ -44,8 +45,8 @@ let vout = v(outp)[0,last] - v(outn)[0,last]
 setscale grid
 wrdata twotone_low.txt vsource vin vout
 
-* -30 dBm a tone
-alterparam tone = 28.2843m
+* -35 dBm a tone
+alterparam tone = 15.9054m
 reset
 tran 5p 750n 500n 5p
 linearize v(pp) v(inp) v(inn) v(outp) v(outn)

@@ -144,6 +144,7 @@ def page(runs, corners):
         "The input level is the power of one tone available from the port. "
         f"The levels are chosen for IM3 to rise at 3 dB/dB, within {SLOPE[0]} to {SLOPE[1]}. "
         "A first run from -30 to -25 dBm gave 2.89 dB/dB at tt and 2.76 at ss_hot, so both levels were moved 5 dB lower. "
+        "From -35 to -30 dBm ff_cold then rose at 3.13 dB/dB, so every corner was moved another 5 dB lower. "
         "IIP3 is Pin + (Pout - PIM3) / 2 with the higher of the two IM3 sidebands (796 and 808 MHz) against its neighbouring tone.",
         "",
         "We take the lesser of the two levels' IIP3 as the transistors' figure. "

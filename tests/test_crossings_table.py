@@ -165,3 +165,13 @@ def test_garbled_configuration_fails(runs, tmp_path):
     config.write_text(CONFIG.read_text().replace('name = "ss_cold_lowres"', 'name = ss_cold_lowres'))
     with pytest.raises(SystemExit):
         write_page(runs, tmp_path, config)
+
+
+def test_row_without_limit_is_printed(runs, tmp_path):
+    config = tmp_path / "crossings.toml"
+    config.write_text(CONFIG.read_text() + '\n[[spec]]\nname = "pin_low_dbm"\nfigure = "ac.pin_low_dbm"\nstretch = true\nunit = "dBm"\n')
+    for folder, level in zip(runs, (-40.0, -35.0)):
+        values = folder / "spec" / "values.csv"
+        values.write_text(values.read_text() + f"pin_low_dbm,{folder.name},{level},dBm,schematic\n")
+    text = write_page(runs, tmp_path, config)
+    assert "| pin_low_dbm | dBm | no limit (stretch) | -40 | -35 |" in text
