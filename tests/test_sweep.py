@@ -98,14 +98,119 @@ def point(name, kind, nf_worst, failures=()):
     return Point(name, kind, 1.2, 48, 2.25, nf_worst=nf_worst, failures=list(failures))
 
 
-def test_recommend_lowest_passing_matched_point():
-    low, high = point("low", "matched", 3.5), point("high", "matched", 3.7)
-    assert sweep.recommend([low, high]).name == "low"
-    assert sweep.recommend([high, low]).name == "low"
+def test_recommend_ranks_passing_steps_in_either_order():
+    low, high = point("low", "step", 3.5), point("high", "step", 3.7)
+    assert [p.name for p in sweep.recommend([low, high])] == ["low", "high"]
+    assert [p.name for p in sweep.recommend([high, low])] == ["low", "high"]
 
 
-def test_recommend_skips_failures_and_comparison_points():
-    points = [point("failed", "matched", 3.3, ["S11 above -10 dB at ff_cold"]), point("no_cf", "no_cf", 3.2),
-              point("plain", "plain", 3.1), point("kept", "matched", 3.8)]
-    assert sweep.recommend(points).name == "kept"
-    assert sweep.recommend(points[:3]) is None
+def test_recommend_skips_failures_negative_shunt_and_comparison_points():
+    negative = point("negative", "step", 3.2)
+    negative.shunt_needed = -100e-15
+    points = [point("failed", "step", 3.3, ["S11 above -10 dB at ff_cold"]), negative, point("twin", "twin", 3.2),
+              point("plain", "plain", 3.1), point("kept", "step", 3.8)]
+    assert [p.name for p in sweep.recommend(points)] == ["kept"]
+    assert sweep.recommend(points[:4]) == []
+
+
+# the net C axis
+
+def test_least_passing_finds_threshold_within_resolution():
+    probes = []
+
+    def passes(value):
+        probes.append(value)
+        return value >= 37.0
+
+    found = sweep.least_passing(passes, 0.0, 160.0, steps=5)
+    assert probes[0] == 160.0
+    assert 37.0 <= found <= 37.0 + 160.0 / 2 ** 5
+    assert len(probes) == 6
+
+
+def test_least_passing_none_when_top_fails():
+    assert sweep.least_passing(lambda value: False, 0.0, 100.0) is None
+
+
+def test_net_steps_ends_included_and_ordered():
+    steps = sweep.net_steps(20e-15, 180e-15, 4)
+    assert steps == pytest.approx([20e-15, 60e-15, 100e-15, 140e-15, 180e-15])
+    with pytest.raises(SweepError):
+        sweep.net_steps(180e-15, 20e-15, 4)
+
+
+def match():
+    return sweep.Match(31e-3, 430.0, 108e-15, 1000e-15, -26e-15)
+
+
+def test_match_offset_sign():
+    m = match()
+    assert m.drawn(100e-15) == pytest.approx(126e-15)
+    assert m.net(126e-15) == pytest.approx(100e-15)
+
+
+def test_shunt_added_falls_as_net_c_falls():
+    m = match()
+    assert m.shunt_added(m.matched_net()) > m.shunt_added(m.matched_net() / 2)
+
+
+def test_matched_net_zeroes_the_input_susceptance():
+    m = match()
+    drawn = m.drawn(m.matched_net())
+    total = sweep.pair_admittance(m.conductance, m.rout, m.co, drawn, sweep.W_MATCH) + 1j * sweep.W_MATCH * (
+        m.present + m.shunt_added(m.matched_net()))
+    assert total.real == pytest.approx(1 / sweep.RS, rel=1e-6)
+    assert total.imag == pytest.approx(0, abs=1e-9)
+
+
+def test_match_from_needs_every_figure():
+    with pytest.raises(SweepError):
+        sweep.match_from({"gm_ms": 13.0}, -20e-15)
+
+
+def s11_values(corners, seeds_tt):
+    values = {("s11", corner): value for corner, value in zip(sweep.CORNERS, corners)}
+    values.update({("s11_mismatch", f"tt sample {index}"): value for index, value in enumerate(seeds_tt, 1)})
+    return values
+
+
+def test_match_misses_names_corners_and_seeds():
+    values = s11_values([-12.0, -11.0, -10.5, -9.5], [-11.0] * 9 + [-9.9])
+    assert sweep.match_misses(values) == ["ff_cold", "tt seed 10"]
+    assert sweep.is_candidate(values)
+    assert not sweep.is_candidate(s11_values([-12.0] * 4, [-11.0] * 10))
+
+
+def test_match_misses_needs_every_corner():
+    values = s11_values([-12.0] * 4, [-11.0] * 10)
+    del values[("s11", "ss_cold")]
+    with pytest.raises(SweepError):
+        sweep.match_misses(values)
+
+
+def test_spread_known_answer():
+    assert sweep.spread({"tt": 18.0, "ss_hot": 16.5, "ff_cold": 19.0}) == pytest.approx(2.5)
+    with pytest.raises(SweepError):
+        sweep.spread({})
+
+
+# extraction
+
+def test_corrected_side_takes_the_excess_off_the_drawn_cf():
+    p = point("x", "extracted", 3.6)
+    p.cf_side, p.net_target = 6.45, 145.8e-15
+    drawn = 2 * sweep.mim_capacitance(6.45)
+    side = sweep.corrected_side(p, 162.8e-15)
+    assert 2 * sweep.mim_capacitance(side) == pytest.approx(drawn - 17e-15, abs=1.5e-15)
+    assert sweep.corrected_side(p, 145.8e-15) == pytest.approx(6.45)
+    p.net_target = None
+    with pytest.raises(SweepError):
+        sweep.corrected_side(p, 160e-15)
+
+
+def test_kept_lowest_passing_extracted_either_order():
+    a, b = point("a", "extracted", 3.70), point("b", "extracted", 3.66)
+    failed = point("failed", "extracted", 3.5, ["S11 above -10 dB at ff_cold"])
+    assert sweep.kept([a, b, failed]).name == "b"
+    assert sweep.kept([failed, b, a]).name == "b"
+    assert sweep.kept([failed]) is None
