@@ -85,10 +85,10 @@ XNSET setdrain sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=32 nf=4 AD=4.64 AS
 * 0.3 V higher and the pair ran 3 percent hot.
 XRSHIFT setpoint setdrain vss sky130_fd_pr__res_high_po W=1.41 L=23
 * Eight 1.68 kohm units against one unit on the replica set the replica at eight times the loop
-* current. The replica's unit is 1.05 N RL, not N RL, so its drain sits 30 mV under the pair's. The
-* kit scales its corner threshold shift with total width, so the pair carries 3.5 percent less
-* than its replica ratio at ff and 3 to 4 percent more at ss. The lower replica VDS and the
-* chokes' 1 ohm centre the pair's ratio between those.
+* current. With the replica at 22 fingers the chain's unit is 0.96 N RL, so the replica's drain
+* sits about 15 mV above the pair's at ss_hot. The kit scales its corner threshold shift with total
+* width, so the pair's ratio to N times the replica moves with the corner; the dc bench's pair
+* ratio row holds it within 10 percent.
 XRSET1 vdd setchain1 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 XRSET2 setchain1 setchain2 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 XRSET3 setchain2 setchain3 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
@@ -99,9 +99,11 @@ XRSET7 setchain6 setchain7 vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 XRSET8 setchain7 setpoint vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 
 * replica of M1
-* 24 fingers of 2 um at the pair's density, 6/13 of M1, written finger by finger as the drawn pair
-* is extracted: the kit scales its corner threshold shift with each device's width, and one
-* 48 um device ran 6 percent more current than the extracted pair's fingers at ss_hot. Its threshold mismatch moves the pair
+* 22 fingers of 2 um at the pair's density, N = 68/22 of M1, written finger by finger as the drawn
+* pair is extracted: the kit scales its corner threshold shift with each device's width, and one
+* 48 um device ran 6 percent more current than the extracted pair's fingers at ss_hot. At 24
+* fingers, where N RL equals the chain's unit, the drawn pair ran 6 percent under the current that
+* the design-point sweep had chosen it at, and 0.1 dB more noise at ss_hot; 22 restores it. Its threshold mismatch moves the pair
 * current by 0.9 percent per mV, so it gets the area that the first 1/16 replica lacked (7 percent
 * spread), for 0.37 mA more supply current.
 XNREP1 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
@@ -126,8 +128,6 @@ XNREP19 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=
 XNREP20 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
 XNREP21 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
 XNREP22 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP23 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP24 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
 * one unit of the setpoint chain
 XRREP1 vdd replica vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 

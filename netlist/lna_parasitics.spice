@@ -4,13 +4,13 @@
 
 * gate resistance of the pair, between the core's gate pins and lna_cross
 * The kit's MOS model has no gate resistance, so it is estimated here, outside the drawn core.
-* As drawn, each of the 52 fingers (2 um of 0.15 um poly at 48.2 ohm/sq) is contacted at both
+* As drawn, each of the 68 fingers (2 um of 0.15 um poly at 48.2 ohm/sq) is contacted at both
 * ends with one 152 ohm licon, reached through 0.11 um of the 0.15 um stem and 0.08 um of the
-* 0.33 um contact head (35 + 12 ohm). That gives (48.2 * 13.3 / 12 + (152 + 47) / 2) / 52
-* = 2.94 ohm. It is noisy, as the gate is.
+* 0.33 um contact head (35 + 12 ohm). That gives (48.2 * 13.3 / 12 + (152 + 47) / 2) / 68
+* = 2.25 ohm. It is noisy, as the gate is.
 .subckt lna_gate_resistance gp gn gcp gcn
-RGP gp gcp 2.94
-RGN gn gcn 2.94
+RGP gp gcp 2.248
+RGN gn gcn 2.248
 .ends lna_gate_resistance
 
 * wire loads of the blocks that stay schematic

@@ -11,11 +11,11 @@ from .sweep import BUILD, CELLS, LIMITS, ROOT, Product, SweepError, mim, mim_cap
 TABLE = ROOT / "doc" / "comparison.md"
 CORNERS = ("tt", "ss_hot", "ss_cold")
 
-# The sweep's pick at a boost of 1.3: 146 fF of Cf in the schematic, which the drawn core gives as
-# 128 fF of MIM and its own drain-source coupling.
-BOOST = 1.3
-CF_SIDE = 5.9
-CP_SIDE = 1.1
+# The sweep's pick at a boost of 1.7 (b17_step2): 174 fF of Cf in the schematic for 145 fF of net
+# drain-to-source C, which the drawn core gives as 161 fF of MIM and its own drain-source coupling.
+BOOST = 1.7
+CF_SIDE = 6.45
+CP_SIDE = 1.95
 
 FIGURES = [
     # name, figure, label, unit, digits
