@@ -7,7 +7,8 @@ Okada and Matsuzawa, "A 0.8-1.8 GHz Wideband Low Noise Amplifier with Capacitive
 from the kit's model files. A second reading of the plan against the specification added SR1 and
 SR2. The first cut was then reviewed from simulation (R1 to R8), with the project's benches and
 independent ones that agreed within 0.01 dB, and the revised plan once more by reading and hand
-calculation (C1 to C5). Every finding below changed the plan, and the last column names the row,
+calculation (C1 to C5). A review of the noise-margin plan and the power-down plan added D1 to D5;
+D2 to D5 concern the power-down mode, which is not built yet, and say so. Every finding below changed the plan, and the last column names the row,
 bench or run that now covers it. Rows named as ``spec:ROW`` are rows of ``signoff/lna.toml``
 (the locked limits and the project's own rows), ``crossing:ROW`` rows are in
 ``signoff/lna_crossings.toml`` and ``core:ROW`` rows in ``signoff/core.toml``. Figures in the last two groups come from ``signoff run`` of 2026-12-23 with
@@ -206,3 +207,50 @@ the core extracted, unless they say otherwise.
      - The planted slip returns one Cf unit a side to the opposite source in the layout script,
        which LVS refuses.
      - core:lvs under tests/faults/cf_opposite_source.patch
+   * - D1
+     - The net drain-to-source C that the model bench measures lies 28 to 35 fF below the drawn
+       Cf, because the drain also reaches the opposite source through Cgd and Cc. A Cf axis at a
+       quarter of the matched value leaves a net C near zero, which is the Cf-free pair with more
+       gm, so the sweep would keep a point that is not this amplifier.
+     - high
+     - The sweep's Cf axis is set on the net C. Candidates are the boosts (1.5 to 1.8) at which
+       the same pair without Cf misses S11 of -10 dB at some corner or seed. There the net C steps
+       from the least value that holds -10 dB at every corner and seed to the matched value, with
+       CP re-solved; points that would need a negative CP, the Cf-free twins and the plain stage
+       are for comparison only. The kept point has 145 fF of net C at a boost of 1.7, whose
+       Cf-free twin reads -8.85 dB at ff_cold.
+     - doc/design_sweep.md (net C and the twin's S11 beside each candidate); spec:s11 and
+       spec:s11_mismatch (worst -12.57 dB at ff_cold, -15.64 dB over the seeds at tt); the
+       datasheet's comparison with the pair without Cf
+   * - D2
+     - Wake-up from power-down is slew-limited: about 9 pF on vbcg and the Cc gate nodes must
+       rise by 0.75 V from at most 7 uA, and the follower mirror's gate (about 13 pF) from 13.5 uA,
+       so it would take 1 to 2 us.
+     - high
+     - Wake-up is to be budgeted as charge over restoring current for every node that power-down
+       moves, each with a large-signal boost that acts only during wake-up. Not built: the
+       amplifier has no power-down mode yet.
+     - not yet covered; the wake-up row comes with the en pin
+   * - D3
+     - Once lna_bias and lna_sf are drawn, the dc bench's instance paths and the loop bench's
+       renamed device terminals stop resolving, and with them the drop and loop rows.
+     - medium
+     - Every bench is to read ports and labelled nets only, and each loop's break point is to
+       become a pair of lna_bias pins. Not built: it comes with the power-down mode, which changes
+       lna_bias's ports. Today the dc bench still sums the replica's 22 fingers by instance path.
+     - not yet covered; the dc and loop benches read instance paths until then
+   * - D4
+     - Once a block is drawn, a fault patched into its netlist changes only the LVS reference, so
+       it no longer reaches the row that it should fail.
+     - medium
+     - A fault in a drawn block is to patch both its netlist and its layout script. Today only
+       lna_core is drawn; its fault (one Cf unit to the opposite source) patches the layout
+       script and fails LVS, and the model and start-up faults sit in blocks that stay schematic.
+     - core:lvs under tests/faults/cf_opposite_source.patch; the rule applies when lna_bias or
+       lna_cross is drawn
+   * - D5
+     - An off-current row at the locked corners misses the leakiest case, ff at 1.98 V and 85 C.
+     - medium
+     - The off current there is to be a row of signoff/lna_crossings.toml on a short bench
+       without the tone. Not built: the amplifier has no power-down mode yet.
+     - not yet covered; the crossing row comes with the en pin

@@ -13,8 +13,9 @@ XM2 dn gn inn vss sky130_fd_pr__nfet_01v8 L=0.15 W=136 nf=68 AD=19.72 AS=20.3 PD
 * The net drain-to-source C (the model bench's, which counts the drain's path through Cgd and Cc
 * to the opposite source) is 146 fF, the second of four steps from the least C that holds S11 to
 * the full match of eqs. (9) and (10), which over-damps the drain and costs noise. The drawn core
-* adds about 13 fF from drain to its own source, so the MIMs give 161 fF, in two units a side
-* for the common-centroid array. Bottom plate on the source, where the wide metal is.
+* adds 21 fF from drain to its own source and 9 fF from drain to its own gate, which the
+* cross-coupling carries to the opposite source: 13 fF of net C in all, so the MIMs give 161 fF,
+* in two units a side for the common-centroid array. Bottom plate on the source (wide metal).
 XCF1A dp inp sky130_fd_pr__cap_mim_m3_1 W=6.2 L=6.2
 XCF1B dp inp sky130_fd_pr__cap_mim_m3_1 W=6.2 L=6.2
 XCF2A dn inn sky130_fd_pr__cap_mim_m3_1 W=6.2 L=6.2

@@ -48,15 +48,30 @@ stay schematic.
 
 ## Design point
 
-The pair has 52 fingers of 2 um a side at 0.93 mA (gm about 13 mS, a boost 2 gm RS of 1.3), with
-RL of 740 ohm, Cf of 146 fF (128 fF of MIM and 17 fF of drawn drain-source coupling) and a 6 fF
-CP trim. It was chosen by `make sweep` (doc/design_sweep.md), which builds a matched point for
-each boost from 1.0 to 1.6 at the same drop, with Cf and CP from eqs. (9) and (10) at 1.3 GHz and
-the simulated Rout, Co and gate divider, and keeps the one with the lowest noise figure at ss_hot
-over ten mismatch seeds that holds S11 at -10 dB at every corner. The table also holds each boost
-without Cf and the plain cross-coupled stage at the same drop, for comparison only. Without Cf
-the schematic reads 0.2 to 0.4 dB less noise and 3 to 5 dB more gain, but it is no longer matched
-at the high boosts, where S11 rises above -10 dB at ff_cold.
+The pair has 68 fingers of 2 um a side, a boost 2 gm RS of 1.7 (gm about 17 mS at tt), with RL of
+565 ohm, Cf of 161 fF of MIM for 145 fF of net drain-to-source C at tt, and an 18 fF CP trim. The
+replica in lna_bias has 22 fingers, so the pair runs 68/22 times its current: 1.29 mA a side at
+tt and 1.22 mA at ss_hot, where the load drops 0.79 V.
+
+It was chosen by `make sweep` (doc/design_sweep.md) over two axes. The first is the boost, 1.0 to
+1.8, with the pair at 40 fingers per unit of boost and RL as 1 / boost, so the drop at 85 C stays.
+At each boost the pair is first built without Cf and CP (its Cf-free twin). The boosts at which
+the twin misses S11 of -10 dB at some corner or over the ten seeds at tt (1.5 to 1.8) are the
+candidates, because there Cf is what holds the match. The second axis is the net drain-to-source
+C that the model bench measures, which lies below the drawn Cf because the drain also reaches the
+opposite source through Cgd and Cc. At each candidate it takes four steps from the least net C
+that holds S11 of -10 dB at every corner and seed up to the matched value of eqs. (9) and (10),
+with CP re-solved at each step. Steps that would need a negative CP, the twins and the plain
+cross-coupled stage stay in the table for comparison only. The three best steps by the noise
+figure at ss_hot over ten seeds were drawn and extracted, each once with the schematic's Cf and
+once with Cf made smaller by the layout's own drain-to-source C, and the one with the lowest
+noise figure at ss_hot over the seeds was kept: 3.81 dB with the replica at 24 fingers. Two fewer
+replica fingers then brought the drawn pair back to the current that the sweep had chosen it at,
+for 3.71 dB (doc/design_failures.md has each attempt).
+
+The full match over-damps the drain: Cf lowers the drain's gain, through which the followers'
+noise is referred to the input. At the boost of 1.7 the matched net C is 273 fF; the kept 145 fF
+is the second of the four steps, the first with a CP of zero or more.
 
 ## Results
 
@@ -139,6 +154,19 @@ match gives gamma / (2 + 2 w^2 C^2 RS^2 / u^2), which the model uses, and tests/
 holds the closed form to eq. (12) within 1e-9 and the limit C to 0 at 1 + gamma/2 + 4 RS/Rout
 (1.5606 for 50 ohm, 880 ohm and gamma of 2/3).
 
+The paper stops at the drain, and so did the model, which read the noise figure 0.2 to 0.7 dB
+low and IIP3 6 to 9 dB high against the transistors. It now goes past the drain. The followers'
+and sinks' noise at the drain node comes from a .noise run of lna_sf alone into the mixer load and
+is referred to the input through the model's own gain from the port to the drain. The pair's
+drain current is a power series in vgs, vds and vbs with their cross terms, fitted to sweeps of
+the extracted core at the operating point and driven by the drain swing that the model's gain
+gives, with the common-mode path of its quadratic terms. The followers' own cubic and quadratic
+terms come from a sweep of lna_sf alone, and the two stages are cascaded by the sum of inverse
+squares of their intercept amplitudes. With the follower noise at zero the model returns its eq.
+(12) figure, and with the vds terms and the followers' nonlinearity at zero its former IIP3;
+tests/test_model.py holds both. A row of the project's own (model_noise_agreement) holds the
+model's noise figure within 0.25 dB of the noise bench at every corner.
+
 The model bench (model/bench.py, bench model of signoff/lna.toml) simulates the blocks at each
 corner through signoff's header and netlist, so the core is read from its extraction: the whole
 amplifier from the port (the transistors' gain, the gate divider), with the drains driven and the
@@ -162,7 +190,7 @@ netlist/lna_cg.spice and netlist/lna_load.spice. The picture below is generated 
 From the bottom, the core holds the lower row's source and gate lines, the lower pair row, the
 drain channel, the upper pair row (drawn upside down), its source and gate lines, the Cf array, the
 load rows, the vdd bus and the CP array, all inside one substrate guard ring on vss. Each side of
-the pair is split into four units of 13 fingers in two rows of four with a shorted dummy at each
+the pair is split into four units of 17 fingers in two rows of four with a shorted dummy at each
 row end. The units form a cross-quad of unit pairs: p holds the lower left and the upper right, n
 the other two, which is a common centroid and also the mirror image of p into n about the vertical
 axis. Every pair of p and n lines that crosses the axis swaps tracks there, so both nets run the
@@ -202,25 +230,26 @@ The figures below are from `signoff run --release signoff/core.toml` of 2026-12-
 |---|---|---|---|---|---|
 | S11, highest over 0.8-1.8 GHz (dB) | at most -7 | -16.99 | -13.06 | -14.03 | -18.01 |
 
-The same run gives an area of 3284 um^2 (lna_core.area_um2) and 203.6 fF of extracted wiring
+The same run gives an area of 3850 um^2 (lna_core.area_um2) and 241.2 fF of extracted wiring
 capacitance in all (lna_core.wiring_fF). The extracted coupling of each side, summed by net pair
 from that run's netlist, is below.
 
 | Nets | fF |
 |---|---|
-| drain to own source (in parallel with Cf) | 16.9 |
-| drain to vss | 5.8 |
-| dp to dn | 3.7 |
-| drain to own gate | 6.9 |
-| inp to inn | 16.0 |
-| source to vss | 26.3 |
-| gate to vss | 16.6 |
-| gp to gn | 2.6 |
-| gate to own source | 9.0 |
+| drain to own source (in parallel with Cf) | 21.4 |
+| drain to vss | 6.4 |
+| dp to dn | 4.4 |
+| drain to own gate | 8.7 |
+| inp to inn | 18.0 |
+| source to vss | 30.1 |
+| gate to vss | 20.1 |
+| gp to gn | 3.0 |
+| gate to own source | 11.3 |
 
-About 10 fF of the drain to own source coupling and nearly all of the drain to own gate coupling
-sit in the fingers' own contacts and metal, so the wiring can't remove them. The drawn Cf is
-smaller than the match asks for by the drain to own source coupling. The results above are those
+Much of the drain to own source coupling and nearly all of the drain to own gate coupling sit in
+the fingers' own contacts and metal, so the wiring can't remove them. The drawn Cf is 13 fF
+smaller than the schematic's for the same net drain-to-source C (the sweep's second extraction
+of each candidate). The results above are those
 of this layout.
 
 ## Tools
@@ -244,16 +273,16 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make sizing` | sweeps the gm/ID tables into build/gmid and prints the first-cut sizes and the gm-boost noise table |
+| `make sizing` | sweeps the gm/ID tables into build/gmid and prints the first cut, named as such, its gm-boost noise table, and the kept point beside it read from the netlists |
 | `make layout` | draws the core into build/layout/lna_core.gds (Magic) |
 | `make layout-png` | redraws the core's picture (KLayout's Python module under `$PYTHON_EXE`) |
-| `make sweep` | simulates the matched design points over the gm boost into doc/design_sweep.md (about a minute) |
+| `make sweep` | simulates the design points over the gm boost and the net feedback C, and draws and extracts the three best, into doc/design_sweep.md (about five minutes) |
 | `make compare` | the amplifier beside itself without Cf and the plain cross-coupled stage, transistors and model, into doc/comparison.md (under a minute) |
 | `make noise-budget` | each block's share of the noise at the four corners beside the model's figure, into doc/noise_budget.md |
 | `make chokes` | noise figure, match and gain against the bench's source choke, 15 to 120 nH |
-| `make twotone` | the two-tone transient at 0.8 GHz at tt and ss_hot beside the model's IIP3, into doc/twotone.md (about 12 minutes) |
+| `make twotone` | the two-tone transient at 0.8 GHz at tt, ss_hot, ss_cold and ff_cold beside the model's IIP3, into doc/twotone.md (TWOTONE_MIN minutes, two corners at a time) |
 | `make plots` | the datasheet's curves from one `signoff sim` (installs matplotlib if it is missing) |
-| `make crossings` | every bench at the crossings that CI leaves out |
+| `make crossings` | every bench at the crossings that CI leaves out, into doc/crossings.md |
 | `make signoff` | draws the core, then `signoff run` on every configuration in signoff/ |
 | `make pending` | prints the open items |
 

@@ -302,7 +302,10 @@ The first two-tone runs at -30 and -25 dBm a tone gave IM3 slopes of 2.89 dB/dB 
 ss_hot, so the intercept taken from them would not have been a small-signal figure. Both levels
 were moved 5 dB lower, to -35 and -30 dBm, where the slopes are 3.05 and 2.92 (`make twotone`,
 2026-12-23, extracted core). At the solver's default reltol of 1e-3, IM3 at -30 dBm also read
-0.15 dB high, so the deck runs at 1e-5.
+0.15 dB high, so the deck runs at 1e-5. When the two-tone run was taken to ss_cold and ff_cold,
+IM3 rose at 3.13 dB/dB at ff_cold from -35 to -30 dBm (`signoff sim bench/twotone.toml twotone
+--corner ff_cold`, 2026-12-23, extracted core), so every corner moved another 5 dB lower, to -40
+and -35 dBm, where IM3 still stands more than 90 dB over the solver's floor.
 
 ## Model carried past the drain
 
@@ -389,3 +392,47 @@ grid is solved at the same tolerances.
   `pair_grid_{$index}.txt`.
 - A dc sweep sometimes drops its last point to rounding (8 drain levels of 9 in the first grid),
   so every sweep ends half a step past it.
+
+## Noise figure at ss_hot with 0.04 dB to spare: re-centred over boost and net C
+
+At the boost of 1.3 with 146 fF of drawn Cf (about 115 fF net), the noise figure at ss_hot with
+the core extracted was 3.88 dB, and 3.84 to 3.96 dB over the ten seeds. The full match of eqs. (9)
+and (10) over-damps the drain: Cf lowers the drain's gain, through which the followers' noise is
+referred to the input. `make sweep` (doc/design_sweep.md, 2026-12-23) now sets Cf on the net
+drain-to-source C, keeps only the boosts at which the Cf-free pair misses S11 of -10 dB (1.5 to
+1.8), and steps the net C from the least value that holds S11 to the matched one. The target was
+3.75 dB or less at the worst seed at ss_hot, with the core extracted. The attempts, each a noise
+run at ss_hot over the ten seeds with the core extracted:
+
+| Attempt | Worst seed at ss_hot (dB) | Gain spread at 1.2 GHz (dB) | Run |
+|---|---|---|---|
+| landed point: boost 1.3, 128 fF of MIM | 3.96 | 2.57 | `signoff run --release signoff/lna.toml` before this change |
+| sweep's first pick (boost 1.7, net 146 fF) drawn with the schematic's Cf, 174 fF | 3.826 | 2.48 | `make sweep`, b17_step2_ext |
+| the same with Cf drawn 13 fF smaller, for the layout's own drain-source C | 3.810 | 2.39 | `make sweep`, b17_step2_ext_cf |
+| second pick (boost 1.8, net 177 fF), Cf corrected | 3.898 | 2.50 | `make sweep`, b18_step2_ext_cf |
+| third pick (boost 1.5, net 138 fF), Cf corrected | 3.837 | 2.53 | `make sweep`, b15_step3_ext_cf |
+| b17_step2_ext_cf with load units 6 percent longer (1.37 um) | 3.792 | 2.47 | scratch copy of the sweep's folder, `signoff sim` of noise, dc, ac, sp and model |
+| b17_step2_ext_cf with the replica at 22 fingers instead of 24 | 3.709 | 2.32 | the same scratch copy |
+| the product redrawn at the last | 3.709 (3.621 to 3.709) | 2.32 | `signoff run signoff/lna.toml`, 2026-12-23 |
+
+The schematic sweep read 3.552 dB for the same point, 0.26 dB under its drawn copy. Half of that
+is current: the sweep's pair is one 136 um device, and the kit scales its corner threshold shift
+with each device's width, so it ran 7 percent above 68/24 times the replica at ss_hot (pair ratio
+1.070), while the extracted pair's 2 um fingers ran at 1.008. The rest is the drawn source: 30 fF
+to vss and 18 fF to the other source each side, against the estimate's 11 fF. Longer load units
+bought only 0.02 dB, because the pair's current fell with its drain voltage. Two fewer replica
+fingers bring the drawn pair back to the current that the sweep chose it at (1.22 mA at ss_hot,
+load drop 0.79 V), for 0.27 mW at tt (13.43 mW). The target is met.
+
+## Gain spread above the 2 dB stretch row
+
+The specification's stretch row asks for a gain spread at 1.2 GHz of 2 dB or less over the
+corners. It was 2.57 dB at the landed point, and the attempts in the table above gave 2.48, 2.39,
+2.47 and 2.32 dB, the last in the product (17.27 dB at ss_hot to 19.59 dB at ff_cold, `signoff
+run signoff/lna.toml`, 2026-12-23, extracted core). The spread grows with the net C: the
+schematic sweep reads 0.41 dB for the pair without Cf at the boost of 1.7 and 1.76 dB with the
+kept net C. The MIMs and the poly loads move together with the passive corner, so at ss_hot the
+net C is 169 fF against 145 fF at tt and the load 22 percent higher, and the drain is damped most
+where the transistors are slowest. Every step with less net C at the candidate boosts would need a
+negative CP, which the sweep keeps for comparison only. After these attempts the row stays unmet
+at 2.32 dB; it is printed by `signoff run`, and it does not gate.

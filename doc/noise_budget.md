@@ -6,18 +6,18 @@ The figures come from the run of 2026-12-23 with the core extracted and the othe
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Noise figure, noise bench, highest over the band (dB) | 2.89 | 3.88 | 2.50 | 1.98 |
-| Noise figure, budget's worst point (dB) | 2.89 | 3.88 | 2.50 | 1.98 |
+| Noise figure, noise bench, highest over the band (dB) | 2.74 | 3.64 | 2.33 | 1.91 |
+| Noise figure, budget's worst point (dB) | 2.74 | 3.64 | 2.33 | 1.91 |
 | Frequency of that point (GHz) | 1.8 | 1.8 | 1.8 | 1.8 |
-| Noise figure with only the pair and loads (dB) | 2.34 | 3.11 | 1.99 | 1.61 |
-| Noise figure of the model (dB) | 2.84 | 3.75 | 2.44 | 2.01 |
-| Noise figure without the followers (dB) | 2.39 | 3.17 | 2.04 | 1.66 |
-| Share: pair (%) | 53.5 | 55.4 | 53.9 | 50.0 |
-| Share: loads (%) | 22.0 | 17.2 | 20.9 | 27.4 |
-| Share: gate resistance (%) | 1.4 | 1.1 | 1.3 | 1.8 |
+| Noise figure with only the pair and loads (dB) | 2.10 | 2.77 | 1.77 | 1.47 |
+| Noise figure of the model (dB) | 2.70 | 3.53 | 2.28 | 1.94 |
+| Noise figure without the followers (dB) | 2.15 | 2.82 | 1.81 | 1.51 |
+| Share: pair (%) | 46.2 | 48.6 | 47.3 | 42.1 |
+| Share: loads (%) | 24.7 | 19.4 | 23.4 | 30.9 |
+| Share: gate resistance (%) | 1.1 | 0.9 | 1.1 | 1.4 |
 | Share: pair gate bias (%) | 0.3 | 0.2 | 0.2 | 0.4 |
-| Share: followers (%) | 18.1 | 21.0 | 18.5 | 15.7 |
-| Share: follower sinks (%) | 3.7 | 4.3 | 4.2 | 3.2 |
-| Share: follower gate bias (%) | 0.6 | 0.5 | 0.6 | 0.8 |
+| Share: followers (%) | 22.0 | 24.9 | 21.9 | 19.7 |
+| Share: follower sinks (%) | 4.4 | 5.1 | 5.0 | 4.0 |
+| Share: follower gate bias (%) | 0.6 | 0.5 | 0.6 | 0.9 |
 | Share: bias (%) | 0.0 | 0.0 | 0.0 | 0.0 |
-| Share: chokes (%) | 0.5 | 0.4 | 0.5 | 0.7 |
+| Share: chokes (%) | 0.6 | 0.5 | 0.6 | 0.7 |

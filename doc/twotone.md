@@ -19,18 +19,15 @@ At the default reltol of 1e-3, IM3 at -30 dBm read 0.15 dB higher at tt. A relto
 |---|---|---|---|---|
 | input level per tone, lower (dBm) | -40.0 | -40.0 | -40.0 | -40.0 |
 | input level per tone, higher (dBm) | -35.0 | -35.0 | -35.0 | -35.0 |
-| slope of the output tones (dB/dB) | 0.997 | 0.996 | 0.995 | 0.998 |
-| IM3 slope (dB/dB) | 3.039 | 2.983 | 3.060 | 3.043 |
-| IIP3 from the lower level, transistors (dBm) | -4.77 | -6.01 | -6.57 | -3.31 |
-| IIP3 from the higher level, transistors (dBm) | -4.87 | -5.97 | -6.74 | -3.42 |
-| IIP3, model (dBm) | 2.87 | 2.83 | -0.68 | 3.34 |
-| IM3 over the solver's floor, least (dB) | 92.6 | 94.3 | 95.8 | 91.2 |
-| IIP3, transistors, lesser of the two levels (dBm) | -4.87 | -6.01 | -6.74 | -3.42 |
-| model minus transistors (dB) | +7.74 | +8.84 | +6.06 | +6.76 |
-| model within 3 dB | no | no | no | no |
-| margin to the -9 dBm aim (dB) | +4.13 | +2.99 | +2.26 | +5.58 |
+| slope of the output tones (dB/dB) | 0.998 | 0.997 | 0.997 | 0.999 |
+| IM3 slope (dB/dB) | 3.036 | 2.985 | 3.055 | 3.039 |
+| IIP3 from the lower level, transistors (dBm) | -3.21 | -4.75 | -5.15 | -1.34 |
+| IIP3 from the higher level, transistors (dBm) | -3.31 | -4.72 | -5.30 | -1.44 |
+| IIP3, model (dBm) | -2.77 | -4.12 | -4.56 | -1.46 |
+| IM3 over the solver's floor, least (dB) | 89.2 | 91.7 | 93.6 | 87.1 |
+| IIP3, transistors, lesser of the two levels (dBm) | -3.31 | -4.75 | -5.30 | -1.44 |
+| model minus transistors (dB) | +0.53 | +0.62 | +0.73 | -0.02 |
+| model within 3 dB | yes | yes | yes | yes |
+| margin to the -9 dBm aim (dB) | +5.69 | +4.25 | +3.70 | +7.56 |
 
-At tt the model reads 7.74 dB above the transistors, outside 3 dB.
-At ss_hot the model reads 8.84 dB above the transistors, outside 3 dB.
-At ss_cold the model reads 6.06 dB above the transistors, outside 3 dB.
-At ff_cold the model reads 6.76 dB above the transistors, outside 3 dB.
+IM3 rises at 2.9 to 3.1 dB/dB and stands at least 20 dB above the solver's floor, the model lies within 3 dB of the transistors and the transistors clear -9 dBm at every corner.
