@@ -30,8 +30,8 @@ the core extracted, unless they say otherwise.
      - high
      - The budget is closed at ss_hot and 1.8 GHz. The noise bench takes the source at 290 K
        at every corner (noiseless port resistor, F = 1 + inoise^2 / (4 k 290 K RS)).
-     - spec:nf at ss_hot (noise bench): 3.88 dB with the core extracted, 3.60 dB with the same
-       core as a schematic without wiring (2026-12-23)
+     - spec:nf at ss_hot (noise bench): 3.64 dB with the core extracted at the boost of 1.7
+       (``signoff run --release`` of 2026-12-23)
    * - DR2
      - Under the 0.9 V drop a gm boost of 1.5 lowers Rout and raises the load term, so the
        paper's boost is not the optimum.
@@ -125,23 +125,25 @@ the core extracted, unless they say otherwise.
        the loop devices single fingers.
      - high
      - The constant-gm devices are long and wide (L = 1.2, 16 times the area), the mirror pfets
-       L = 1, and the replica 24 fingers (0.67 mW more). Spread 2.9 percent at tt and 2.5 at
-       ss_hot; noise figure over the seeds 3.84 to 3.96 dB; drop at most 0.784 V.
+       L = 1, and the replica one-finger devices (22 at the kept point). Spread 2.4 percent at
+       tt and 2.1 at ss_hot; noise figure over the seeds 3.62 to 3.71 dB; drop at most 0.824 V
+       (release run of 2026-12-23, extracted core).
      - spec:pair_current_spread (tt, ss_hot); spec:nf_mismatch; spec:load_drop_mismatch
    * - R2
      - The first cut sat below the noise optimum, and Cf cost noise there.
      - high
-     - ``make sweep`` writes the table of matched points (doc/design_sweep.md). The design is
-       re-centred at the boost of 1.3 (52 fingers, Cf from the match less the drawn
-       drain-source coupling). Extracted: 3.88 dB at ss_hot, 2.89 dB at tt.
+     - ``make sweep`` writes the table of design points over the boost and the net feedback C
+       (doc/design_sweep.md) and extracts the three best. The design is re-centred at the boost
+       of 1.7 (68 fingers, 145 fF of net C, the drawn Cf less the layout's own drain-source C).
+       Extracted: 3.64 dB at ss_hot, 2.74 dB at tt (release run of 2026-12-23).
      - ``make sweep``; spec:nf; spec:nf_mismatch
    * - R3
      - The gate-resistance estimate sat inside lna_cg, and LVS refuses ideal elements.
      - high
      - The gates are ports of the core, Cc and the gate bias form lna_cross, and the estimate
-       (2.94 ohm, from the drawn fingers) sits in netlist/lna_parasitics.spice between them. It
-       costs 0.035 dB at ss_hot (3.848 dB with 1 mohm, 3.883 dB with the estimate, noise bench,
-       extracted core).
+       (2.25 ohm at 68 fingers, from the drawn fingers) sits in netlist/lna_parasitics.spice
+       between them. At the former 52 fingers (2.94 ohm) it cost 0.035 dB at ss_hot (3.848 dB
+       with 1 mohm, 3.883 dB with the estimate, noise bench, extracted core).
      - core:lvs; the noise runs in the design failures
    * - R4
      - No bench showed the margins of the bias's two feedback amplifiers; a supply step rang vbcg
@@ -185,21 +187,21 @@ the core extracted, unless they say otherwise.
    * - C2
      - Buying a 2.5 percent spread with current would push the power past 16 mW.
      - high
-     - The target is 4 percent, reached by area; the bias costs 0.67 mW more. Power 12.14 mW at
-       tt.
+     - The target is 4 percent, reached by area; the bias costs 0.67 mW more. Power 13.43 mW at
+       tt (release run of 2026-12-23).
      - spec:pair_current_spread; spec:power
    * - C3
      - A model fault patched into lna_cg would leave the extracted core as it was.
      - medium
      - The model fault sits in lna_cross, which stays schematic: one Cc returned to its own
-       source. The model's lowest gain falls to 9.2 dB at ss_hot (model bench on a patched
-       copy, signoff sim of 2026-12-23, extracted core).
+       source. The model's lowest gain falls to 9.84 dB at ss_hot (the fault's run in
+       ``signoff run --release`` of 2026-12-23, extracted core).
      - tests/faults/cc_own_source.patch, which fails spec:model_gain
    * - C4
      - A core S11 bench with a fixed pair current would not let gm follow RB.
      - medium
-     - core_sp is the whole amplifier's sp deck with only the core extracted. S11 -16.99,
-       -13.06, -14.03 and -18.01 dB at tt, ss_hot, ss_cold and ff_cold (band edges included).
+     - core_sp is the whole amplifier's sp deck with only the core extracted. S11 -15.84,
+       -15.35, -16.22 and -12.57 dB at tt, ss_hot, ss_cold and ff_cold (band edges included).
      - core:s11
    * - C5
      - A layout fault that only adds drain wiring moves no row.

@@ -299,6 +299,17 @@ class Product:
         drains, sources = self.fingers // 2, self.fingers // 2 + 1
         self.strip = (float(drain_area) / drains, float(source_area) / sources, float(drain_perimeter) / drains, float(source_perimeter) / sources)
         self.unit_width, self.unit_length = float(unit[1]), float(unit[2])
+        feedback = re.search(r"^XCF1A .* W=(\S+) L=\S+", self.cg, re.M)
+        shunt = re.search(r"^XCP1A .* W=(\S+) L=\S+", self.cg, re.M)
+        if not feedback:
+            raise SweepError("the feedback unit XCF1A is not where the sweep expects it")
+        self.cf_side = float(feedback[1])
+        self.cp_side = float(shunt[1]) if shunt else None
+
+    def current(self):
+        """The product's own point, as its netlists hold it."""
+        return Point("product", "product", self.fingers / FINGERS_PER_BOOST, self.fingers, self.unit_length,
+                     cf_side=self.cf_side, cp_side=self.cp_side)
 
     def point(self, name, kind, boost):
         fingers = round(FINGERS_PER_BOOST * boost / 2) * 2
@@ -559,9 +570,10 @@ def extract_point(point, product):
     record(point, values, ("s11", "figures"), folder)
 
 
-def extract(product, ranked, count=EXTRACTED):
+def extract(product, ranked, own, count=EXTRACTED):
     """The best count candidates drawn and extracted, each at its schematic Cf and then at the Cf
-    that brings the extracted net C back to the candidate's target. Returns every extracted point."""
+    that brings the extracted net C back to the candidate's target, and the product's own point as
+    it is drawn. Returns every extracted point."""
     done = []
     for source in ranked[:count]:
         first = replace(source, name=f"{source.name}_ext", kind="extracted", figures={}, failures=[],
@@ -576,12 +588,17 @@ def extract(product, ranked, count=EXTRACTED):
         extract_point(second, product)
         done.append(second)
         print(f"  {first.name}: NF {first.nf_worst}, {second.name}: NF {second.nf_worst}", flush=True)
+    drawn = replace(own, name="product_ext", kind="extracted", figures={}, failures=[], nf_worst=None,
+                    worst_sample=None, s11_worst_seed=None)
+    extract_point(drawn, product)
+    done.append(drawn)
+    print(f"  {drawn.name}: NF {drawn.nf_worst}", flush=True)
     return done
 
 
 def kept(extracted):
     """The extracted point that passes every bar with the lowest noise figure at ss_hot over mismatch."""
-    passing = [point for point in extracted if not point.failures and point.nf_worst is not None]
+    passing = [point for point in extracted if not point.failures and not point.negative_shunt and point.nf_worst is not None]
     return min(passing, key=lambda point: point.nf_worst, default=None)
 
 
@@ -611,15 +628,17 @@ def status(point):
         notes.append(f"needs a negative CP ({point.shunt_needed * 1e15:.0f} fF), comparison only")
     if point.kind in ("twin", "plain"):
         notes.append("comparison only")
+    if point.kind == "product":
+        notes.append("the product's own point")
     drop = point.figures.get(("drop", "ss_hot"))
     if drop is not None and DROP_TARGET < drop <= DROP_MAX:
         notes.append(f"drop above the {DROP_TARGET:g} V target")
     return "; ".join(notes) or "pass"
 
 
-def write_page(twins, candidates, extracted, wall, today):
+def write_page(twins, candidates, own, extracted, wall, today):
     steps = [point for candidate in candidates for point in candidate.steps]
-    points = [twins[boost] for boost in BOOSTS] + steps
+    points = [twins[boost] for boost in BOOSTS] + steps + [own]
     ranked = recommend(points)
     replicas = replica_fingers()
     lines = [
@@ -739,16 +758,19 @@ def write_page(twins, candidates, extracted, wall, today):
         "and load unit in its parameters, extracted by signoff (Magic, capacitance only) and run with the same rows, "
         "without the wire estimate. Each is drawn twice: first with the schematic's Cf (suffix _ext), then with Cf "
         "made smaller by the amount that the extracted net C lies above the candidate's target (suffix _ext_cf), "
-        "since the drawn core couples its drain to its source by more than the wire estimate holds. The point kept "
-        f"is the one that passes every bar with the lowest noise figure at ss_hot over {SEEDS} seeds.", "",
+        "since the drawn core couples its drain to its source by more than the wire estimate holds. The product's own "
+        "point is drawn as its netlists hold it and extracted beside them (product_ext). Its CP needed is solved at its "
+        "extracted net C from the twin of its boost, so it shows whether the product lies on the sweep's own terms, "
+        "between the steps. The point kept is the one that passes every bar, with a CP of zero or more, at the lowest "
+        f"noise figure at ss_hot over {SEEDS} seeds.", "",
     ]
     if not extracted:
         lines.append("No candidate was extracted.")
     else:
         lines += ["| Point | Net C target (fF) | Net C extracted (fF) | Cf | CP | NF tt (dB) | NF ss_hot (dB) "
                   "| NF ss_hot worst seed (dB) | S11 worst corner (dB) | S11 tt worst seed (dB) | Gain spread 1.2 GHz (dB) "
-                  "| Power tt (mW) | Status |",
-                  "|" + "---|" * 13]
+                  "| Power tt (mW) | CP needed (fF) | Status |",
+                  "|" + "---|" * 14]
         for point in extracted:
             figure = point.figures.get
             corners = [figure(("s11", corner)) for corner in CORNERS]
@@ -759,7 +781,7 @@ def write_page(twins, candidates, extracted, wall, today):
                 f"{mim(point.cp_side)} | {number(figure(('nf', 'tt')))} | {number(figure(('nf', 'ss_hot')))} | {worst} | "
                 f"{number(max(corners)) if None not in corners else ''} | {number(point.s11_worst_seed)} | "
                 f"{number(spread(gains)) if None not in gains.values() else ''} | {number(figure(('power', 'tt')))} | "
-                f"{'; '.join(point.failures) or 'pass'} |")
+                f"{femto(point.shunt_needed, 0)} | {status(point)} |")
         best = kept(extracted)
         lines.append("")
         lines.append("No extracted point passes every bar." if best is None else
@@ -791,10 +813,17 @@ def main():
             candidates.append(entry)
             least = "none" if entry.least is None else f"{entry.least * 1e15:.1f} fF"
             print(f"  least net C {least}, matched {entry.matched * 1e15:.1f} fF", flush=True)
+    own = product.current()
+    run_point(own, product, ["s11", "figures"])
     ranked = recommend([point for candidate in candidates for point in candidate.steps])
     print(f"recommended: {', '.join(point.name for point in ranked[:EXTRACTED]) or 'none'}; extracting them", flush=True)
-    extracted = extract(product, ranked)
-    write_page(twins, candidates, extracted, time.monotonic() - start, datetime.date.today().isoformat())
+    extracted = extract(product, ranked, own)
+    drawn, measured = extracted[-1], extracted[-1].figures.get(("c_ff", "tt"))
+    for candidate in candidates:
+        if math.isclose(candidate.boost, drawn.boost) and measured is not None:
+            drawn.net_target = measured * 1e-15
+            drawn.shunt_needed = candidate.match.shunt_added(drawn.net_target)
+    write_page(twins, candidates, own, extracted, time.monotonic() - start, datetime.date.today().isoformat())
     best = kept(extracted)
     print(f"wrote {TABLE.relative_to(ROOT)}; kept: {best.name if best else 'none'}")
 

@@ -214,3 +214,18 @@ def test_kept_lowest_passing_extracted_either_order():
     assert sweep.kept([a, b, failed]).name == "b"
     assert sweep.kept([failed, b, a]).name == "b"
     assert sweep.kept([failed]) is None
+
+
+def test_kept_skips_a_point_that_needs_negative_cp():
+    negative, positive = point("negative", "extracted", 3.60), point("positive", "extracted", 3.70)
+    negative.shunt_needed, positive.shunt_needed = -20e-15, 14e-15
+    assert sweep.kept([negative, positive]).name == "positive"
+    assert sweep.kept([positive, negative]).name == "positive"
+
+
+def test_product_point_reads_the_netlists():
+    product = sweep.Product()
+    own = product.current()
+    assert own.kind == "product" and own.fingers == product.fingers
+    assert own.boost == pytest.approx(product.fingers / sweep.FINGERS_PER_BOOST)
+    assert own.cf_side > 0 and own.load_length == product.unit_length

@@ -44,14 +44,15 @@ stay schematic.
 | vdd, vss | supply, 1.62 to 1.98 V |
 | inp, inn | RF input: the sources of the pair, returned to vss through off-chip chokes |
 | outp, outn | RF output: the follower outputs into the mixer input |
-| trim2, trim1, trim0 | bias trim, binary, tied to vdd or vss; mid-scale is 100, about 6 percent of the pair current a step (0.72 to 1.10 mA over the eight codes at tt, trim bench of the release run in Results, extracted core) |
+| trim2, trim1, trim0 | bias trim, binary, tied to vdd or vss; mid-scale is 100, about 6 percent of the pair current a step (1.00 to 1.51 mA over the eight codes at tt, trim bench of the release run in Results, extracted core) |
 
 ## Design point
 
-The pair has 68 fingers of 2 um a side, a boost 2 gm RS of 1.7 (gm about 17 mS at tt), with RL of
-565 ohm, Cf of 161 fF of MIM for 145 fF of net drain-to-source C at tt, and an 18 fF CP trim. The
-replica in lna_bias has 22 fingers, so the pair runs 68/22 times its current: 1.29 mA a side at
-tt and 1.22 mA at ss_hot, where the load drops 0.79 V.
+The pair has 68 fingers of 2 um a side, the sweep's boost of 1.7 at 40 fingers per unit of boost
+(gm 18.0 mS at tt, so 2 gm RS is 1.8 by gm), with RL of 565 ohm, Cf of 161 fF of MIM for 145 fF
+of net drain-to-source C at tt, and an 18 fF CP trim. The replica in lna_bias has 22 fingers, so
+the pair runs 68/22 times its current: 1.29 mA a side at tt and 1.22 mA at ss_hot, where the load
+drops 0.79 V.
 
 It was chosen by `make sweep` (doc/design_sweep.md) over two axes. The first is the boost, 1.0 to
 1.8, with the pair at 40 fingers per unit of boost and RL as 1 / boost, so the drop at 85 C stays.
@@ -63,15 +64,20 @@ opposite source through Cgd and Cc. At each candidate it takes four steps from t
 that holds S11 of -10 dB at every corner and seed up to the matched value of eqs. (9) and (10),
 with CP re-solved at each step. Steps that would need a negative CP, the twins and the plain
 cross-coupled stage stay in the table for comparison only. The three best steps by the noise
-figure at ss_hot over ten seeds were drawn and extracted, each once with the schematic's Cf and
-once with Cf made smaller by the layout's own drain-to-source C, and the one with the lowest
-noise figure at ss_hot over the seeds was kept: 3.81 dB with the replica at 24 fingers. Two fewer
-replica fingers then brought the drawn pair back to the current that the sweep had chosen it at,
-for 3.71 dB (doc/design_failures.md has each attempt).
+figure at ss_hot over ten seeds are drawn and extracted, each once with the schematic's Cf and
+once with Cf made smaller by the layout's own drain-to-source C, and so is the product's own
+point. The point with the lowest noise figure at ss_hot over the seeds is kept.
 
-The full match over-damps the drain: Cf lowers the drain's gain, through which the followers'
-noise is referred to the input. At the boost of 1.7 the matched net C is 273 fF; the kept 145 fF
-is the second of the four steps, the first with a CP of zero or more.
+The first run of the sweep, with the replica at 24 fingers, kept the boost of 1.7 at 146 fF of net
+C (its second step, the first with a CP of zero or more) at 3.81 dB drawn and extracted. Two fewer
+replica fingers then brought the drawn pair back to the current that the schematic sweep had seen
+(the schematic's one 136 um device runs 7 percent hot at ss_hot), for 3.71 dB. The present sweep
+runs on that bias, so all its points carry the extra current and its grid moves up in net C. Its
+best step (167 fF net, 76 fF of CP) reads 3.79 dB drawn, and the product's own point, which needs
+a CP of 14 fF on the sweep's terms and lies between its steps, reads 3.71 dB and is kept. The full
+match over-damps the drain: Cf lowers the drain's gain, through which the followers' noise is
+referred to the input, so the noise figure falls with the net C down to where CP reaches zero.
+doc/design_failures.md has each attempt.
 
 ## Results
 
@@ -84,52 +90,60 @@ transistors'.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain, lowest over 0.8-1.8 GHz (dB) | at least 11 | 15.97 | 14.28 | 14.69 | 17.75 |
-| gain at 1.2 GHz (dB) | spread at most 2 (stretch) | 18.05 | 16.79 | 17.16 | 19.37 |
-| noise figure, highest over the band (dB) | at most 4.0 | 2.89 | 3.88 | 2.50 | 1.98 |
-| S11, highest over the band (dB) | at most -7 | -16.99 | -13.06 | -14.03 | -18.01 |
-| Rollett K, lowest over 0.1-10 GHz | above 1 | 24.5 | 23.9 | 23.2 | 26.0 |
-| \|delta\|, highest over 0.1-10 GHz | at most 1 | 0.279 | 0.326 | 0.315 | 0.234 |
+| gain, lowest over 0.8-1.8 GHz (dB) | at least 11 | 16.48 | 14.90 | 15.33 | 18.14 |
+| gain at 1.2 GHz (dB) | spread at most 2 (stretch) | 18.40 | 17.27 | 17.65 | 19.59 |
+| noise figure, highest over the band (dB) | at most 4.0 | 2.74 | 3.64 | 2.33 | 1.91 |
+| S11, highest over the band (dB) | at most -7 | -15.84 | -15.35 | -16.22 | -12.57 |
+| Rollett K, lowest over 0.1-10 GHz | above 1 | 28.2 | 27.7 | 26.8 | 29.4 |
+| \|delta\|, highest over 0.1-10 GHz | at most 1 | 0.288 | 0.334 | 0.323 | 0.246 |
 | start-up after a 10 us ramp (us) | at most 2 | 0 | 0 | 0 | 0 |
-| load drop, larger side (V) | at most 0.9 | 0.687 | 0.750 | 0.565 | 0.614 |
-| supply power (mW) | at most 16, at tt | 12.14 | | | |
-| IIP3 at 0.8 GHz, model (dBm) | at least -12 | 2.87 | 2.83 | -0.68 | 3.34 |
-| model against transistors, gain at 1.2 GHz (dB) | at most 1 | 0.22 | 0.14 | 0.15 | 0.35 |
-| model's gain, lowest over the band (dB) | at least 11 (own row) | 15.84 | 14.21 | 14.61 | 17.51 |
-| transient tone gain at 1.2 GHz from start-up (dB) | at least 11 | 18.04 | 16.78 | 17.14 | 19.36 |
-| pair current over 52/24 x replica | 0.9 to 1.1 (own row) | 1.005 | 1.010 | 1.003 | 0.997 |
-| replica loop, phase / gain margin | 45 deg / 10 dB (own rows) | 80.9 / 21.8 | 86.3 / 24.9 | 87.3 / 23.8 | 73.8 / 19.1 |
+| load drop, larger side (V) | at most 0.9 | 0.728 | 0.793 | 0.600 | 0.654 |
+| supply power (mW) | at most 16, at tt | 13.43 | | | |
+| IIP3 at 0.8 GHz, model (dBm) | at least -12 | -2.77 | -4.12 | -4.56 | -1.46 |
+| model against transistors, gain at 1.2 GHz (dB) | at most 1 | 0.29 | 0.19 | 0.20 | 0.45 |
+| model against transistors, noise figure (dB) | at most 0.25 (own row) | 0.04 | 0.11 | 0.05 | 0.03 |
+| model's gain, lowest over the band (dB) | at least 11 (own row) | 16.31 | 14.81 | 15.22 | 17.82 |
+| transient tone gain at 1.2 GHz from start-up (dB) | at least 11 | 18.39 | 17.26 | 17.63 | 19.58 |
+| pair current over 68/22 x replica | 0.9 to 1.1 (own row) | 0.975 | 0.981 | 0.975 | 0.967 |
+| replica loop, phase / gain margin | 45 deg / 10 dB (own rows) | 81.3 / 22.0 | 86.7 / 25.1 | 87.8 / 24.0 | 74.2 / 19.2 |
 | equalizer loop, phase / gain margin | 45 deg / 10 dB (own rows) | 65.8 / 19.8 | 68.9 / 20.3 | 78.8 / 24.9 | 61.2 / 19.3 |
-| trim, smallest step (mA) | above 0 (own row) | 0.051 | 0.047 | 0.037 | 0.054 |
+| trim, smallest step (mA) | above 0 (own row) | 0.070 | 0.063 | 0.051 | 0.074 |
 
 Ten fixed mismatch seeds, same run:
 
 | Figure | Limit | tt | ss_hot |
 |---|---|---|---|
-| gain, lowest (dB) | at least 11 | 15.71 to 16.14 | |
-| S11, highest (dB) | at most -7 | -17.28 to -16.64 | |
+| gain, lowest (dB) | at least 11 | 16.23 to 16.57 | |
+| S11, highest (dB) | at most -7 | -16.25 to -15.64 | |
 | start-up (us) | at most 2 | 0 in every seed | |
-| noise figure, highest (dB) | at most 4.0 | | 3.84 to 3.96 |
-| load drop (V) | at most 0.9 | | 0.735 to 0.784 |
-| pair current spread, sigma over mean | at most 0.04 (own row) | 0.029 | 0.025 |
-| follower current (mA) | 1.73 to 2.35 (own row) | | 1.90 to 1.98 |
+| noise figure, highest (dB) | at most 4.0 | | 3.62 to 3.71 |
+| load drop (V) | at most 0.9 | | 0.760 to 0.824 |
+| pair current spread, sigma over mean | at most 0.04 (own row) | 0.024 | 0.021 |
+| follower current (mA) | 1.73 to 2.35 (own row) | | 1.87 to 2.00 |
 
-The gain at 1.2 GHz spreads 2.57 dB over the corners, which misses the 2 dB stretch goal (printed,
-not gating). The noise figure at tt meets the 3.0 dB stretch row. Slow transistors with low
-passives at 85 C, a crossing that the locked corners leave out, give a load drop of 0.806 V
-(`signoff run --release signoff/lna_crossings.toml`, same day, extracted core). The other
-crossings were run once with `make crossings` and are recorded in doc/crossings.md; every row held
-there.
+The noise figure at ss_hot is 3.71 dB at its worst seed, 0.29 dB inside the specification's
+4.0 dB and inside the design's own target of 3.75 dB. The noise figure at tt meets the 3.0 dB
+stretch row. The gain at 1.2 GHz spreads 2.32 dB over the corners, which misses the 2 dB stretch
+row (printed, not gating). Four attempts at it are recorded in doc/design_failures.md, and 2.32 dB
+is the best. The spread grows with Cf, and every point with less net C at the candidate boosts
+would need a negative CP.
+
+Slow transistors with low passives at 85 C, a crossing that the locked corners leave out, give a
+load drop of 0.852 V (`signoff run --release signoff/lna_crossings.toml`, same day, extracted
+core). The other crossings were run once with `make crossings` and are recorded in
+doc/crossings.md. Every row held there except the power at ss_hot with low passives (16.03 mW),
+a row that the specification sets at tt only, and the tt-only noise stretch row.
 
 A two-tone transient of the whole amplifier at 0.8 GHz (`make twotone`, doc/twotone.md, same day,
-extracted core) gives an IIP3 of -4.9 dBm at tt and -6.0 dBm at ss_hot on the transistors, against
-the model's 2.87 and 2.83 dBm. The model reads 7.7 to 8.8 dB high. It leaves out the followers,
-which cost 3.5 dB at tt (the same transient taken at the drains gives -1.5 dBm), and the drain's
-swing and the pair's second-order current. Both figures clear the specification's -12 dBm.
+extracted core) gives an IIP3 of -3.31, -4.75, -5.30 and -1.44 dBm at tt, ss_hot, ss_cold and
+ff_cold on the transistors, 3.7 dB or more better than the -9 dBm that the design aims at and
+clear of the specification's -12 dBm. The model gives -2.77, -4.12, -4.56 and -1.46 dBm, within
+0.73 dB of the transistors at every corner.
 
 The datasheet for the engineer who integrates the block is doc/datasheet.md. It adds the curves,
 the model beside the transistors at each corner with the noise budget that explains where they
-part, the comparison with the plain cross-coupled stage, and the known limits.
+part, the comparison with the plain cross-coupled stage and with the same pair without Cf, and
+the known limits.
 
 ### Release check
 
@@ -174,8 +188,8 @@ sources held (Rout, Co, gds and C), with the sources driven and the drains held 
 alone (gm and its first two derivatives, gmb, gds, the channel noise), and the followers alone
 (their gain into the mixer). It exits non-zero when a simulation fails or a figure is missing, and
 writes no cache. The planted model fault (tests/faults/cc_own_source.patch) returns one Cc of
-lna_cross to its own source, and the model's lowest gain then falls to 9.2 dB at ss_hot (model bench on a patched copy,
-signoff sim of 2026-12-23, extracted core), which
+lna_cross to its own source, and the model's lowest gain then falls to 9.84 dB at ss_hot (the
+fault's run in `signoff run --release signoff/lna.toml` of 2026-12-23, extracted core), which
 fails the own row model_gain.
 
 ## Drawn core
@@ -228,7 +242,7 @@ The figures below are from `signoff run --release signoff/core.toml` of 2026-12-
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S11, highest over 0.8-1.8 GHz (dB) | at most -7 | -16.99 | -13.06 | -14.03 | -18.01 |
+| S11, highest over 0.8-1.8 GHz (dB) | at most -7 | -15.84 | -15.35 | -16.22 | -12.57 |
 
 The same run gives an area of 3850 um^2 (lna_core.area_um2) and 241.2 fF of extracted wiring
 capacitance in all (lna_core.wiring_fF). The extracted coupling of each side, summed by net pair

@@ -235,8 +235,9 @@ know the drawn drain-source coupling, which the drawn Cf makes up.
 
 ## Gate resistance
 
-With the gate-resistance estimate of the drawn core (2.94 ohm a side) the noise bench gives
-3.883 dB at ss_hot, and 3.848 dB with it set to 1 mohm (extracted core, 2026-12-23).
+At the former point (52 fingers), with the gate-resistance estimate of the drawn core (2.94 ohm a
+side), the noise bench gave 3.883 dB at ss_hot, and 3.848 dB with it set to 1 mohm (extracted core, 2026-12-23).
+At 68 fingers the estimate is 2.25 ohm a side.
 
 
 ## Model gain 0.43 dB low, and its S11 on the wrong side at two corners
@@ -407,10 +408,10 @@ run at ss_hot over the ten seeds with the core extracted:
 | Attempt | Worst seed at ss_hot (dB) | Gain spread at 1.2 GHz (dB) | Run |
 |---|---|---|---|
 | landed point: boost 1.3, 128 fF of MIM | 3.96 | 2.57 | `signoff run --release signoff/lna.toml` before this change |
-| sweep's first pick (boost 1.7, net 146 fF) drawn with the schematic's Cf, 174 fF | 3.826 | 2.48 | `make sweep`, b17_step2_ext |
-| the same with Cf drawn 13 fF smaller, for the layout's own drain-source C | 3.810 | 2.39 | `make sweep`, b17_step2_ext_cf |
-| second pick (boost 1.8, net 177 fF), Cf corrected | 3.898 | 2.50 | `make sweep`, b18_step2_ext_cf |
-| third pick (boost 1.5, net 138 fF), Cf corrected | 3.837 | 2.53 | `make sweep`, b15_step3_ext_cf |
+| sweep's first pick (boost 1.7, net 146 fF) drawn with the schematic's Cf, 174 fF | 3.826 | 2.48 | first `make sweep` run, replica at 24 fingers, b17_step2_ext |
+| the same with Cf drawn 13 fF smaller, for the layout's own drain-source C | 3.810 | 2.39 | the same run, b17_step2_ext_cf |
+| second pick (boost 1.8, net 177 fF), Cf corrected | 3.898 | 2.50 | the same run, b18_step2_ext_cf |
+| third pick (boost 1.5, net 138 fF), Cf corrected | 3.837 | 2.53 | the same run, b15_step3_ext_cf |
 | b17_step2_ext_cf with load units 6 percent longer (1.37 um) | 3.792 | 2.47 | scratch copy of the sweep's folder, `signoff sim` of noise, dc, ac, sp and model |
 | b17_step2_ext_cf with the replica at 22 fingers instead of 24 | 3.709 | 2.32 | the same scratch copy |
 | the product redrawn at the last | 3.709 (3.621 to 3.709) | 2.32 | `signoff run signoff/lna.toml`, 2026-12-23 |
@@ -423,6 +424,14 @@ to vss and 18 fF to the other source each side, against the estimate's 11 fF. Lo
 bought only 0.02 dB, because the pair's current fell with its drain voltage. Two fewer replica
 fingers bring the drawn pair back to the current that the sweep chose it at (1.22 mA at ss_hot,
 load drop 0.79 V), for 0.27 mW at tt (13.43 mW). The target is met.
+
+The sweep was then run again on the product with its 22-finger replica (doc/design_sweep.md as
+committed, 2026-12-23). Every point now carries the extra current, so the matched net C at the
+boost of 1.7 rose from 273 to 301 fF and the second step from 146 to 167 fF, with 76 fF of CP. That
+step reads 3.790 dB drawn and extracted, and the product's own point, drawn beside it, reads
+3.709 dB with 145 fF of net C. On that run's terms the product needs a CP of 14 fF, so it is a
+valid point between the first and second steps, and it is kept. The noise figure falls with the
+net C down to where CP reaches zero, and a grid of four equal steps can step over that point.
 
 ## Gain spread above the 2 dB stretch row
 
