@@ -4,7 +4,7 @@ The lna block is a differential low-noise amplifier for 0.8 to 1.8 GHz in SKY130
 hard IP. Its input is a common-gate pair whose gates are cross-coupled to the opposite sources by
 capacitors. A feedback capacitor Cf runs from each drain to its own source, and a small CP sits at
 each source. With Cf the input resistance becomes (1 + w^2 C^2 Rout^2) / (2 gm), so the pair can
-run at about 1.7 times the gm of a plain 50 ohm common-gate match (Ito, Okada and Matsuzawa, "A
+run at about 1.8 times the gm of a plain 50 ohm common-gate match (Ito, Okada and Matsuzawa, "A
 0.8-1.8 GHz Wideband Low Noise Amplifier with Capacitive Feedback", section III). Cf is 161 fF of
 MIM a side, for 145 fF of net drain-to-source C at tt. That is less than the full match of eqs. (9)
 and (10) asks, because a larger Cf lowers the drain's gain, through which the followers' noise is
