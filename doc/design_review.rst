@@ -220,7 +220,8 @@ the core extracted, unless they say otherwise.
        from the least value that holds -10 dB at every corner and seed to the matched value, with
        CP re-solved; points that would need a negative CP, the Cf-free twins and the plain stage
        are for comparison only. The kept point has 145 fF of net C at a boost of 1.7, whose
-       Cf-free twin reads -8.85 dB at ff_cold.
+       Cf-free twin reads -8.58 dB at ff_cold. The product's own point is drawn beside the
+       three best steps, with the CP it needs on the sweep's terms (14 fF).
      - doc/design_sweep.md (net C and the twin's S11 beside each candidate); spec:s11 and
        spec:s11_mismatch (worst -12.57 dB at ff_cold, -15.64 dB over the seeds at tt); the
        datasheet's comparison with the pair without Cf

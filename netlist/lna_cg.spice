@@ -3,7 +3,7 @@
 
 * pair
 * 68 fingers of 2 um, 40 per unit of boost: a boost 2 gm RS of 1.7. Without Cf this pair misses
-* S11 of -10 dB at three corners and every seed at tt, so Cf holds the match. Of the boosts and
+* S11 of -10 dB at every corner and every seed at tt, so Cf holds the match. Of the boosts and
 * net feedback C of the design-point sweep it had the lowest noise figure at ss_hot over
 * mismatch, drawn and extracted (gm = 18 mS at tt with the replica at 68/22).
 XM1 dp gp inp vss sky130_fd_pr__nfet_01v8 L=0.15 W=136 nf=68 AD=19.72 AS=20.3 PD=155.72 PS=160.3

@@ -294,7 +294,7 @@ Other targets:
 | `make compare` | the amplifier beside itself without Cf and the plain cross-coupled stage, transistors and model, into doc/comparison.md (under a minute) |
 | `make noise-budget` | each block's share of the noise at the four corners beside the model's figure, into doc/noise_budget.md |
 | `make chokes` | noise figure, match and gain against the bench's source choke, 15 to 120 nH |
-| `make twotone` | the two-tone transient at 0.8 GHz at tt, ss_hot, ss_cold and ff_cold beside the model's IIP3, into doc/twotone.md (TWOTONE_MIN minutes, two corners at a time) |
+| `make twotone` | the two-tone transient at 0.8 GHz at tt, ss_hot, ss_cold and ff_cold beside the model's IIP3, into doc/twotone.md (about 12 minutes, two corners at a time) |
 | `make plots` | the datasheet's curves from one `signoff sim` (installs matplotlib if it is missing) |
 | `make crossings` | every bench at the crossings that CI leaves out, into doc/crossings.md |
 | `make signoff` | draws the core, then `signoff run` on every configuration in signoff/ |
