@@ -1,12 +1,12 @@
 """Writes doc/crossings.md from the folders that signoff sim left for the crossing runs."""
 
 import argparse
-import datetime
 import sys
 import tomllib
 from pathlib import Path
 
-from measure.values import ValuesError, read_values
+from measure import values as values_file
+from measure.values import ValuesError
 
 ROOT = Path(__file__).resolve().parent.parent
 PAGE = ROOT / "doc" / "crossings.md"
@@ -74,40 +74,26 @@ def met(row, value):
 
 def read_run(folder, benches):
     """(crossing, {row: value}, date, benches whose core is not extracted) of one --out folder."""
-    folder = Path(folder)
-    values_path = folder / "spec" / "values.csv"
     try:
-        values = read_values(values_path)
+        crossing, values, date = values_file.read_run(folder)
     except ValuesError as error:
         raise TableError(str(error)) from None
-    date = datetime.date.fromtimestamp(values_path.stat().st_mtime)
-    places = {where for _, where in values}
-    if len(places) != 1:
-        raise TableError(f"{values_path} holds {len(places)} corners, not one")
-    crossing = places.pop()
 
     schematic = []
     for bench in benches:
-        cells = folder / "spec" / bench / crossing / "cells.spice"
+        cells = Path(folder) / "spec" / bench / crossing / "cells.spice"
         if not cells.is_file():
             raise TableError(f"{folder} holds no run of the {bench} bench at {crossing}")
         if "lna_core, extracted" not in cells.read_text():
             schematic.append(bench)
-    return crossing, {row: value for (row, _), value in values.items()}, date, schematic
+    return crossing, values, date, schematic
 
 
 def order_runs(runs, crossings):
-    found = {}
-    for run in runs:
-        if run[0] in found:
-            raise TableError(f"two runs are at {run[0]}")
-        if run[0] not in crossings:
-            raise TableError(f"{run[0]} is not one of the crossings {', '.join(crossings)}")
-        found[run[0]] = run
-    missing = [crossing for crossing in crossings if crossing not in found]
-    if missing:
-        raise TableError(f"no run at {', '.join(missing)}")
-    return [found[crossing] for crossing in crossings]
+    try:
+        return values_file.in_order(runs, crossings, "crossings")
+    except ValuesError as error:
+        raise TableError(str(error)) from None
 
 
 def figures(rows, runs):

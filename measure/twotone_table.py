@@ -1,12 +1,12 @@
 """Writes doc/twotone.md from the folders that signoff sim left for the two-tone runs."""
 
 import argparse
-import datetime
 import sys
 import tomllib
 from pathlib import Path
 
-from measure.values import ValuesError, read_values
+from measure import values as values_file
+from measure.values import ValuesError
 
 ROOT = Path(__file__).resolve().parent.parent
 PAGE = ROOT / "doc" / "twotone.md"
@@ -45,19 +45,12 @@ def locked_corners(path=LIMITS):
 
 def read_run(folder):
     """(corner, values, date, core, settings) of one signoff sim folder (its --out)."""
-    folder = Path(folder)
-    values_path = folder / "spec" / "values.csv"
     try:
-        values = read_values(values_path)
+        corner, values, date = values_file.read_run(folder)
     except ValuesError as error:
         raise TableError(str(error)) from None
-    date = datetime.date.fromtimestamp(values_path.stat().st_mtime)
-    corners = {where for _, where in values}
-    if len(corners) != 1:
-        raise TableError(f"{values_path} holds {len(corners)} corners, not one")
-    corner = corners.pop()
 
-    runs = folder / "spec" / BENCH / corner
+    runs = Path(folder) / "spec" / BENCH / corner
     cells = runs / "cells.spice"
     deck = runs / "run.sp"
     if not cells.is_file() or not deck.is_file():
@@ -65,23 +58,15 @@ def read_run(folder):
     core = "extracted" if "lna_core, extracted" in cells.read_text() else "schematic"
     settings = [line.strip() for line in deck.read_text().splitlines() if line.lower().startswith((".options", "tran "))]
     settings = list(dict.fromkeys(settings))
-    return corner, {name: value for (name, _), value in values.items()}, date, core, settings
+    return corner, values, date, core, settings
 
 
 def order_runs(runs, corners):
     """The runs in the order of the locked corners, one a corner, none missing."""
-    found = {}
-    for run in runs:
-        corner = run[0]
-        if corner in found:
-            raise TableError(f"two runs are at {corner}")
-        if corner not in corners:
-            raise TableError(f"{corner} is not one of the corners {', '.join(corners)}")
-        found[corner] = run
-    missing = [corner for corner in corners if corner not in found]
-    if missing:
-        raise TableError(f"no run at {', '.join(missing)}")
-    return [found[corner] for corner in corners]
+    try:
+        return values_file.in_order(runs, corners)
+    except ValuesError as error:
+        raise TableError(str(error)) from None
 
 
 def column(corner, values):

@@ -1,6 +1,7 @@
 """Reading the values.csv that signoff sim and signoff run write beside their runs."""
 
 import csv
+import datetime
 import math
 from pathlib import Path
 
@@ -39,3 +40,29 @@ def read_values(path):
             raise ValuesError(f"{path}, line {number}: {row} at {where} appears twice")
         table[row, where] = value
     return table
+
+
+def read_run(folder):
+    """(where, {row: value}, date) of one run folder (signoff sim --out) taken at a single corner."""
+    path = Path(folder) / "spec" / "values.csv"
+    values = read_values(path)
+    places = {where for _, where in values}
+    if len(places) != 1:
+        raise ValuesError(f"{path} holds {len(places)} corners, not one")
+    date = datetime.date.fromtimestamp(path.stat().st_mtime)
+    return places.pop(), {row: value for (row, _), value in values.items()}, date
+
+
+def in_order(runs, names, kind="corners"):
+    """The runs (each starting with its corner) in the order of names, one each, none missing."""
+    found = {}
+    for run in runs:
+        if run[0] in found:
+            raise ValuesError(f"two runs are at {run[0]}")
+        if run[0] not in names:
+            raise ValuesError(f"{run[0]} is not one of the {kind} {', '.join(names)}")
+        found[run[0]] = run
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValuesError(f"no run at {', '.join(missing)}")
+    return [found[name] for name in names]

@@ -1,41 +1,24 @@
-import datetime
 import os
 import shutil
-from pathlib import Path
 
 import pytest
 
 from measure import crossings_table
+from runcases import CASES, copy_runs, set_value
 
-CASES = Path(os.path.dirname(__file__)) / "cases"
 CONFIG = CASES / "crossings_config.toml"
 CROSSINGS = ("ss_cold_lowres", "ff_hot_highres")
 
 
 @pytest.fixture
 def runs(tmp_path):
-    folders = []
-    stamp = datetime.datetime(2026, 12, 23, 12).timestamp()
-    for crossing in CROSSINGS:
-        folder = tmp_path / crossing
-        shutil.copytree(CASES / f"crossings_run_{crossing}", folder)
-        os.utime(folder / "spec" / "values.csv", (stamp, stamp))
-        folders.append(folder)
-    return folders
+    return copy_runs(tmp_path, "crossings_run", CROSSINGS)
 
 
 def write_page(folders, tmp_path, config=CONFIG):
     page = tmp_path / "crossings.md"
     crossings_table.main([str(folder) for folder in folders] + ["--config", str(config), "--page", str(page)])
     return page.read_text()
-
-
-def set_value(folder, row, value):
-    values = folder / "spec" / "values.csv"
-    lines = values.read_text().splitlines(True)
-    values.write_text("".join(
-        ",".join([row, fields[1], str(value), *fields[3:]]) if fields[0] == row else line
-        for line, fields in ((line, line.split(",")) for line in lines)))
 
 
 def fail_message(folders, tmp_path):

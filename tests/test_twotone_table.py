@@ -1,44 +1,23 @@
-import datetime
 import os
 import shutil
 
 import pytest
 
 from measure import twotone_table
+from runcases import copy_runs, drop_row, set_value
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 
 @pytest.fixture
 def runs(tmp_path):
-    folders = []
-    stamp = datetime.datetime(2026, 12, 23, 12).timestamp()
-    for corner in CORNERS:
-        folder = tmp_path / corner
-        shutil.copytree(os.path.join(CASES, f"twotone_run_{corner}"), folder)
-        os.utime(folder / "spec" / "values.csv", (stamp, stamp))
-        folders.append(folder)
-    return folders
+    return copy_runs(tmp_path, "twotone_run", CORNERS)
 
 
 def write_page(folders, tmp_path):
     page = tmp_path / "twotone.md"
     twotone_table.main([str(folder) for folder in folders] + ["--page", str(page)])
     return page.read_text()
-
-
-def set_value(folder, row, value):
-    values = folder / "spec" / "values.csv"
-    lines = values.read_text().splitlines(True)
-    values.write_text("".join(
-        ",".join([row, fields[1], str(value), *fields[3:]]) if fields[0] == row else line
-        for line, fields in ((line, line.split(",")) for line in lines)))
-
-
-def drop_row(folder, row):
-    values = folder / "spec" / "values.csv"
-    values.write_text("".join(line for line in values.read_text().splitlines(True) if not line.startswith(row + ",")))
 
 
 # page

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from measure.values import ValuesError, read_values
+from measure.values import ValuesError, in_order, read_run, read_values
 
 CASES = Path(os.path.dirname(__file__)) / "cases"
 
@@ -33,3 +33,40 @@ def test_foreign_header_fails(tmp_path):
     path.write_text("name,corner,figure\nnf,tt,3.1\n")
     with pytest.raises(ValuesError, match="header"):
         read_values(path)
+
+
+def run_folder(tmp_path, text):
+    folder = tmp_path / "run"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text(text)
+    return folder
+
+
+def test_run_at_one_corner(tmp_path):
+    folder = run_folder(tmp_path, "row,where,value\niip3,ss_cold,-5.3\nnf,ss_cold,2.33\n")
+    where, values, date = read_run(folder)
+    assert where == "ss_cold" and values == {"iip3": -5.3, "nf": 2.33}
+    assert date.year >= 2026
+
+
+def test_run_at_two_corners_fails(tmp_path):
+    folder = run_folder(tmp_path, "row,where,value\nnf,tt,2.7\nnf,ss_hot,3.6\n")
+    with pytest.raises(ValuesError):
+        read_run(folder)
+
+
+def test_run_without_values_fails(tmp_path):
+    with pytest.raises(ValuesError):
+        read_run(tmp_path)
+
+
+def test_in_order_either_order():
+    runs = [("ss_hot", 2), ("tt", 1)]
+    assert in_order(runs, ["tt", "ss_hot"]) == [("tt", 1), ("ss_hot", 2)]
+    assert in_order(runs[::-1], ["tt", "ss_hot"]) == [("tt", 1), ("ss_hot", 2)]
+
+
+@pytest.mark.parametrize("runs", [[("tt", 1)], [("tt", 1), ("tt", 2), ("ss_hot", 3)], [("tt", 1), ("ss_cold", 2)]])
+def test_in_order_missing_twice_or_foreign_fails(runs):
+    with pytest.raises(ValuesError):
+        in_order(runs, ["tt", "ss_hot"])
