@@ -52,7 +52,7 @@ The pair has 68 fingers of 2 um a side, the sweep's boost of 1.7 at 40 fingers p
 (gm 18.0 mS at tt, so 2 gm RS is 1.8 by gm), with RL of 565 ohm, Cf of 161 fF of MIM for 145 fF
 of net drain-to-source C at tt, and an 18 fF CP trim. The replica in lna_bias has 22 fingers, so
 the pair runs 68/22 times its current: 1.29 mA a side at tt and 1.22 mA at ss_hot, where the load
-drops 0.79 V.
+drops 0.79 V (model, trim and dc benches of the release run in Results, extracted core).
 
 It was chosen by `make sweep` (doc/design_sweep.md) over two axes. The first is the boost, 1.0 to
 1.8, with the pair at 40 fingers per unit of boost and RL as 1 / boost, so the drop at 85 C stays.
@@ -73,7 +73,8 @@ C (its second step, the first with a CP of zero or more) at 3.81 dB drawn and ex
 replica fingers then brought the drawn pair back to the current that the schematic sweep had seen
 (the schematic's one 136 um device runs 7 percent hot at ss_hot), for 3.71 dB. The present sweep
 runs on that bias, so all its points carry the extra current and its grid moves up in net C. Its
-best step (167 fF net, 76 fF of CP) reads 3.79 dB drawn, and the product's own point, which needs
+best step (167 fF net, 76 fF of CP) reads 3.79 dB drawn and extracted (`make sweep` of
+2026-12-23), and the product's own point, which needs
 a CP of 14 fF on the sweep's terms and lies between its steps, reads 3.71 dB and is kept. The full
 match over-damps the drain: Cf lowers the drain's gain, through which the followers' noise is
 referred to the input, so the noise figure falls with the net C down to where CP reaches zero.
@@ -147,8 +148,10 @@ the known limits.
 
 ### Release check
 
-`signoff run --release` of 2026-12-23 on every configuration in signoff/ ended as follows, and
-signoff/pending is empty.
+`signoff run --release` of 2026-12-23 on every configuration in signoff/ ended as follows.
+signoff/pending holds one row of the project's own, gain_spread_stretch, the stretch row on the gain
+spread that stays unmet at 2.32 dB with its attempts. It does not gate, and no check of `signoff` is
+waived by it.
 
 | Configuration | Verdict |
 |---|---|

@@ -445,3 +445,12 @@ net C is 169 fF against 145 fF at tt and the load 22 percent higher, and the dra
 where the transistors are slowest. Every step with less net C at the candidate boosts would need a
 negative CP, which the sweep keeps for comparison only. After these attempts the row stays unmet
 at 2.32 dB; it is printed by `signoff run`, and it does not gate.
+
+## The dc bench named replica fingers that were gone
+
+When the replica went from 24 to 22 fingers, the dc bench still summed the replica's current over
+XNREP1 to XNREP24 by instance path. ngspice reported the two missing vectors as errors and signoff
+refused the run's figures (`signoff sim` of a scratch copy of the sweep's folder, dc at ss_hot,
+2026-12-23). The bench now sums 22 fingers and takes N as 68/22. The bench still reads instance
+paths, so the next change of the replica must edit the same list, until the benches read
+labelled nets only.
