@@ -13,7 +13,9 @@ Xchokep inp 0 choke
 Xchoken inn 0 choke
 
 * amplifier and mixer
-Xdut inp inn outp outn vdd 0 0 vdd 0 lna
+Xdut inp inn outp outn vdd 0 0 en vdd 0 lna
+* enable high through its driver's resistance
+Ren vdd en 1k
 Xmixp outp 0 mixer
 Xmixn outn 0 mixer
 

@@ -14,7 +14,9 @@ Vout pout 0 dc 0 ac 0 portnum 2 z0 100
 Xbalunout pout outp outn balun
 
 * amplifier and mixer
-Xdut inp inn outp outn vdd 0 0 vdd 0 lna
+Xdut inp inn outp outn vdd 0 0 en vdd 0 lna
+* enable high through its driver's resistance
+Ren vdd en 1k
 Xmixp outp 0 mixer
 Xmixn outn 0 mixer
 

@@ -130,12 +130,13 @@ def subcircuit(path, name):
 
 
 def lna_body(netlist=ROOT / "netlist"):
-    """The lines of subckt lna with the trim at code 100 and vss on ground."""
+    """The lines of subckt lna with the trim at code 100, en high through 1 kohm and vss on ground."""
     ports, body = subcircuit(Path(netlist) / "lna.spice", "lna")
-    if ports != ["inp", "inn", "outp", "outn", "trim2", "trim1", "trim0", "vdd", "vss"]:
+    if ports != ["inp", "inn", "outp", "outn", "trim2", "trim1", "trim0", "en", "vdd", "vss"]:
         raise BenchError(f"subckt lna has the ports {' '.join(ports)}")
     nodes = {"trim2": "vdd", "trim1": "0", "trim0": "0", "vss": "0"}
     lines = [" ".join(nodes.get(word, word) for word in line.split()) for line in body.splitlines()]
+    lines.append("Ren vdd en 1k")
     return "\n".join(line for line in lines if line and not line.startswith("*")) + "\n"
 
 

@@ -7,7 +7,9 @@
 
 * supply, trim at mid-scale (100)
 Vdd vdd 0 {vdd}
-Xbias vdd 0 0 vbcg bias vnsf vdd 0 lna_bias
+Xbias vdd 0 0 en vbcg vbcg pgate pgate 0 hold bias vnsf vdd 0 lna_bias
+* enable high through its driver's resistance
+Ren vdd en 1k
 Vshift vbsf bias dc 0
 
 * drains at the amplifier's operating point

@@ -5,11 +5,11 @@
 .include lna_bias.spice
 .include lna_parasitics.spice
 
-.subckt lna inp inn outp outn trim2 trim1 trim0 vdd vss
+.subckt lna inp inn outp outn trim2 trim1 trim0 en vdd vss
 Xcore inp inn dp dn gp gn vdd vss lna_core
-Xcross inp inn gcp gcn vbcg vss lna_cross
+Xcross inp inn gcp gcn vbcg hold vss lna_cross
 Xrg gp gn gcp gcn lna_gate_resistance
 Xsf dp dn outp outn vbsf vnsf vdd vss lna_sf
-Xbias trim2 trim1 trim0 vbcg vbsf vnsf vdd vss lna_bias
+Xbias trim2 trim1 trim0 en vbcg vbcg pgate pgate vss hold vbsf vnsf vdd vss lna_bias
 Xwires inp inn dp dn outp outn vss lna_wires
 .ends lna

@@ -1,15 +1,17 @@
-* lna_bias: constant-gm bias with start-up, RB trim, M1 replica and follower bias
-.subckt lna_bias trim2 trim1 trim0 vbcg vbsf vnsf vdd vss
+* lna_bias: constant-gm bias with start-up, RB trim, M1 replica, follower bias and power-down
+* The top level joins pgate to pmirror, vbcg to replica_gate and replica_source to vss. Each pair
+* is a loop's break point or the replica's current, so that benches reach them by pins.
+.subckt lna_bias trim2 trim1 trim0 en vbcg replica_gate pgate pmirror replica_source hold vbsf vnsf vdd vss
 
 * pmos mirror
 * 16 fingers of 20 um at L = 1 for matching. XPDEG's threshold moves the loop current by 2.6
 * percent per mV, the most of any device, so the three pfets take the most area. In weak inversion
 * their VSG stays near 1.15 V at ss_cold, clear of the amplifier's tail at 1.62 V.
-XPREF reference pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=320 nf=16 AD=46.4 AS=52.2 PD=324.64 PS=365.22
+XPREF reference pmirror vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=320 nf=16 AD=46.4 AS=52.2 PD=324.64 PS=365.22
 * equal to XPREF, its drain is held at the same voltage
-XPDEG degenerated pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=320 nf=16 AD=46.4 AS=52.2 PD=324.64 PS=365.22
+XPDEG degenerated pmirror vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=320 nf=16 AD=46.4 AS=52.2 PD=324.64 PS=365.22
 * equal to XPREF, feeds the setpoint sink
-XPSET sinkgate pgate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=320 nf=16 AD=46.4 AS=52.2 PD=324.64 PS=365.22
+XPSET sinkgate pmirror vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=320 nf=16 AD=46.4 AS=52.2 PD=324.64 PS=365.22
 
 * constant-gm pair
 * Their threshold mismatch acts against the 70 mV across RB, so they are long and wide: at L = 1.2
@@ -36,7 +38,7 @@ XALOAD2 pgate mirror vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=10 nf=1 AD=2.9 AS=
 XCCOMP vdd pgate sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 * The long mirror pfets put 8 pF on pgate and the degenerated drain is a high-impedance node, so
 * the loop had two low poles (16 degrees of margin). A Miller capacitor across XPDEG splits them.
-XCMILLER pgate degenerated sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCMILLER pmirror degenerated sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * rb base
 * four 5.8 kohm units in parallel give 80 percent of the nominal RB conductance; wide units
@@ -71,7 +73,9 @@ XST0 leg0 trim0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 
 XSPULL1 kick vss pull1 vdd sky130_fd_pr__pfet_01v8 L=5 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XSPULL2 pull1 vss pull2 vdd sky130_fd_pr__pfet_01v8 L=5 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XSPULL3 pull2 vss pull3 vdd sky130_fd_pr__pfet_01v8 L=5 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XSPULL4 pull3 vss vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XSPULL4 pull3 vss pull4 vdd sky130_fd_pr__pfet_01v8 L=5 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* open in power-down, so the start-up neither draws current nor fights the pgate switch
+XSPEN pull4 enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * four times one finger, so that it outweighs the pull-up at every corner once reference is up
 XSSENSE kick reference vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 AD=0.58 AS=1.16 PD=4.58 PS=9.16
 * small; the loop runs before even a 1 us ramp ends
@@ -106,28 +110,28 @@ XRSET8 setchain7 setpoint vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 * the design-point sweep had chosen it at, and 0.1 dB more noise at ss_hot; 22 restores it. Its threshold mismatch moves the pair
 * current by 0.9 percent per mV, so it gets the area that the first 1/16 replica lacked (7 percent
 * spread), for 0.37 mA more supply current.
-XNREP1 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP2 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP3 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP4 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP5 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP6 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP7 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP8 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP9 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP10 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP11 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP12 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP13 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP14 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP15 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP16 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP17 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP18 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP19 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP20 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP21 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
-XNREP22 replica vbcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP1 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP2 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP3 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP4 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP5 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP6 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP7 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP8 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP9 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP10 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP11 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP12 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP13 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP14 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP15 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP16 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP17 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP18 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP19 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP20 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP21 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
+XNREP22 replica replica_gate replica_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
 * one unit of the setpoint chain
 XRREP1 vdd replica vdd sky130_fd_pr__res_high_po W=2.85 L=13.5
 
@@ -152,6 +156,21 @@ XBOUTN vbcg gatesink vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 AD=0.58 AS=0.5
 * 1 pF is the dominant pole; the pair's gate resistors and Cc hang on vbcg as well
 XCBCG vbcg vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
+* wake boost of the replica amplifier
+* While hold is high, seven more tail fingers take the tail to eight times 13.5 uA, so the
+* output slews vbcg and both Cc gates (about 9 pF by 0.75 V) in under 0.3 us at ss_cold and
+* code 000. The input and mirror gm rise together, so the loop stays stable, and it returns to
+* the small-signal loop when hold falls.
+XBBOOST1 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST2 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST3 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST4 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST5 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST6 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST7 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+* on the sources, where its gate sees the full supply; 4 um drops under 0.1 V at 95 uA
+XBBOOSTEN tailboost hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 AD=0.58 AS=1.16 PD=4.58 PS=9.16
+
 * follower mirror
 * The follower currents come from their own L = 2 mirror because XPFOL has only 0.11 to
 * 0.22 V of VSD at 1.62 V. Off pgate, at L = 0.25, both legs lost 10 to 20 percent.
@@ -162,6 +181,18 @@ XPDIODE followgate followgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=80 nf=2 AD=1
 * nine fingers each, 60 uA: two sink units, one follower finger
 XPSINK vnsf followgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=360 nf=9 AD=58 AS=58 PD=402.9 PS=402.9
 XPFOL vbsf followgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=360 nf=9 AD=58 AS=58 PD=402.9 PS=402.9
+
+* wake boost of the follower mirror
+* followgate carries about 13 pF and falls by a VSG. Seven more feed fingers while hold is
+* high slew it eight times faster than XNFEED alone.
+XNBOOST1 followgate sinkgate feedboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XNBOOST2 followgate sinkgate feedboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XNBOOST3 followgate sinkgate feedboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XNBOOST4 followgate sinkgate feedboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XNBOOST5 followgate sinkgate feedboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XNBOOST6 followgate sinkgate feedboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XNBOOST7 followgate sinkgate feedboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XNBOOSTEN feedboost hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 AD=0.58 AS=1.16 PD=4.58 PS=9.16
 
 * follower sink reference
 * two sink units at 30 uA each
@@ -187,5 +218,34 @@ XNFOL vbsf vbsf follower vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 AD=0.58
 * two 5.35 kohm units
 XRFOL1 follower level vss sky130_fd_pr__res_high_po W=1.41 L=19
 XRFOL2 level vss vss sky130_fd_pr__res_high_po W=1.41 L=19
+
+* enable buffer
+XENP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+XENN enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+
+* power-down switches
+* Each sits on a bias node and only holds it against leakage, so one small finger will do.
+* pgate at vdd stops the mirror and with it every current of the bias.
+XDPG pgate en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XDFG followgate en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* the pair and its replica held off, not left on leakage
+XDBCG vbcg enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XDNSF vnsf enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* The start-up's node is cleared, so it re-arms as after a supply ramp.
+XDKICK kick enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+
+* wake timer
+* hold is high in power-down and for about 0.35 us after en rises (0.69 of 250 kohm times
+* 2 pF at tt). It is an RC, so nothing is stored, and XTCLEAR empties it within a 50 ns pulse.
+XTCHARGE timerfeed enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRTIMER1 timerfeed timer1 vss sky130_fd_pr__res_high_po W=0.35 L=61
+XRTIMER2 timer1 timer2 vss sky130_fd_pr__res_high_po W=0.35 L=61
+XRTIMER3 timer2 timer3 vss sky130_fd_pr__res_high_po W=0.35 L=61
+XRTIMER4 timer3 timer vss sky130_fd_pr__res_high_po W=0.35 L=61
+XCTIMER timer vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+XTCLEAR timer enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* long, to keep the crossing current low while the timer rises slowly through it
+XHOLDP hold timer vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XHOLDN hold timer vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 AD=0.145 AS=0.145 PD=1.58 PS=1.58
 
 .ends lna_bias

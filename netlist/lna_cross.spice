@@ -1,6 +1,6 @@
 * lna_cross: gate cross-coupling of the common-gate pair and its gate bias
 * gp and gn are the gate nodes on this block's side of the gate-resistance estimate.
-.subckt lna_cross inp inn gp gn vbcg vss
+.subckt lna_cross inp inn gp gn vbcg hold vss
 
 * gate cross-coupling
 * 4 pF against about 0.6 pF of Cgs and Miller Cgd keeps the gate swing near 0.85 of the ideal
@@ -13,5 +13,12 @@ XCC2 gn inp sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
 * 21 kohm: its noise current into the floating gate node is negligible in band
 XRG1 gp vbcg vss sky130_fd_pr__res_high_po W=0.35 L=20.5
 XRG2 gn vbcg vss sky130_fd_pr__res_high_po W=0.35 L=20.5
+
+* gate bypass
+* Through 21 kohm each gate settles with a time constant of 0.1 us, and the pair current needs
+* 6.5 of them. While lna_bias holds hold high (power-down and the first 0.35 us of a wake) the
+* gates follow vbcg through a few kohm instead. Open, a switch adds about 2 fF to its gate.
+XGBP gp hold vbcg vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XGBN gn hold vbcg vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
 .ends lna_cross

@@ -91,10 +91,11 @@ def test_substitute_fills_every_placeholder():
         bench.substitute("dc Vgp @gate_low@ @gate_high@ 2m", {"gate_low": 0.7})
 
 
-def test_body_of_lna_ties_trim_and_vss():
+def test_body_of_lna_ties_trim_en_and_vss():
     body = bench.lna_body().splitlines()
     assert "Xcore inp inn dp dn gp gn vdd 0 lna_core" in body
-    assert "Xbias vdd 0 0 vbcg vbsf vnsf vdd 0 lna_bias" in body
+    assert "Xbias vdd 0 0 en vbcg vbcg pgate pgate 0 hold vbsf vnsf vdd 0 lna_bias" in body
+    assert "Ren vdd en 1k" in body
     assert not any(".include" in line or "vss" in line.split() for line in body)
 
 
