@@ -17,9 +17,15 @@ Xdut inp inn outp outn vdd 0 0 vdd 0 lna
 Xmixp outp 0 mixer
 Xmixn outn 0 mixer
 
+* time points every 25 ps from just before the tone to the end of the window
+* The step may grow to 1 ns through the ramp and settling, and the 2 mV tone is too small for
+* ngspice's error control to shorten it. The corners of this idle pulse force the points instead.
+Vpace pace 0 pulse(0 1 3.99u 25p 25p 25p 100p)
+Rpace pace 0 1k
+
 .control
 save inp inn outp outn
-tran 25p 4.03u 0 25p
+tran 25p 4.03u 3.99u 1n
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 set wr_vecnames
