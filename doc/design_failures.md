@@ -77,6 +77,33 @@ the ac bench. ngspice kept its 1 ns step through the 1.2 GHz tone, because the t
 to trip its truncation-error control. With a 25 ps limit the two agree within 0.01 dB, and the
 bench takes about 9 s.
 
+## Function bench slow with the core extracted
+
+With the 25 ps limit held over the whole 4.03 us run, the function bench wrote 161,212 rows
+(8.9 MB) at every corner, and with the core extracted it took 3 min 30 s at tt (wall time of
+`/usr/bin/time -v signoff sim signoff/lna.toml function --corner tt --samples 0 -j 1`). Only the
+tone needs the fine step. The bench now lets the step grow to 1 ns through the supply ramp and
+the settling, and an idle pulse source (Vpace) with a corner every 25 ps from 3.99 us forces time
+points from 10 ns before the tone starts to the end of the window. ngspice never steps across a
+source's corner, so no step in that stretch is longer than 25 ps. The output is saved from 3.99 us
+on (7,014 rows, 386 kB). The same command now takes about 16 s at tt.
+
+The tone still starts at 4 us, after the amplifier has started from the supply ramp, and the
+window (4.01 to 4.03 us) and the measurement are unchanged. The table gives the gain at each
+corner from the old deck and the new one, each run as `signoff sim signoff/lna.toml function
+--corner C --samples 0 -j 1` from the schematic with the extracted core.
+
+| Corner | 25 ps step throughout (dB) | 1 ns step, points forced from 3.99 us (dB) | Difference (dB) |
+|---|---|---|---|
+| tt | 18.3876 | 18.3948 | +0.0072 |
+| ss_hot | 17.2563 | 17.2663 | +0.0100 |
+| ss_cold | 17.6336 | 17.6434 | +0.0098 |
+| ff_cold | 19.5779 | 19.5824 | +0.0045 |
+
+The new figure at tt stayed at 18.3948 dB with the step limit halved to 0.5 ns, and with the forced
+points and the saved stretch starting at 3.98 us (scratch copies of the tt run, each with that one
+change), so the coarse step before the tone does not reach the window.
+
 ## Follower bias without headroom at ss_cold
 
 A replica stack (an lvt finger on a sink-replica node) would have needed vbsf of 1.75 V at
