@@ -157,10 +157,11 @@ XBOUTN vbcg gatesink vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 AD=0.58 AS=0.5
 XCBCG vbcg vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * wake boost of the replica amplifier
-* While hold is high, seven more tail fingers take the tail to eight times 13.5 uA, so the
-* output slews vbcg and both Cc gates (about 9 pF by 0.75 V) in under 0.3 us at ss_cold and
-* code 000. The input and mirror gm rise together, so the loop stays stable, and it returns to
-* the small-signal loop when hold falls.
+* While hold is high, fifteen more tail fingers take the tail to sixteen times 13.5 uA. At
+* ss_cold and code 000 a finger carries only 7 uA and the output half of its side, so eight
+* fingers slewed vbcg and both Cc gates (about 9 pF by 0.75 V) at 19 uA, 0.4 us. The input
+* and mirror gm rise together, so the loop stays stable, and it returns to the small-signal
+* loop when hold falls.
 XBBOOST1 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XBBOOST2 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XBBOOST3 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
@@ -168,8 +169,16 @@ XBBOOST4 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD
 XBBOOST5 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XBBOOST6 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XBBOOST7 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-* on the sources, where its gate sees the full supply; 4 um drops under 0.1 V at 95 uA
-XBBOOSTEN tailboost hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 AD=0.58 AS=1.16 PD=4.58 PS=9.16
+XBBOOST8 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST9 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST10 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST11 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST12 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST13 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST14 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST15 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+* on the sources, where its gate sees the full supply; 8 um drops under 0.1 V at 200 uA
+XBBOOSTEN tailboost hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74
 
 * follower mirror
 * The follower currents come from their own L = 2 mirror because XPFOL has only 0.11 to
@@ -183,8 +192,12 @@ XPSINK vnsf followgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=360 nf=9 AD=58 AS=5
 XPFOL vbsf followgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=360 nf=9 AD=58 AS=58 PD=402.9 PS=402.9
 
 * wake boost of the follower mirror
-* followgate carries about 13 pF and falls by a VSG. Seven more feed fingers while hold is
-* high slew it eight times faster than XNFEED alone.
+* followgate carries about 13 pF and falls by a VSG, which XNFEED alone takes 1 us to slew.
+* While hold is high, seven more feed fingers and a diode of seven times XPDIODE's W/L join
+* the mirror. The gate then slews eight times faster and settles at the same current density,
+* so the followers and sinks keep about their normal current. At L = 1 the extra diode adds
+* 2.4 pF. At L = 0.5 it added only 0.6 pF, but its lower threshold halved the follower current
+* while hold was high.
 XNBOOST1 followgate sinkgate feedboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XNBOOST2 followgate sinkgate feedboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XNBOOST3 followgate sinkgate feedboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
@@ -193,6 +206,9 @@ XNBOOST5 followgate sinkgate feedboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 
 XNBOOST6 followgate sinkgate feedboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XNBOOST7 followgate sinkgate feedboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XNBOOSTEN feedboost hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 AD=0.58 AS=1.16 PD=4.58 PS=9.16
+XPBOOST followgate followgate diodeboost vdd sky130_fd_pr__pfet_01v8 L=1 W=280 nf=7 AD=40.6 AS=46.4 PD=282.9 PS=323.3
+* 10 um, so that it drops under 50 mV at 100 uA
+XPBOOSTEN diodeboost holdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 AD=1.45 AS=2.9 PD=11.45 PS=22.9
 
 * follower sink reference
 * two sink units at 30 uA each
@@ -231,6 +247,11 @@ XDFG followgate en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.
 * the pair and its replica held off, not left on leakage
 XDBCG vbcg enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XDNSF vnsf enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* The mirrors' diode nodes are cleared too. Left floating, they decayed through their own
+* diodes for microseconds, and every copy of them drew 0.5 uA from the supply 2 us after en fell.
+XDREF reference enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XDSINK sinkgate enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XDDEG degenerated enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 * The start-up's node is cleared, so it re-arms as after a supply ramp.
 XDKICK kick enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
@@ -247,5 +268,7 @@ XTCLEAR timer enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.2
 * long, to keep the crossing current low while the timer rises slowly through it
 XHOLDP hold timer vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XHOLDN hold timer vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 AD=0.145 AS=0.145 PD=1.58 PS=1.58
+XHOLDBP holdb hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+XHOLDBN holdb hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 .ends lna_bias

@@ -17,8 +17,10 @@ XRG2 gn vbcg vss sky130_fd_pr__res_high_po W=0.35 L=20.5
 * gate bypass
 * Through 21 kohm each gate settles with a time constant of 0.1 us, and the pair current needs
 * 6.5 of them. While lna_bias holds hold high (power-down and the first 0.35 us of a wake) the
-* gates follow vbcg through a few kohm instead. Open, a switch adds about 2 fF to its gate.
-XGBP gp hold vbcg vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XGBN gn hold vbcg vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* gates follow vbcg through a few kohm instead. The switch passes 0.75 V from a 1.62 V gate
+* with its body at vss, which left a standard nfet near threshold at ss_cold (the gates lagged
+* vbcg by 130 mV), so it is lvt. Open, a switch adds about 4 fF to its gate.
+XGBP gp hold vbcg vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 AD=0.58 AS=1.16 PD=4.58 PS=9.16
+XGBN gn hold vbcg vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 AD=0.58 AS=1.16 PD=4.58 PS=9.16
 
 .ends lna_cross
