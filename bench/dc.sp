@@ -2,7 +2,7 @@
 .include ../netlist/lna.spice
 .include board.spice
 
-* supply ramp, trim at mid-scale (100)
+* supply ramp
 Vdd vdd 0 PWL(0 0 1u {vdd})
 
 * port at rest, balun and chokes
@@ -15,32 +15,37 @@ Vsensen inn sn 0
 Xchokep sp 0 choke
 Xchoken sn 0 choke
 
-* amplifier and mixer
-Xdut inp inn outp outn vdd 0 0 en vdd 0 lna
+* amplifier, as the body of lna, trim at mid-scale (100)
+* The replica's sources and the followers' drains reach ground and vdd through sense sources, so
+* that both currents are read at pins of lna_bias and lna_sf.
+Xcore inp inn dp dn gp gn vdd 0 lna_core
+Xcross inp inn gcp gcn vbcg hold 0 lna_cross
+Xrg gp gn gcp gcn lna_gate_resistance
+Xsf dp dn outp outn vbsf vnsf follower_supply 0 lna_sf
+Xbias vdd 0 0 en vbcg vbcg pgate pgate replica_source hold vbsf vnsf vdd 0 lna_bias
+Xwires inp inn dp dn outp outn 0 lna_wires
+Vsensereplica replica_source 0 0
+Vsensefollower vdd follower_supply 0
+
 * enable high through its driver's resistance
 Ren vdd en 1k
+
+* mixer
 Xmixp outp 0 mixer
 Xmixn outn 0 mixer
 
 .control
-* the replica's 24 fingers
-foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22
-  save @m.xdut.xbias.xnrep{$finger}.msky130_fd_pr__nfet_01v8[id]
-end
-save vdd xdut.dp xdut.dn i(Vsensep) i(Vsensen)
-+ @m.xdut.xsf.xsp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsf.xsn.msky130_fd_pr__nfet_01v8[id]
+save vdd dp dn i(Vsensep) i(Vsensen) i(Vsensereplica) i(Vsensefollower)
 tran 10n 8u
-let dropp = v(vdd) - v(xdut.dp)
-let dropn = v(vdd) - v(xdut.dn)
+let dropp = v(vdd) - v(dp)
+let dropn = v(vdd) - v(dn)
 meas tran drop_p avg dropp from=7u to=8u
 meas tran drop_n avg dropn from=7u to=8u
 let load_drop_v = max(drop_p, drop_n)
 let ipair = 1e3 * (i(Vsensep) + i(Vsensen)) / 2
-let ireplica = 0 * ipair
-foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22
-  let ireplica = ireplica + 1e3 * @m.xdut.xbias.xnrep{$finger}.msky130_fd_pr__nfet_01v8[id]
-end
-let ifollower = 1e3 * (@m.xdut.xsf.xsp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xsf.xsn.msky130_fd_pr__nfet_01v8[id]) / 2
+let ireplica = 1e3 * i(Vsensereplica)
+* the mixer is AC coupled, so the followers' drain current is the sinks'
+let ifollower = 1e3 * i(Vsensefollower) / 2
 meas tran pair_ma avg ipair from=7u to=8u
 meas tran replica_ma avg ireplica from=7u to=8u
 meas tran follower_ma avg ifollower from=7u to=8u
