@@ -12,36 +12,44 @@ Xbalun p inp inn balun
 Xchokep inp 0 choke
 Xchoken inn 0 choke
 
-* amplifier and mixer, trim at mid-scale (100)
-Xdut inp inn outp outn vdd 0 0 en vdd 0 lna
+* amplifier, as the body of lna, trim at mid-scale (100)
+Xcore inp inn dp dn gp gn vdd 0 lna_core
+Xcross inp inn gcp gcn vbcg hold 0 lna_cross
+Xrg gp gn gcp gcn lna_gate_resistance
+Xsf dp dn outp outn vbsf vnsf vdd 0 lna_sf
+Xbias vdd 0 0 en vbcg replica_gate pgate pmirror 0 hold vbsf vnsf vdd 0 lna_bias
+Xwires inp inn dp dn outp outn 0 lna_wires
+
 * enable high through its driver's resistance
 Ren vdd en 1k
+
+* mixer
 Xmixp outp 0 mixer
 Xmixn outn 0 mixer
 
 * breaks
-* The loop command moves the gates of XPREF, XPDEG and XPSET from pgate to pgate_break, and
-* the gate of XNREP from vbcg to vbcg_break, in its own copy of lna_bias. Each V source closes
-* its loop again from the amplifier's output to those gates, and each I source injects into the
-* amplifier's output.
-Vequalizer xdut.xbias.pgate_break xdut.xbias.pgate 0 ac 0
-Iequalizer 0 xdut.xbias.pgate 0 ac 0
-Vreplica xdut.xbias.vbcg_break xdut.vbcg 0 ac 0
-Ireplica 0 xdut.vbcg 0 ac 0
+* lna joins each loop's break point, a pair of lna_bias pins, and this deck keeps them apart:
+* pgate (the equalizer's output) from pmirror (the mirror gates and XCMILLER), and vbcg (the
+* replica amplifier's output) from replica_gate. Each V source closes its loop from the output to
+* the gates, and each I source injects into the output.
+Vequalizer pmirror pgate 0 ac 0
+Iequalizer 0 pgate 0 ac 0
+Vreplica replica_gate vbcg 0 ac 0
+Ireplica 0 vbcg 0 ac 0
 
 .control
-save xdut.xbias.pgate xdut.vbcg xdut.xbias.pgate_break xdut.xbias.vbcg_break i(vequalizer) i(vreplica)
+save pgate vbcg pmirror replica_gate i(vequalizer) i(vreplica)
 
 * operating point against the start-up transient
 * A self-biased loop can settle anywhere in .op, so it must match the state that the supply
 * ramp reaches.
 tran 10n 8u
-meas tran pgate_ramp avg xdut.xbias.pgate from=7u to=8u
-meas tran vbcg_ramp avg xdut.vbcg from=7u to=8u
+meas tran pgate_ramp avg pgate from=7u to=8u
+meas tran vbcg_ramp avg vbcg from=7u to=8u
 set rampplot = $curplot
 op
-let pgate_error = abs(v(xdut.xbias.pgate) - {$rampplot}.pgate_ramp)
-let vbcg_error = abs(v(xdut.vbcg) - {$rampplot}.vbcg_ramp)
+let pgate_error = abs(v(pgate) - {$rampplot}.pgate_ramp)
+let vbcg_error = abs(v(vbcg) - {$rampplot}.vbcg_ramp)
 print pgate_error vbcg_error
 if pgate_error gt 2m or vbcg_error gt 2m
   echo "loop: the operating point is not the one reached from the supply ramp"
@@ -49,12 +57,12 @@ if pgate_error gt 2m or vbcg_error gt 2m
 end
 
 foreach loop equalizer replica
-  set output = xdut.vbcg
-  set gates = xdut.xbias.vbcg_break
+  set output = vbcg
+  set gates = replica_gate
   strcmp other $loop equalizer
   if $other eq 0
-    set output = xdut.xbias.pgate
-    set gates = xdut.xbias.pgate_break
+    set output = pgate
+    set gates = pmirror
   end
 
   * voltage, then current injection
