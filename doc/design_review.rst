@@ -149,9 +149,9 @@ the core extracted, unless they say otherwise.
      - No bench showed the margins of the bias's two feedback amplifiers; a supply step rang vbcg
        at ff_cold.
      - medium
-     - The loop bench opens each loop by Tian's method on a copy of the cells. The equalizer
-       needed a Miller capacitor. Phase margin 61 degrees and gain margin 19 dB at worst
-       (ff_cold).
+     - The loop bench opens each loop by Tian's method between two lna_bias pins that lna
+       joins. The equalizer needed a Miller capacitor. Phase margin 61 degrees and gain margin
+       19 dB at worst (ff_cold).
      - spec:loop_pm_replica, loop_gm_replica, loop_pm_equalizer, loop_gm_equalizer
    * - R5
      - Nothing stepped the trim, so a dead or non-monotonic code would pass.
@@ -238,10 +238,12 @@ the core extracted, unless they say otherwise.
      - Once lna_bias and lna_sf are drawn, the dc bench's instance paths and the loop bench's
        renamed device terminals stop resolving, and with them the drop and loop rows.
      - medium
-     - Every bench is to read ports and labelled nets only, and each loop's break point is to
-       become a pair of lna_bias pins. Not built: it comes with the power-down mode, which changes
-       lna_bias's ports. Today the dc bench still sums the replica's 22 fingers by instance path.
-     - not yet covered; the dc and loop benches read instance paths until then
+     - The dc and loop benches read ports and labelled nets only. Each loop's break point and
+       the replica's sources are pairs of lna_bias pins that lna joins, and both benches write
+       lna's body with sense sources or breaks between them. The noise budget, outside CI,
+       still groups its devices by instance path.
+     - tests/test_bench_top.py holds both decks to lna's body; spec:pair_ratio,
+       pair_current_spread, follower_current and the four loop rows
    * - D4
      - Once a block is drawn, a fault patched into its netlist changes only the LVS reference, so
        it no longer reaches the row that it should fail.

@@ -313,7 +313,7 @@ While designing, one bench at one corner is `signoff sim signoff/lna.toml BENCH 
 |---|---|
 | layout/ | the script that draws lna_core, its sizes, and the script that draws its picture |
 | netlist/ | one hand-written subcircuit a block: lna_cg, lna_load, lna_core, lna_cross, lna_sf, lna_bias, lna (top), and lna_parasitics, the estimated parasitics between blocks |
-| bench/ | plain ngspice decks: ac, noise, sp, startup, dc, supply, function, trim, and board.spice with the balun, choke and mixer models; loop.sp with loop.sh, which runs it on a copy of the cells with the bias loops opened; the noise budget and two-tone decks with their configurations, outside CI |
+| bench/ | plain ngspice decks: ac, noise, sp, startup, dc, supply, function, loop, trim, and board.spice with the balun, choke and mixer models; the noise budget and two-tone decks with their configurations, outside CI. The dc and loop decks write lna's body themselves, with sense sources or loop breaks between pins that lna joins, and tests/test_bench_top.py holds them to netlist/lna.spice |
 | model/ | the model (lna.py), its command bench (bench.py) and the bench's decks of the amplifier, the core and the followers |
 | measure/ | the project's measurements: start-up time, tone gain, two-tone IM3, the noise budget, and the wrdata reader |
 | plots/ | the datasheet's plot script and the reading of the runs it draws from |

@@ -152,13 +152,20 @@ Tian's method needs a series source at a point that every path of the loop passe
 .probe inserts such sources only at the terminals of top-level instances ("Could not find the
 instance line" for a terminal inside Xdut), and a hierarchical node name reaches an inner node
 for a current injection but can't split it. A 0 V source inside lna_bias would be an ideal
-element in the product. The loop bench is therefore a plain deck (bench/loop.sp) that a command
-(bench/loop.sh) runs on its own copy of the cells, in which the gates of the mirror pfets, the
-Miller capacitor's pgate plate and the replica's gates are moved to nodes of their own. The deck
-closes both loops again with its own sources and checks that pgate and vbcg agree with a plain
-supply-ramp run within 2 mV. The method gave 51.90 degrees for a two-pole loop of ideal elements
-whose margin is 51.90 degrees by hand, and 47.48 degrees and 20.84 dB with a third pole
-(scratch decks outside the project).
+element in the product. The first loop bench was a command that ran its deck on a copy of the
+cells, in which the gates of the mirror pfets, the Miller capacitor's pgate plate and the
+replica's gates were moved to nodes of their own by instance name. Magic numbers the devices of
+a drawn block, so those names would not survive extraction.
+
+lna_bias now brings each break point out as a pair of pins that lna joins: pgate (the
+equalizer's output) and pmirror (the mirror gates and XCMILLER), vbcg (the replica amplifier's
+output) and replica_gate (the replica's gates). The loop bench (bench/loop.sp) is a plain deck
+that writes lna's body itself and keeps each pair apart with its own sources. It checks that
+pgate and vbcg agree with a plain supply-ramp run within 2 mV. With the power-down and wake
+devices taken out of a scratch copy of the cells, it gave the command's figures to every printed
+digit at tt, ss_hot, ss_cold and ff_cold. The method gave 51.90 degrees for a two-pole loop of
+ideal elements whose margin is 51.90 degrees by hand, and 47.48 degrees and 20.84 dB with a
+third pole (scratch decks outside the project).
 
 ## Start-up circuit left on at fast transistors, high passives and -40 C
 
@@ -451,6 +458,6 @@ at 2.32 dB; it is printed by `signoff run`, and it does not gate.
 When the replica went from 24 to 22 fingers, the dc bench still summed the replica's current over
 XNREP1 to XNREP24 by instance path. ngspice reported the two missing vectors as errors and signoff
 refused the run's figures (`signoff sim` of a scratch copy of the sweep's folder, dc at ss_hot,
-2026-12-23). The bench now sums 22 fingers and takes N as 68/22. The bench still reads instance
-paths, so the next change of the replica must edit the same list, until the benches read
-labelled nets only.
+2026-12-23). The bench now takes N as 68/22, and it reads the replica's current from a 0 V
+source on lna_bias's replica_source pin, which lna ties to vss, so a change of the replica's
+fingers no longer touches it.
