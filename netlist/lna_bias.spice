@@ -162,23 +162,25 @@ XCBCG vbcg vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * fingers slewed vbcg and both Cc gates (about 9 pF by 0.75 V) at 19 uA, 0.4 us. The input
 * and mirror gm rise together, so the loop stays stable, and it returns to the small-signal
 * loop when hold falls.
-XBBOOST1 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XBBOOST2 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XBBOOST3 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XBBOOST4 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XBBOOST5 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XBBOOST6 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XBBOOST7 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XBBOOST8 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XBBOOST9 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XBBOOST10 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XBBOOST11 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XBBOOST12 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XBBOOST13 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XBBOOST14 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XBBOOST15 gatetail sinkgate tailboost vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-* on the sources, where its gate sees the full supply; 8 um drops under 0.1 V at 200 uA
-XBBOOSTEN tailboost hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74
+XBBOOST1 tailboost sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST2 tailboost sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST3 tailboost sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST4 tailboost sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST5 tailboost sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST6 tailboost sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST7 tailboost sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST8 tailboost sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST9 tailboost sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST10 tailboost sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST11 tailboost sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST12 tailboost sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST13 tailboost sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST14 tailboost sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XBBOOST15 tailboost sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+* On the drains, so that the idle fingers hang no junction or overlap capacitance on the tail.
+* With the switch on their sources the replica loop lost 2 degrees of margin at tt. 8 um drops
+* under 0.1 V at 200 uA.
+XBBOOSTEN gatetail hold tailboost vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74
 
 * follower mirror
 * The follower currents come from their own L = 2 mirror because XPFOL has only 0.11 to
