@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 BENCHES = ac noise sp startup dc supply function loop trim model
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sizing bench sweep compare noise-budget chokes crossings twotone test layout layout-png plots signoff pending lock clean
+.PHONY: all setup tables sizing bench sweep compare noise-budget chokes crossings twotone test layout layout-png plots modes signoff pending lock clean
 
 all: tables test
 
@@ -67,6 +67,12 @@ twotone: layout
 twotone-%:
 	@rm -rf build/twotone/$*
 	-signoff sim bench/twotone.toml twotone model --corner $* --samples 0 -j 1 --out build/twotone/$*
+
+# the mode changes of en, each run once (results in the datasheet's power-down section)
+modes: layout
+	@rm -rf build/modes
+	signoff sim bench/modes.toml modes_ramp modes_pulse --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/modes/corners
+	signoff sim bench/modes.toml modes_toggle --corner ss_cold --samples 0 -j 1 --out build/modes/toggle
 
 test: setup
 	$(PYTHON) -m pytest -q tests
