@@ -488,3 +488,50 @@ refused the run's figures (`signoff sim` of a scratch copy of the sweep's folder
 2026-12-23). The bench now takes N as 68/22, and it reads the replica's current from a 0 V
 source on lna_bias's replica_source pin, which lna ties to vss, so a change of the replica's
 fingers no longer touches it.
+
+## Supply current with en low decayed for microseconds
+
+The first power-down switches pulled pgate and the follower mirror's gate to vdd and vbcg and
+vnsf to vss, and left the mirrors' diode nodes (reference and sinkgate) to discharge through their
+own diodes. They fall only logarithmically, so every copy of them kept a subthreshold current:
+the supply current was still 0.47 uA, averaged from 1 to 2 us after en fell, at tt. Two more
+switches clear reference and sinkgate with en low, and the same scratch transient read 0.033 uA
+(a scratch deck of the powerdown bench's form, en low for 2 us, no tone, `signoff sim` at tt,
+extracted core). The operating point with en low gives 0.7 nA at tt and 25 nA at ff, 1.98 V and
+85 C, so what the transient reads is the tail of the discharge, not leakage.
+
+## Wake-up held by the drain equalizer's Miller node
+
+With en low the drain equalizer's high-impedance input (degenerated) floated. XCMILLER lifted it
+with pmirror, and after the start-up's kick it sat 1 V above its operating point and came down
+only at the amplifier's 2 uA tail. The constant-gm loop ran about 10 percent low until 0.45 us, and
+the pair current entered 2 percent of its final value 0.60 us after en rose at tt. A switch now
+holds degenerated at vss with en low, and the same scratch transient read 0.415 us.
+
+## Wake-up slew too slow at ss_cold and code 000
+
+With seven extra tail fingers (eight in all) the replica amplifier slewed vbcg and the Cc gates at
+19 uA at ss_cold and code 000, because a finger carries only 7 uA there and the output takes half
+of its side. The pair current entered 2 percent at 0.91 us. Two changes brought it to 0.79 us.
+The tail now has fifteen extra fingers, which slews the 9 pF at about 30 uA (0.75 V in 0.25 us).
+The gate bypass switches were standard nfets, which pass 0.75 V from a 1.62 V gate with their body
+at vss, so at ss_cold they sat near threshold and the gates lagged vbcg by 130 mV. They are lvt
+now. (Scratch transients as above, at ss_cold with the trim at 000.)
+
+## Follower mirror boost drove the sinks to eight times their current
+
+The first boost of the follower mirror added seven feed fingers only, so while hold was high the
+mirror ran at eight times its current. vbsf and vnsf rose to 1.76 V and the supply current to
+12 mA at tt. A diode of seven times XPDIODE's W/L now joins the mirror with the feed fingers, so
+the gate settles at the same current density. Drawn at L = 0.5 (0.6 pF), its lower threshold
+halved the follower current while hold was high. At L = 1 (2.4 pF) the followers stay near their
+normal current and followgate still settles within 0.1 us.
+
+## Idle boost fingers moved the replica loop
+
+The tail boost's switch first sat on the boost fingers' sources. Idle, the fingers then hung
+their drain junctions and overlap capacitance on the amplifier's tail, and the replica loop's
+phase margin fell from 81.3 to 79.4 degrees at tt (loop bench, `signoff sim` at the four corners).
+With the switch on the drains the idle fingers are cut off from the tail, and the loop reads
+81.3 degrees and 22.8 dB at tt and 74.2 degrees and 19.9 dB at ff_cold, against 81.3 and 22.0,
+74.2 and 19.2 before the power-down mode.
