@@ -91,12 +91,12 @@ layout-png: layout
 		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # The datasheet's plots are generated files (doc/lna_gain_nf_s11.png, lna_stability.png,
-# lna_startup.png and lna_trim.png), drawn from one run of the benches at the four corners and
+# lna_startup.png, lna_trim.png and lna_powerdown.png), drawn from one run of the benches at the four corners and
 # committed after it. The layout's picture is reused, and drawn only when it is missing.
 PLOTS_RUN = build/plots/run
 plots: layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
-	signoff sim signoff/lna.toml ac noise sp startup trim --samples 0 -j 2 --out $(PLOTS_RUN)
+	signoff sim signoff/lna.toml ac noise sp startup trim powerdown --samples 0 -j 2 --out $(PLOTS_RUN)
 	$(PYTHON) -m plots.draw $(PLOTS_RUN) doc
 	@test -s doc/lna_core_layout.png || $(MAKE) layout-png
 

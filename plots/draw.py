@@ -19,9 +19,10 @@ from .runs import RunError
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
-BENCHES = ("ac", "noise", "sp", "startup", "trim")
+BENCHES = ("ac", "noise", "sp", "startup", "trim", "powerdown")
 BAND = (0.8e9, 1.8e9)
 RAMP_END = 10e-6
+POWERDOWN_FALL, POWERDOWN_RISE = 3e-6, 8e-6
 CODES = [f"{code:03b}" for code in range(8)]
 DPI = 100
 
@@ -193,6 +194,39 @@ def draw_startup(run, path):
     save(plot, path)
 
 
+# power-down and wake-up
+
+def draw_powerdown(run, path):
+    plot = figure(run, "Power-down and wake-up, trim 100, 1.2 GHz tone from en's rise", 6.0)
+    pair_axes, supply_axes = plot.subplots(2, 1, sharex=True)
+
+    for corner in CORNERS:
+        folder = run.folder("powerdown", corner)
+        columns = runs.curves(folder / "powerdown.txt")
+        time = [t * 1e6 for t in runs.curve(columns, "time")]
+        pair = [i * 1e3 / 2 for i in runs.curve(columns, "pair")]
+        supply = [max(abs(i) * 1e3, 1e-6) for i in runs.curve(columns, "supply")]
+        wake = runs.value(run.values, "wake_up", corner)
+        off = runs.value(run.values, "off_current", corner)
+        pair_axes.plot(time, pair, color=COLOURS[corner], linewidth=0.8, label=f"{run.label(corner)}: {wake:.2f} us")
+        supply_axes.plot(time, supply, color=COLOURS[corner], linewidth=0.8, label=f"{run.label(corner)}: {off * 1e3:.1f} nA")
+
+    for edge, text in ((POWERDOWN_FALL, "en falls"), (POWERDOWN_RISE, "en rises")):
+        for axes in (pair_axes, supply_axes):
+            axes.axvline(edge * 1e6, color="grey", linestyle=":", linewidth=1)
+        pair_axes.annotate(text, (edge * 1e6, 0), xytext=(4, 4), textcoords="offset points", fontsize=8, color="grey")
+    for axes in (pair_axes, supply_axes):
+        axes.grid(True, alpha=0.3)
+    pair_axes.set_ylabel("pair current, each side (mA)")
+    pair_axes.legend(fontsize=7, title="wake-up", title_fontsize=7, loc="center left")
+    supply_axes.set_yscale("log")
+    supply_axes.set_ylabel("supply current (mA)")
+    supply_axes.set_xlabel("time (us)")
+    supply_axes.legend(fontsize=7, title="with en low", title_fontsize=7, loc="center left")
+    plot.tight_layout(rect=(0, 0.03, 1, 1))
+    save(plot, path)
+
+
 # pair current at each trim code
 
 def draw_trim(run, path):
@@ -231,6 +265,7 @@ def main(argv=None):
         draw_stability(run, doc / "lna_stability.png")
         draw_startup(run, doc / "lna_startup.png")
         draw_trim(run, doc / "lna_trim.png")
+        draw_powerdown(run, doc / "lna_powerdown.png")
     except RunError as error:
         sys.exit(f"plots: {error}")
 
