@@ -2,7 +2,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
-BENCHES = ac noise sp startup dc supply function loop trim model
+BENCHES = ac noise sp startup dc supply function loop trim powerdown model
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup tables sizing bench sweep compare noise-budget chokes crossings twotone test layout layout-png plots signoff pending lock clean

@@ -44,6 +44,7 @@ stay schematic.
 | vdd, vss | supply, 1.62 to 1.98 V |
 | inp, inn | RF input: the sources of the pair, returned to vss through off-chip chokes |
 | outp, outn | RF output: the follower outputs into the mixer input |
+| en | enable, high for operation and low in power-down, where every bias current stops and only leakage is left |
 | trim2, trim1, trim0 | bias trim, binary, tied to vdd or vss; mid-scale is 100, about 6 percent of the pair current a step (1.00 to 1.51 mA over the eight codes at tt, trim bench of the release run in Results, extracted core) |
 
 ## Design point
@@ -313,9 +314,9 @@ While designing, one bench at one corner is `signoff sim signoff/lna.toml BENCH 
 |---|---|
 | layout/ | the script that draws lna_core, its sizes, and the script that draws its picture |
 | netlist/ | one hand-written subcircuit a block: lna_cg, lna_load, lna_core, lna_cross, lna_sf, lna_bias, lna (top), and lna_parasitics, the estimated parasitics between blocks |
-| bench/ | plain ngspice decks: ac, noise, sp, startup, dc, supply, function, trim, and board.spice with the balun, choke and mixer models; loop.sp with loop.sh, which runs it on a copy of the cells with the bias loops opened; the noise budget and two-tone decks with their configurations, outside CI |
+| bench/ | plain ngspice decks: ac, noise, sp, startup, dc, supply, function, trim, powerdown, powerdown_off (the crossing's off current without the tone), and board.spice with the balun, choke and mixer models; loop.sp with loop.sh, which runs it on a copy of the cells with the bias loops opened; the noise budget and two-tone decks with their configurations, outside CI |
 | model/ | the model (lna.py), its command bench (bench.py) and the bench's decks of the amplifier, the core and the followers |
-| measure/ | the project's measurements: start-up time, tone gain, two-tone IM3, the noise budget, and the wrdata reader |
+| measure/ | the project's measurements: start-up time, tone gain, off current and wake-up time, two-tone IM3, the noise budget, and the wrdata reader |
 | plots/ | the datasheet's plot script and the reading of the runs it draws from |
 | sizing/ | the gm/ID table generator and the first-cut sizing script |
 | sweep/ | the design-point sweep, its match deck, and the comparison with the plain stage |
