@@ -15,8 +15,7 @@ DEAD = 999.0
 def enable_edges(time, enable, supply):
     """(fall, rise): en's last rise through half the supply and the fall before it, interpolated.
 
-    en must end high after exactly that rise, with a fall before it, or there is no wake-up to
-    measure.
+    en must end high, and fall before that rise, or there is no wake-up to measure.
     """
     time, enable, supply = (numpy.asarray(values, dtype=float) for values in (time, enable, supply))
     if not len(time) == len(enable) == len(supply) or len(time) < 2:
