@@ -26,13 +26,15 @@ Xmixn outn 0 mixer
 
 * time points on the tone
 * The maximum step stays coarse through the ramp and the power-down. From en's rise, a
-* breakpoint every 80 ps keeps ngspice's steps on the tone under 45 ps.
-Vpoints points 0 PWL(0 0 80p 1 160p 0) r=0 td=8u
+* breakpoint every 400 ps keeps ngspice's steps on the tone under 215 ps (70 ps typical).
+* With one every 80 ps the run took 3 min 47 s instead of 40 s at tt, and the wake-up agreed
+* within 1 ns at tt, ss_hot and ss_cold.
+Vpoints points 0 PWL(0 0 400p 1 800p 0) r=0 td=8u
 Rpoints points 0 1k
 
 .control
 save vdd en i(Vdd) i(Vsensep) i(Vsensen) inp inn outp outn
-tran 2n 10u 0 2n
+tran 2n 9.5u 0 2n
 let supply = -i(Vdd)
 let pair = i(Vsensep) + i(Vsensen)
 let vin = v(inp) - v(inn)

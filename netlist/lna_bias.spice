@@ -31,6 +31,14 @@ XAIN2 pgate reference tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=5 AD=1
 * one short finger off the reference gate, about 2 uA at tt. A larger tail raises the amplifier's
 * unity-gain frequency toward the pole at pgate and cost 30 degrees of phase margin.
 XATAIL tail reference vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* wake boost of the equalizer
+* Its unity-gain frequency (1.2 MHz at ss_cold) set the loop's own settling after the start-up's
+* kick. While hold is high three more fingers quadruple the tail, and the switch on their drains
+* keeps them off the tail otherwise.
+XABOOST1 atailboost reference vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XABOOST2 atailboost reference vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XABOOST3 atailboost reference vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XABOOSTEN tail hold atailboost vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 * one mirror finger, so the output rests near the pgate level
 XALOAD1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=10 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
 XALOAD2 pgate mirror vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=10 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58

@@ -535,3 +535,22 @@ phase margin fell from 81.3 to 79.4 degrees at tt (loop bench, `signoff sim` at 
 With the switch on the drains the idle fingers are cut off from the tail, and the loop reads
 81.3 degrees and 22.8 dB at tt and 74.2 degrees and 19.9 dB at ff_cold, against 81.3 and 22.0,
 74.2 and 19.2 before the power-down mode.
+
+## Wake-up above its 0.5 us target at ss_cold
+
+With the boosts above, the powerdown bench read 0.41, 0.33, 0.53 and 0.43 us at tt, ss_hot,
+ss_cold and ff_cold. At ss_cold vbcg and the gates had arrived 0.2 us after en rose, but the drain
+equalizer's input still sat 100 mV high and decayed with the loop's own time constant, about
+0.13 us (its unity-gain frequency is 1.2 MHz there), which left the loop current 2 percent low
+until 0.5 us. Three more tail fingers of the equalizer, switched by hold on their drains, quadruple
+its tail while hold is high. The bench then read 0.31, 0.32, 0.48 and 0.38 us, the loop rows
+moved by under 0.03 degrees, and the toggle at code 000 and ss_cold settled in 0.79 us instead of
+0.72 us (`signoff sim signoff/lna.toml powerdown` and `loop` at the four corners, `make modes`'
+toggle deck, extracted core).
+
+## Powerdown bench slow on the tone
+
+The powerdown bench first forced a breakpoint every 80 ps from en's rise to a 10 us end. It took
+3 min 47 s at tt. A breakpoint every 400 ps, with the run ending 1.5 us after en's rise, takes
+40 s, and the wake-up agreed within 1 ns at tt (0.4144 against 0.4141 us), ss_hot and ss_cold
+(`signoff sim signoff/lna.toml powerdown`, extracted core, before the equalizer's boost).
