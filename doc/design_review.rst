@@ -7,8 +7,8 @@ Okada and Matsuzawa, "A 0.8-1.8 GHz Wideband Low Noise Amplifier with Capacitive
 from the kit's model files. A second reading of the plan against the specification added SR1 and
 SR2. The first cut was then reviewed from simulation (R1 to R8), with the project's benches and
 independent ones that agreed within 0.01 dB, and the revised plan once more by reading and hand
-calculation (C1 to C5). A review of the noise-margin plan and the power-down plan added D1 to D5;
-D2 to D5 concern the power-down mode, which is not built yet, and say so. Every finding below changed the plan, and the last column names the row,
+calculation (C1 to C5). A review of the noise-margin plan and the power-down plan added D1 to D5,
+and a later one E1. Every finding below changed the plan, and the last column names the row,
 bench or run that now covers it. Rows named as ``spec:ROW`` are rows of ``signoff/lna.toml``
 (the locked limits and the project's own rows), ``crossing:ROW`` rows are in
 ``signoff/lna_crossings.toml`` and ``core:ROW`` rows in ``signoff/core.toml``. Figures in the last two groups come from ``signoff run`` of 2026-12-23 with
@@ -230,10 +230,15 @@ the core extracted, unless they say otherwise.
        rise by 0.75 V from at most 7 uA, and the follower mirror's gate (about 13 pF) from 13.5 uA,
        so it would take 1 to 2 us.
      - high
-     - Wake-up is to be budgeted as charge over restoring current for every node that power-down
-       moves, each with a large-signal boost that acts only during wake-up. Not built: the
-       amplifier has no power-down mode yet.
-     - not yet covered; the wake-up row comes with the en pin
+     - Wake-up is budgeted as charge over restoring current for every node that power-down
+       moves. While an RC timer holds hold high (power-down and about 0.3 us after en rises),
+       the replica amplifier's tail runs at sixteen times its current, the equalizer's at four
+       times and the follower mirror at eight times with a matching diode. The boost fingers'
+       switches sit on their drains, so that idle they leave the small-signal loops as they
+       were. The datasheet's power-down section gives the budget.
+     - spec:wake_up at the four corners and spec:wake_up_mismatch over ten seeds at tt
+       (powerdown bench); ``make modes``' toggle at code 000 and ss_cold (0.79 us); the four
+       loop rows (lowest 61.2 degrees and 19.3 dB at ff_cold)
    * - D3
      - Once lna_bias and lna_sf are drawn, the dc bench's instance paths and the loop bench's
        renamed device terminals stop resolving, and with them the drop and loop rows.
@@ -250,12 +255,26 @@ the core extracted, unless they say otherwise.
      - medium
      - A fault in a drawn block is to patch both its netlist and its layout script. Today only
        lna_core is drawn; its fault (one Cf unit to the opposite source) patches the layout
-       script and fails LVS, and the model and start-up faults sit in blocks that stay schematic.
-     - core:lvs under tests/faults/cf_opposite_source.patch; the rule applies when lna_bias or
-       lna_cross is drawn
+       script and fails LVS. The model, start-up and power-down faults sit in blocks that stay
+       schematic, and each patches one or two lines, so that it can patch a layout script too
+       once its block is drawn.
+     - core:lvs under tests/faults/cf_opposite_source.patch; spec:off_current under
+       tests/faults/pgate_switch_off.patch; the rule applies when lna_bias or lna_cross is drawn
    * - D5
      - An off-current row at the locked corners misses the leakiest case, ff at 1.98 V and 85 C.
      - medium
-     - The off current there is to be a row of signoff/lna_crossings.toml on a short bench
-       without the tone. Not built: the amplifier has no power-down mode yet.
-     - not yet covered; the crossing row comes with the en pin
+     - The off current there is a row of signoff/lna_crossings.toml on a short bench without the
+       tone (powerdown_off), at the same 1 uA, with low passives.
+     - crossing:off_current_fast_hot at ff_hot_lowres
+   * - E1
+     - Wake-up is also limited by each pair gate's RC. The gate charges from vbcg through 21 kohm
+       into Cc and Cgs (about 4.6 pF), so settling to 2 percent of the pair current takes about
+       6.3 time constants, 0.63 to 0.75 us, however fast vbcg is restored.
+     - high
+     - A path around each gate resistor acts only while hold is high: an lvt switch in
+       lna_cross from each gate node to vbcg. A standard nfet sat near threshold at ss_cold
+       and let the gates lag vbcg by 130 mV. Lowering the resistor to 5 kohm instead would have
+       cost 0.027 dB of noise figure at ss_hot (3.645 to 3.672 dB, noise bench, extracted core).
+       The loop's own restart from a supply step was measured once (0.34 to 0.48 us over the
+       corners) and is in the wake-up budget.
+     - spec:wake_up and spec:wake_up_mismatch (powerdown bench); the datasheet's wake-up budget

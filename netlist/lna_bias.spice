@@ -266,13 +266,14 @@ XDDEG degenerated enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS
 XDKICK kick enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * wake timer
-* hold is high in power-down and for about 0.35 us after en rises (0.69 of 250 kohm times
-* 2 pF at tt). It is an RC, so nothing is stored, and XTCLEAR empties it within a 50 ns pulse.
+* hold is high in power-down and for about 0.35 us after en rises at tt (295 kohm into 2 pF,
+* 0.45 us at ss_cold, where the gates settle slowest through their bypass switches). It is an RC,
+* so nothing is stored, and XTCLEAR empties it within a 50 ns pulse.
 XTCHARGE timerfeed enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRTIMER1 timerfeed timer1 vss sky130_fd_pr__res_high_po W=0.35 L=61
-XRTIMER2 timer1 timer2 vss sky130_fd_pr__res_high_po W=0.35 L=61
-XRTIMER3 timer2 timer3 vss sky130_fd_pr__res_high_po W=0.35 L=61
-XRTIMER4 timer3 timer vss sky130_fd_pr__res_high_po W=0.35 L=61
+XRTIMER1 timerfeed timer1 vss sky130_fd_pr__res_high_po W=0.35 L=72
+XRTIMER2 timer1 timer2 vss sky130_fd_pr__res_high_po W=0.35 L=72
+XRTIMER3 timer2 timer3 vss sky130_fd_pr__res_high_po W=0.35 L=72
+XRTIMER4 timer3 timer vss sky130_fd_pr__res_high_po W=0.35 L=72
 XCTIMER timer vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 XTCLEAR timer enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 * long, to keep the crossing current low while the timer rises slowly through it

@@ -19,8 +19,9 @@ XRG2 gn vbcg vss sky130_fd_pr__res_high_po W=0.35 L=20.5
 * 6.5 of them. While lna_bias holds hold high (power-down and the first 0.35 us of a wake) the
 * gates follow vbcg through a few kohm instead. The switch passes 0.75 V from a 1.62 V gate
 * with its body at vss, which left a standard nfet near threshold at ss_cold (the gates lagged
-* vbcg by 130 mV), so it is lvt. Open, a switch adds about 4 fF to its gate.
-XGBP gp hold vbcg vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 AD=0.58 AS=1.16 PD=4.58 PS=9.16
-XGBN gn hold vbcg vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 AD=0.58 AS=1.16 PD=4.58 PS=9.16
+* vbcg by 130 mV), so it is lvt. Open, each switch still loads its gate, and at 4 um they moved
+* S11 by 0.028 dB at ss_cold. At 2 um S11 moves by under 0.02 dB.
+XGBP gp hold vbcg vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XGBN gn hold vbcg vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
 .ends lna_cross

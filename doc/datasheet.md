@@ -34,7 +34,7 @@ mid-scale code 100 and the figures are from `signoff run --release signoff/lna.t
                                 +--------------+---------------+                 |    |
                                                ^ vbcg                       vbsf |    | vnsf
                                       +--------+---------------------------------+----+--+
-                            trim[2:0] | lna_bias: constant-gm, start-up, 3-bit trim      |
+                        trim[2:0], en | lna_bias: constant-gm, startup, trim, power-down |
                                       +--------------------------------------------------+
 ```
 
@@ -45,6 +45,7 @@ mid-scale code 100 and the figures are from `signoff run --release signoff/lna.t
 | inp, inn | input | RF input, the sources of the pair. Each needs a choke to vss on the board, which carries the pair's DC current (1.29 mA at tt in the trim bench of the release run, extracted core). |
 | outp, outn | output | RF output, the follower sources, for a mixer input of 4 kohm and 100 fF on each side (AC-coupled in the benches). |
 | trim2, trim1, trim0 | input | Bias trim, binary, tied statically to vdd (1) or vss (0). The code 100 is mid-scale. |
+| en | input | Enable, CMOS from the 1.8 V logic on the same supply. High for operation, low for power-down (see Power-down). |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate and ground |
 
@@ -122,6 +123,86 @@ slow transistors, low passives and 85 C. That load drop is kept as a row in CI
 (signoff/lna_crossings.toml), and its release run of the same day gives the same 0.852 V with the
 core extracted.
 
+## Power-down
+
+With en low every current of the amplifier stops. Inside lna_bias an inverter of its own buffers
+en, and small switches on bias nodes pull pgate and the follower mirror's gate to vdd and vbcg,
+vnsf and the mirrors' diode nodes to vss, and open the start-up's pull-up. The pair then sits with
+its drains at vdd through RL and its sources at vss through the chokes, with VGS of zero. No
+switch sits in series with the pair, the loads or the followers, so they add no noise.
+
+When en rises the start-up finds the constant-gm loop at zero current and restarts it as after a
+supply ramp. An RC timer (295 kohm into 2 pF, about 0.35 us at tt) holds a signal called hold high
+in power-down and for a fixed time after en rises. There is no stored state, and a 50 ns pulse
+on en resets the timer. While hold is high the replica amplifier's tail runs at sixteen times its
+current, the drain equalizer's at four times, and the follower mirror at eight times with a diode
+to match. Switches in lna_cross also bypass the 21 kohm gate bias resistors, so the pair's gates
+follow vbcg directly. When hold falls the small-signal loops are the ones that the loop rows
+measure.
+
+### Wake-up budget
+
+The wake-up is budgeted as charge over the current that restores each node. The budget is
+closed at ss_cold with code 000, where the currents are lowest. The times below come from
+scratch transients of the powerdown bench's form, without the tone (`signoff sim`, extracted
+core).
+
+| Node | Charge | Restoring current while hold is high | Time after en rises |
+|---|---|---|---|
+| pgate, start-up kick | | start-up pull-up, then XSKICK | 0.07 us to the kick |
+| vbcg and both Cc gates, about 9 pF (10 pF with high MIMs) by 0.79 V | 8 pC | replica amplifier output, about 42 uA (4.2 V/us) | 0.28 us to 98 percent |
+| Follower mirror gate, about 16 pF by 1.2 V | 19 pC | eight feed fingers into eight diodes | 0.15 us to 80 percent |
+| Pair gates, through the bypass switches | | a few kohm into 4.6 pF | tracks vbcg |
+
+Without the boosts, the replica amplifier's output (at most half of its 13.5 uA tail) would take
+1 to 2 us for the same charge, and each gate's 21 kohm into 4.6 pF would take 6.5 time constants,
+about 0.75 us at ss_cold, to bring the pair current within 2 percent. The loop's own restart from a
+supply step, with hold high after the step as well, brings the constant-gm loop's current within
+2 percent in 0.41, 0.48, 0.45 and 0.34 us at tt, ss_hot, ss_cold and ff_cold (0.71 us at ss_cold
+and code 000), measured once before the equalizer's boost was added.
+
+### Off current and wake-up
+
+From the powerdown bench (`signoff run signoff/lna.toml` of 2026-12-23, run by `bash .ci/run` on a fresh clone of ca728b0, extracted core, trim 100).
+The off current is the supply current averaged over the last microsecond of a 5 us power-down.
+The wake-up runs from en's rising edge (1 ns through 1 kohm) until the pair current has entered
+and stays within 2 percent of its final value and the 1.2 GHz tone at the mixer load within
+0.5 dB of its steady amplitude.
+
+| Figure | Limit (own row) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Supply current with en low (uA) | at most 1 | 0.013 | 0.012 | 0.008 | 0.006 |
+| Wake-up (us) | at most 1 | 0.31 | 0.32 | 0.48 | 0.38 |
+
+Over the ten mismatch seeds at tt the wake-up reads 0.26 to 0.35 us. The design's target of 0.5 us
+holds at every corner and seed. The pair current settles last at tt, ss_cold and ff_cold. At
+ss_hot the tone does, 9 ns after it. The leakiest case, ff at 1.98 V and 85 C with low passives, is a row of
+signoff/lna_crossings.toml on the powerdown_off bench, without the tone, and reads 0.064 uA
+against the same 1 uA. What the transient reads after 5 us is mostly the tail of the bias nodes'
+discharge, not the devices' leakage.
+
+### Mode changes
+
+`make modes` ran each case once (bench/modes.toml, `signoff sim` of 2026-12-23, extracted core).
+The time is when the pair current last enters 2 percent of its final value after en's last
+rising edge, and the final current is the pair's, both sides, at the end of the run.
+
+| Case | Corner | Settling after en rises (us) | Final pair current (mA) | Normal current (mA) |
+|---|---|---|---|---|
+| en low through a 10 us supply ramp, raised 10 us after it | tt | 0.29 | 2.580 | 2.580 |
+| | ss_hot | 0.33 | 2.440 | 2.440 |
+| | ss_cold | 0.53 | 1.917 | 1.917 |
+| | ff_cold | 0.22 | 2.724 | 2.724 |
+| a 50 ns low pulse on en | tt | 0.25 | 2.580 | 2.580 |
+| | ss_hot | 0.23 | 2.440 | 2.440 |
+| | ss_cold | 0.36 | 1.917 | 1.917 |
+| | ff_cold | 0.31 | 2.724 | 2.724 |
+| en low 1 us, high 0.2 us, low 1 us, then high, at code 000 | ss_cold | 0.73 | 1.502 | 1.501 |
+
+Every case ends with the amplifier at its normal current, the settled current of the start-up
+bench at that corner (at code 000, twice the trim bench's figure for one side). The toggle raises en again before the timer has run
+out, and the start-up still re-arms. None of these runs failed, so no case became a row.
+
 ## Curves
 
 The plots are generated by `make plots` (plots/draw.py) from `signoff sim` of 2026-12-23 with the
@@ -134,6 +215,8 @@ core extracted, and committed with their generator.
 ![Pair current through and after the supply ramp](lna_startup.png)
 
 ![Pair current against trim code](lna_trim.png)
+
+![Pair and supply current through power-down and wake-up](lna_powerdown.png)
 
 ![The drawn core](lna_core_layout.png)
 

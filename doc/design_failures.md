@@ -554,3 +554,15 @@ The powerdown bench first forced a breakpoint every 80 ps from en's rise to a 10
 3 min 47 s at tt. A breakpoint every 400 ps, with the run ending 1.5 us after en's rise, takes
 40 s, and the wake-up agreed within 1 ns at tt (0.4144 against 0.4141 us), ss_hot and ss_cold
 (`signoff sim signoff/lna.toml powerdown`, extracted core, before the equalizer's boost).
+
+## Gate bypass switches moved S11
+
+At 4 um the lvt bypass switches in lna_cross moved S11 by 0.028 dB at ss_cold (-16.224 to
+-16.196 dB) and 0.026 dB at ss_hot, against the same amplifier without the power-down mode
+(`signoff sim signoff/lna.toml sp` at the four corners on the last version without it, and on
+that version with only the new lna_cross). Every other row moved by under 0.002 dB. At 1 um the
+move was 0.007 dB, but the wake-up at ss_cold grew to 0.67 us. At 2 um S11 moves by 0.019 dB at
+most and the wake-up read 0.31, 0.33, 0.55 and 0.38 us at tt, ss_hot, ss_cold and ff_cold. The
+wake timer's resistors then went from 61 to 72 um (about 250 to 295 kohm), which holds the bypass
+a little longer, and the powerdown bench read 0.30, 0.33, 0.49 and 0.33 us (`signoff sim
+signoff/lna.toml powerdown` at the four corners, extracted core).
