@@ -29,7 +29,7 @@ Feedback" (Ito, Okada and Matsuzawa, sections II and III).
                                 +--------------+---------------+          |    |
                                                ^ vbcg                vbsf |    | vnsf
                                       +--------+--------------------------+----+--+
-                            trim[2:0] | lna_bias: constant-gm, start-up, 3-bit trim |
+                        trim[2:0], en | lna_bias: constant-gm, start-up, trim, en   |
                                       +---------------------------------------------+
 ```
 
@@ -83,64 +83,75 @@ doc/design_failures.md has each attempt.
 
 ## Results
 
-Every figure below comes from `signoff run --release signoff/lna.toml` of 2026-12-23 (trim at 100)
-with the core extracted from its layout (Magic, capacitance only) and lna_cross, lna_sf and
-lna_bias as their schematics, with junction areas on every transistor, the estimated wire loads of
-the schematic blocks and the gate-resistance estimate. The IIP3 and model rows come from the model
-(model/lna.py), with every parameter simulated at the corner by the model bench; the rest are the
-transistors'.
+Every figure below comes from `signoff run signoff/lna.toml` of 2026-12-23, as `bash .ci/run` ran
+it on a fresh clone of 3656561 (trim at 100), with the core extracted from its layout (Magic,
+capacitance only) and lna_cross, lna_sf and lna_bias as their schematics, with junction areas on
+every transistor, the estimated wire loads of the schematic blocks and the gate-resistance
+estimate. The IIP3 and model rows come from the model (model/lna.py), with every parameter
+simulated at the corner by the model bench; the rest are the transistors'.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain, lowest over 0.8-1.8 GHz (dB) | at least 11 | 16.48 | 14.90 | 15.33 | 18.14 |
+| gain, lowest over 0.8-1.8 GHz (dB) | at least 11 | 16.48 | 14.90 | 15.33 | 18.13 |
 | gain at 1.2 GHz (dB) | spread at most 2 (stretch) | 18.40 | 17.27 | 17.65 | 19.59 |
-| noise figure, highest over the band (dB) | at most 4.0 | 2.74 | 3.64 | 2.33 | 1.91 |
-| S11, highest over the band (dB) | at most -7 | -15.84 | -15.35 | -16.22 | -12.57 |
+| noise figure, highest over the band (dB) | at most 4.0 | 2.74 | 3.65 | 2.33 | 1.91 |
+| S11, highest over the band (dB) | at most -7 | -15.83 | -15.33 | -16.20 | -12.56 |
 | Rollett K, lowest over 0.1-10 GHz | above 1 | 28.2 | 27.7 | 26.8 | 29.4 |
 | \|delta\|, highest over 0.1-10 GHz | at most 1 | 0.288 | 0.334 | 0.323 | 0.246 |
 | start-up after a 10 us ramp (us) | at most 2 | 0 | 0 | 0 | 0 |
 | load drop, larger side (V) | at most 0.9 | 0.728 | 0.793 | 0.600 | 0.654 |
-| supply power (mW) | at most 16, at tt | 13.43 | | | |
-| IIP3 at 0.8 GHz, model (dBm) | at least -12 | -2.77 | -4.12 | -4.56 | -1.46 |
+| supply power (mW) | at most 16, at tt | 13.43 |  |  |  |
+| IIP3 at 0.8 GHz, model (dBm) | at least -12 | -2.77 | -4.12 | -4.50 | -1.46 |
 | model against transistors, gain at 1.2 GHz (dB) | at most 1 | 0.29 | 0.19 | 0.20 | 0.45 |
 | model against transistors, noise figure (dB) | at most 0.25 (own row) | 0.04 | 0.11 | 0.05 | 0.03 |
-| model's gain, lowest over the band (dB) | at least 11 (own row) | 16.31 | 14.81 | 15.22 | 17.82 |
-| transient tone gain at 1.2 GHz from start-up (dB) | at least 11 | 18.39 | 17.26 | 17.63 | 19.58 |
+| model's gain, lowest over the band (dB) | at least 11 (own row) | 16.31 | 14.80 | 15.22 | 17.82 |
+| transient tone gain at 1.2 GHz from start-up (dB) | at least 11 | 18.39 | 17.27 | 17.64 | 19.58 |
 | pair current over 68/22 x replica | 0.9 to 1.1 (own row) | 0.975 | 0.981 | 0.975 | 0.967 |
-| replica loop, phase / gain margin | 45 deg / 10 dB (own rows) | 81.3 / 22.0 | 86.7 / 25.1 | 87.8 / 24.0 | 74.2 / 19.2 |
-| equalizer loop, phase / gain margin | 45 deg / 10 dB (own rows) | 65.8 / 19.8 | 68.9 / 20.3 | 78.8 / 24.9 | 61.2 / 19.3 |
+| replica loop, phase / gain margin | 45 deg / 10 dB (own rows) | 81.3 / 22.8 | 86.4 / 26.5 | 87.7 / 24.9 | 74.2 / 19.9 |
+| equalizer loop, phase / gain margin | 45 deg / 10 dB (own rows) | 65.8 / 19.9 | 68.9 / 20.4 | 78.8 / 24.9 | 61.2 / 19.3 |
 | trim, smallest step (mA) | above 0 (own row) | 0.070 | 0.063 | 0.051 | 0.074 |
+| supply current with en low (uA) | at most 1 (own row) | 0.005 | 0.014 | 0.006 | 0.005 |
+| wake-up from en's rise (us) | at most 1 (own row) | 0.30 | 0.33 | 0.49 | 0.33 |
 
 Ten fixed mismatch seeds, same run:
 
 | Figure | Limit | tt | ss_hot |
 |---|---|---|---|
-| gain, lowest (dB) | at least 11 | 16.23 to 16.57 | |
+| gain, lowest (dB) | at least 11 | 16.27 to 16.58 | |
 | S11, highest (dB) | at most -7 | -16.25 to -15.64 | |
 | start-up (us) | at most 2 | 0 in every seed | |
-| noise figure, highest (dB) | at most 4.0 | | 3.62 to 3.71 |
-| load drop (V) | at most 0.9 | | 0.760 to 0.824 |
-| pair current spread, sigma over mean | at most 0.04 (own row) | 0.024 | 0.021 |
-| follower current (mA) | 1.73 to 2.35 (own row) | | 1.87 to 2.00 |
+| noise figure, highest (dB) | at most 4.0 | | 3.62 to 3.70 |
+| load drop (V) | at most 0.9 | | 0.767 to 0.821 |
+| pair current spread, sigma over mean | at most 0.04 (own row) | 0.025 | 0.022 |
+| follower current (mA) | 1.73 to 2.35 (own row) | | 1.88 to 2.01 |
+| wake-up from en's rise (us) | at most 1 (own row) | 0.25 to 0.36 | |
 
-The noise figure at ss_hot is 3.71 dB at its worst seed, 0.29 dB inside the specification's
+The noise figure at ss_hot is 3.70 dB at its worst seed, 0.30 dB inside the specification's
 4.0 dB and inside the design's own target of 3.75 dB. The noise figure at tt meets the 3.0 dB
 stretch row. The gain at 1.2 GHz spreads 2.32 dB over the corners, which misses the 2 dB stretch
 row (printed, not gating). Four attempts at it are recorded in doc/design_failures.md, and 2.32 dB
 is the best. The spread grows with Cf, and every point with less net C at the candidate boosts
 would need a negative CP.
 
-Slow transistors with low passives at 85 C, a crossing that the locked corners leave out, give a
-load drop of 0.852 V (`signoff run --release signoff/lna_crossings.toml`, same day, extracted
-core). The other crossings were run once with `make crossings` and are recorded in
-doc/crossings.md. Every row held there except the power at ss_hot with low passives (16.03 mW),
-a row that the specification sets at tt only, and the tt-only noise stretch row.
+With en low the supply current is 5 to 14 nA after 5 us, and the amplifier is back within
+2 percent of its pair current and 0.5 dB of its tone 0.30 to 0.49 us after en rises, under the
+design's 0.5 us target. The power-down mode moved no row of the specification by more than
+0.02 dB (S11 by 0.019 dB at ss_cold, every other transistor row by under 0.002 dB). The model's
+IIP3 at ss_cold moved from -4.56 to -4.50 dBm, because the first point of the followers' DC sweep
+now converges 7.6 uV off the others there (see the design failures).
 
-A two-tone transient of the whole amplifier at 0.8 GHz (`make twotone`, doc/twotone.md, same day,
-extracted core) gives an IIP3 of -3.31, -4.75, -5.30 and -1.44 dBm at tt, ss_hot, ss_cold and
-ff_cold on the transistors, 3.7 dB or more better than the -9 dBm that the design aims at and
-clear of the specification's -12 dBm. The model gives -2.77, -4.12, -4.56 and -1.46 dBm, within
-0.73 dB of the transistors at every corner.
+Slow transistors with low passives at 85 C, a crossing that the locked corners leave out, give a
+load drop of 0.852 V, and fast transistors at 1.98 V and 85 C with low passives a supply current
+of 0.072 uA with en low (`signoff run signoff/lna_crossings.toml`, same CI run, extracted core).
+The other crossings were run once with `make crossings`, before the power-down mode, and are
+recorded in doc/crossings.md. Every row held there except the power at ss_hot with low passives
+(16.03 mW), a row that the specification sets at tt only, and the tt-only noise stretch row.
+
+A two-tone transient of the whole amplifier at 0.8 GHz (`make twotone`, doc/twotone.md, run on
+the same day before the power-down mode, extracted core) gives an IIP3 of -3.31, -4.75, -5.30 and
+-1.44 dBm at tt, ss_hot, ss_cold and ff_cold on the transistors, 3.7 dB or more better than the
+-9 dBm that the design aims at and clear of the specification's -12 dBm. The model of that run
+gave -2.77, -4.12, -4.56 and -1.46 dBm, within 0.73 dB of the transistors at every corner.
 
 The datasheet for the engineer who integrates the block is doc/datasheet.md. It adds the curves,
 the model beside the transistors at each corner with the noise budget that explains where they
@@ -149,7 +160,8 @@ the known limits.
 
 ### Release check
 
-`signoff run --release` of 2026-12-23 on every configuration in signoff/ ended as follows.
+`signoff run` of 2026-12-23 in the CI run above ended as follows on every configuration in
+signoff/.
 signoff/pending holds one row of the project's own, gain_spread_stretch, the stretch row on the gain
 spread that stays unmet at 2.32 dB with its attempts. It does not gate, and no check of `signoff` is
 waived by it.
@@ -242,11 +254,12 @@ contact head. The gate resistance in netlist/lna_parasitics.spice is computed fr
 
 signoff/core.toml signs the core off on its own: Magic's and the KLayout deck's DRC, LVS, and S11
 from the whole amplifier's sp deck with the extracted core and every other block as its schematic.
-The figures below are from `signoff run --release signoff/core.toml` of 2026-12-23 (extracted layout).
+The S11 row below is from `signoff run signoff/core.toml` in the CI run of Results (extracted
+layout).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S11, highest over 0.8-1.8 GHz (dB) | at most -7 | -15.84 | -15.35 | -16.22 | -12.57 |
+| S11, highest over 0.8-1.8 GHz (dB) | at most -7 | -15.83 | -15.33 | -16.20 | -12.56 |
 
 The same run gives an area of 3850 um^2 (lna_core.area_um2) and 241.2 fF of extracted wiring
 capacitance in all (lna_core.wiring_fF). The extracted coupling of each side, summed by net pair
@@ -301,10 +314,11 @@ Other targets:
 | `make twotone` | the two-tone transient at 0.8 GHz at tt, ss_hot, ss_cold and ff_cold beside the model's IIP3, into doc/twotone.md (about 12 minutes, two corners at a time) |
 | `make plots` | the datasheet's curves from one `signoff sim` (installs matplotlib if it is missing) |
 | `make crossings` | every bench at the crossings that CI leaves out, into doc/crossings.md |
+| `make modes` | the mode changes of en (en low through the supply ramp, a 50 ns low pulse, en toggled at code 000 and ss_cold), each once, recorded in the datasheet's power-down section (under a minute) |
 | `make signoff` | draws the core, then `signoff run` on every configuration in signoff/ |
 | `make pending` | prints the open items |
 
-`bash .ci/run` is CI: it installs what it uses, builds the tables, runs `make test`, signs off
+`bash .ci/run` is CI (5 min 48 s on a fresh clone of 3656561, on 8 cores): it installs what it uses, builds the tables, runs `make test`, signs off
 every configuration and prints signoff/pending.
 While designing, one bench at one corner is `signoff sim signoff/lna.toml BENCH --corner tt`.
 

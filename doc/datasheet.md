@@ -15,8 +15,11 @@ current through a replica.
 Every figure below names the run that made it and says where it comes from: the extracted core
 (lna_core drawn and extracted by Magic, capacitance only, with lna_cross, lna_sf and lna_bias as
 their schematics), the schematic, or the model. Unless a table says otherwise, the trim is at its
-mid-scale code 100 and the figures are from `signoff run --release signoff/lna.toml` of
-2026-12-23 with the core extracted.
+mid-scale code 100 and the figures are from `signoff run signoff/lna.toml` of 2026-12-23, as
+`bash .ci/run` ran it on a fresh clone of 3656561, with the core extracted. The model, two-tone,
+comparison and crossing pages come from runs of the same day before the power-down mode was
+added. That mode moved no row of the specification by more than 0.02 dB (S11 by 0.019 dB at
+ss_cold), and the model's IIP3 at ss_cold by 0.06 dB.
 
 ## Block diagram
 
@@ -70,16 +73,16 @@ Extracted core, trim 100. Min and max are over the four corners, and typ is tt.
 
 | Figure | Limit | Min | Typ | Max | Corner of the worst |
 |---|---|---|---|---|---|
-| Voltage gain, port to mixer load, lowest over the band (dB) | at least 11 | 14.90 | 16.48 | 18.14 | ss_hot |
+| Voltage gain, port to mixer load, lowest over the band (dB) | at least 11 | 14.90 | 16.48 | 18.13 | ss_hot |
 | Gain at 1.2 GHz (dB) | | 17.27 | 18.40 | 19.59 | |
-| Noise figure, highest over the band (dB) | at most 4.0 | 1.91 | 2.74 | 3.64 | ss_hot |
-| S11, highest over the band (dB) | at most -7 | -16.22 | -15.84 | -12.57 | ff_cold |
+| Noise figure, highest over the band (dB) | at most 4.0 | 1.91 | 2.74 | 3.65 | ss_hot |
+| S11, highest over the band (dB) | at most -7 | -16.20 | -15.83 | -12.56 | ff_cold |
 | Rollett K, lowest over 0.1 to 10 GHz | above 1 | 26.8 | 28.2 | 29.4 | ss_cold |
 | \|delta\|, highest over 0.1 to 10 GHz | at most 1 | 0.246 | 0.288 | 0.334 | ss_hot |
 | Start-up after a 10 us supply ramp (us) | at most 2 | 0 | 0 | 0 | |
 | Load drop, larger side (V) | at most 0.9 | 0.600 | 0.728 | 0.793 | ss_hot |
 | Supply power (mW) | at most 16, at tt | | 13.43 | | |
-| IIP3 at 0.8 GHz, model (dBm) | at least -12 | -4.56 | -2.77 | -1.46 | ss_cold |
+| IIP3 at 0.8 GHz, model (dBm) | at least -12 | -4.50 | -2.77 | -1.46 | ss_cold |
 | Model against transistors, gain at 1.2 GHz (dB) | at most 1 | 0.19 | 0.29 | 0.45 | ff_cold |
 | Model against transistors, noise figure, highest over the band (dB) | at most 0.25 | 0.03 | 0.04 | 0.11 | ss_hot |
 | Tone gain at 1.2 GHz, transient from a supply ramp (dB) | at least 11 | 17.26 | 18.39 | 19.58 | ss_hot |
@@ -88,7 +91,7 @@ Extracted core, trim 100. Min and max are over the four corners, and typ is tt.
 | Trim, pair current over the eight codes at tt (mA) | rising | | 1.00 to 1.51 | | |
 | Trim, smallest step between codes (mA) | above 0 | 0.051 | 0.070 | 0.074 | ss_cold |
 | Bias loops, lowest phase margin (deg) | at least 45 | 61.2 | | | ff_cold |
-| Bias loops, lowest gain margin (dB) | at least 10 | 19.2 | | | ff_cold |
+| Bias loops, lowest gain margin (dB) | at least 10 | 19.3 | | | ff_cold |
 
 The gain at 1.2 GHz spreads 2.32 dB over the corners (17.27 dB at ss_hot to 19.59 dB at ff_cold),
 which still misses the specification's 2 dB stretch row. The noise figure at tt, 2.74 dB, meets
@@ -100,15 +103,16 @@ Same run, ten fixed seeds of the kit's mismatch on every device.
 
 | Figure | Limit | tt | ss_hot |
 |---|---|---|---|
-| Gain, lowest (dB) | at least 11 | 16.23 to 16.57 | |
+| Gain, lowest (dB) | at least 11 | 16.27 to 16.58 | |
 | S11, highest (dB) | at most -7 | -16.25 to -15.64 | |
 | Start-up (us) | at most 2 | 0 in every seed | |
-| Noise figure, highest (dB) | at most 4.0 | | 3.62 to 3.71 |
-| Load drop (V) | at most 0.9 | | 0.760 to 0.824 |
-| Pair current, sigma over mean | at most 0.04 | 0.024 | 0.021 |
-| Follower current (mA) | 1.73 to 2.35 | | 1.87 to 2.00 |
+| Noise figure, highest (dB) | at most 4.0 | | 3.62 to 3.70 |
+| Load drop (V) | at most 0.9 | | 0.767 to 0.821 |
+| Pair current, sigma over mean | at most 0.04 | 0.025 | 0.022 |
+| Follower current (mA) | 1.73 to 2.35 | | 1.88 to 2.01 |
+| Wake-up from en's rise (us) | at most 1 | 0.25 to 0.36 | |
 
-The noise figure at ss_hot over mismatch has 0.29 dB to spare, and the load drop 0.076 V.
+The noise figure at ss_hot over mismatch has 0.30 dB to spare, and the load drop 0.079 V.
 
 ### Crossings
 
@@ -163,7 +167,7 @@ and code 000), measured once before the equalizer's boost was added.
 
 ### Off current and wake-up
 
-From the powerdown bench (`signoff run signoff/lna.toml` of 2026-12-23, run by `bash .ci/run` on a fresh clone of ca728b0, extracted core, trim 100).
+From the powerdown bench (`signoff run signoff/lna.toml` of 2026-12-23, run by `bash .ci/run` on a fresh clone of 3656561, extracted core, trim 100).
 The off current is the supply current averaged over the last microsecond of a 5 us power-down.
 The wake-up runs from en's rising edge (1 ns through 1 kohm) until the pair current has entered
 and stays within 2 percent of its final value and the 1.2 GHz tone at the mixer load within
@@ -171,13 +175,13 @@ and stays within 2 percent of its final value and the 1.2 GHz tone at the mixer 
 
 | Figure | Limit (own row) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Supply current with en low (uA) | at most 1 | 0.013 | 0.012 | 0.008 | 0.006 |
-| Wake-up (us) | at most 1 | 0.31 | 0.32 | 0.48 | 0.38 |
+| Supply current with en low (uA) | at most 1 | 0.005 | 0.014 | 0.006 | 0.005 |
+| Wake-up (us) | at most 1 | 0.30 | 0.33 | 0.49 | 0.33 |
 
-Over the ten mismatch seeds at tt the wake-up reads 0.26 to 0.35 us. The design's target of 0.5 us
+Over the ten mismatch seeds at tt the wake-up reads 0.25 to 0.36 us. The design's target of 0.5 us
 holds at every corner and seed. The pair current settles last at tt, ss_cold and ff_cold. At
 ss_hot the tone does, 9 ns after it. The leakiest case, ff at 1.98 V and 85 C with low passives, is a row of
-signoff/lna_crossings.toml on the powerdown_off bench, without the tone, and reads 0.064 uA
+signoff/lna_crossings.toml on the powerdown_off bench, without the tone, and reads 0.072 uA
 against the same 1 uA. What the transient reads after 5 us is mostly the tail of the bias nodes'
 discharge, not the devices' leakage.
 

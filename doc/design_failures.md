@@ -566,3 +566,25 @@ most and the wake-up read 0.31, 0.33, 0.55 and 0.38 us at tt, ss_hot, ss_cold an
 wake timer's resistors then went from 61 to 72 um (about 250 to 295 kohm), which holds the bypass
 a little longer, and the powerdown bench read 0.30, 0.33, 0.49 and 0.33 us (`signoff sim
 signoff/lna.toml powerdown` at the four corners, extracted core).
+
+## CI time with the power-down mode
+
+A fresh clone's `bash .ci/run` took 7 min 42 s at 4660cb7, nearly all of it the function bench.
+With that bench's forced window and the powerdown bench's breakpoint every 400 ps, it took 9 min
+03 s at ca728b0 and 5 min 48 s (1775 s of CPU) at 3656561, on the same 8-core machine, with an
+empty HOME. The two runs differ only in the gate bypass width and the wake timer, so most of the
+difference is the machine's other load. Every configuration ended SIGNOFF PASS both times.
+`make bench`, the README's main job, went from 4 min 52 s to 57 s. In the 3656561 run the
+powerdown bench took about 40 to 70 s a run, and it runs fourteen times (four corners and ten
+seeds) plus four times for its fault.
+
+## Model IIP3 at ss_cold moved by 0.06 dB
+
+With the power-down mode, the model's IIP3 at ss_cold read -4.50 dBm in the CI run of 3656561
+against -4.56 dBm before. The pair's terms are unchanged. The followers' own intercept moved from
+-0.47 to -0.31 dBm, because the first point of the followers' DC sweep (model/follower.sp) now
+converges 7.6 uV off the line of the others, which bends the cubic fit. With the wake timer's
+resistors at 61 um instead of 72 um the same deck gave -4.56 dBm, so the DC solution of that
+first point, not the circuit, moved. Solving the first point once on its own before the sweep
+did not change it. The row's limit is -12 dBm, and the two-tone transient is what checks the
+model's IIP3, so this is listed here and left as it is.
