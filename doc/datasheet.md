@@ -379,5 +379,6 @@ which Cf lowers. It gives Cf a cost of 0.05 to 0.11 dB of noise figure, against 
   sweep), the charge nonlinearity of the junctions, and the phase between the pair's and the
   followers' IM3, which the cascade adds in phase as the worst case. Its noise figure leaves out
   the gate resistance, the pair's gate bias and the chokes' loss.
-- A power-down mode is not built yet.
+- The wake-up at code 000 and ss_cold (0.73 us in `make modes`' toggle) is outside CI, and
+  mismatch of the wake-up was run at tt only.
 - Not run: pads and ESD, supply rejection, compression (P1dB) and blocking, and aging.

@@ -75,7 +75,7 @@ moves the noise figure by about 0.1 dB, so the pair stays at 0.86 mA at tt.
 The function bench first ran with a 1 ns step limit and read 21.18 dB at tt against 19.94 dB from
 the ac bench. ngspice kept its 1 ns step through the 1.2 GHz tone, because the tone is too small
 to trip its truncation-error control. With a 25 ps limit the two agree within 0.01 dB, and the
-bench takes about 9 s.
+bench then took about 9 s with the core as its schematic.
 
 ## Function bench slow with the core extracted
 
