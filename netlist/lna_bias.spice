@@ -168,8 +168,8 @@ XCBCG vbcg vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * While hold is high, fifteen more tail fingers take the tail to sixteen times 13.5 uA. At
 * ss_cold and code 000 a finger carries only 7 uA and the output half of its side, so eight
 * fingers slewed vbcg and both Cc gates (about 9 pF by 0.75 V) at 19 uA, 0.4 us. The input
-* and mirror gm rise together, so the loop stays stable, and it returns to the small-signal
-* loop when hold falls.
+* and mirror gm rise together, and the wake transients at the four corners show vbcg settling
+* without ringing. The loop bench measures the small-signal loop, with hold low.
 XBBOOST1 tailboost sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XBBOOST2 tailboost sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XBBOOST3 tailboost sinkgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
@@ -250,7 +250,8 @@ XENP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 AD=0.2436 AS=0.24
 XENN enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * power-down switches
-* Each sits on a bias node and only holds it against leakage, so one small finger will do.
+* Each sits on a bias node and only discharges it and then holds it against leakage, so one
+* small finger will do.
 * pgate at vdd stops the mirror and with it every current of the bias.
 XDPG pgate en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XDFG followgate en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
