@@ -573,7 +573,9 @@ A fresh clone's `bash .ci/run` took 7 min 42 s at 4660cb7, nearly all of it the 
 With that bench's forced window and the powerdown bench's breakpoint every 400 ps, it took 9 min
 03 s at ca728b0 and 5 min 48 s (1775 s of CPU) at 3656561, on the same 8-core machine, with an
 empty HOME. The two runs differ only in the gate bypass width and the wake timer, so most of the
-difference is the machine's other load. Every configuration ended SIGNOFF PASS both times.
+difference is the machine's other load. At 69543f6, which changed only comments and documents
+after 3656561, it took 3 min 33 s with the same figures. Every configuration ended SIGNOFF PASS
+each time.
 `make bench`, the README's main job, went from 4 min 52 s to 57 s. In the 3656561 run the
 powerdown bench took about 40 to 70 s a run, and it runs fourteen times (four corners and ten
 seeds) plus four times for its fault.
