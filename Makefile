@@ -77,13 +77,17 @@ modes: layout
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core; Magic exits 0 on a script error, so the GDS itself is the test
+# The drawn blocks, one script each. Magic exits 0 on a script error, so the GDS itself is the test.
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS = lna_core
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/lna_core.gds
-	LAYOUT_DIR=build/layout $(MAGIC) layout/lna_core.tcl > build/layout/lna_core.log 2>&1
-	@test -s build/layout/lna_core.gds || { tail -5 build/layout/lna_core.log; exit 1; }
+	@for cell in $(LAYOUTS); do \
+		rm -f build/layout/$$cell.gds; \
+		echo "LAYOUT_DIR=build/layout magic layout/$$cell.tcl"; \
+		LAYOUT_DIR=build/layout $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1; \
+		test -s build/layout/$$cell.gds || { tail -5 build/layout/$$cell.log; exit 1; }; \
+	done
 
 # the committed picture of the core, generated from the GDS
 layout-png: layout
