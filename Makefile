@@ -33,10 +33,13 @@ sweep:
 compare:
 	$(PYTHON) -m sweep.compare
 
-# each block's share of the noise at the four corners, beside the model, into doc/noise_budget.md
+# Each block's share of the noise at the four corners, beside the model, into doc/noise_budget.md.
+# The split inside lna_sf comes from a second run with every block as its schematic.
 noise-budget: layout
 	signoff sim bench/budget.toml budget noise model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/budget
-	$(PYTHON) -m measure.budget --table build/budget/spec/values.csv doc/noise_budget.md
+	signoff sim bench/budget.toml budget budget_split --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --schematic --out build/budget_schematic
+	$(PYTHON) -m measure.budget --table build/budget/spec/values.csv build/budget_schematic/spec/values.csv doc/noise_budget.md \
+		--drawn $(LAYOUTS)
 
 # noise figure, match and gain against the bench's source choke (60 nH in every other run)
 chokes: layout
