@@ -35,7 +35,7 @@ Xmixp outp 0 mixer
 Xmixn outn 0 mixer
 
 .control
-save vdd dp dn i(Vsensep) i(Vsensen) i(Vsensereplica) i(Vsensefollower)
+save vdd dp dn vbcg vbsf vnsf i(Vsensep) i(Vsensen) i(Vsensereplica) i(Vsensefollower)
 tran 10n 8u
 let dropp = v(vdd) - v(dp)
 let dropn = v(vdd) - v(dn)
@@ -49,6 +49,9 @@ let ifollower = 1e3 * i(Vsensefollower) / 2
 meas tran pair_ma avg ipair from=7u to=8u
 meas tran replica_ma avg ireplica from=7u to=8u
 meas tran follower_ma avg ifollower from=7u to=8u
+meas tran vbcg_v avg v(vbcg) from=7u to=8u
+meas tran vbsf_v avg v(vbsf) from=7u to=8u
+meas tran vnsf_v avg v(vnsf) from=7u to=8u
 * N is 68 pair fingers over 22 replica fingers
 let pair_ratio = pair_ma / (3.0909 * replica_ma)
 print load_drop_v pair_ratio
