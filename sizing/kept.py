@@ -33,7 +33,11 @@ def poly_resistance(width, length):
 
 
 def read_subckt(path, name):
-    """[(instance, nodes, model, {parameter: value})] of one subcircuit, names in lower case."""
+    """[(instance, nodes, model, {parameter: value})] of one subcircuit, names in lower case.
+
+    Instances of a subcircuit written in the same file (the pair's units) are expanded, so each
+    finger comes back as a device of its own. Their inner nodes are prefixed with the instance.
+    """
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path} is missing")
@@ -47,17 +51,17 @@ def read_subckt(path, name):
         else:
             lines.append(line)
 
-    devices, inside = [], False
+    cells, current = {}, None
     for line in lines:
         words = line.lower().split()
         if words[0] == ".subckt":
-            inside = words[1] == name
+            current = words[1]
+            cells[current] = ([word for word in words[2:] if "=" not in word], [])
             continue
         if words[0] == ".ends":
-            if inside:
-                return devices
+            current = None
             continue
-        if not inside or words[0].startswith("."):
+        if current is None or words[0].startswith("."):
             continue
         positional = [word for word in words if "=" not in word]
         parameters = {}
@@ -68,8 +72,28 @@ def read_subckt(path, name):
                     parameters[key] = float(text)
                 except ValueError:
                     raise NetlistError(f"{path}: {key}={text} of {words[0]} is not a number") from None
-        devices.append((positional[0], positional[1:-1], positional[-1], parameters))
-    raise NetlistError(f"{path} holds no subcircuit {name}")
+        cells[current][1].append((positional[0], positional[1:-1], positional[-1], parameters))
+    if name not in cells:
+        raise NetlistError(f"{path} holds no subcircuit {name}")
+    return expand(cells, name, path)
+
+
+def expand(cells, name, path, depth=0):
+    if depth > 8:
+        raise NetlistError(f"{path}: subcircuit {name} nests too deep")
+    devices = []
+    for instance, nodes, model, parameters in cells[name][1]:
+        if model not in cells:
+            devices.append((instance, nodes, model, parameters))
+            continue
+        ports = cells[model][0]
+        if len(ports) != len(nodes):
+            raise NetlistError(f"{path}: {instance} gives {len(nodes)} nodes to {model}, which has {len(ports)}")
+        mapping = dict(zip(ports, nodes))
+        for inner, inner_nodes, inner_model, inner_parameters in expand(cells, model, path, depth + 1):
+            renamed = [mapping.get(node, f"{instance}/{node}") for node in inner_nodes]
+            devices.append((f"{instance}/{inner}", renamed, inner_model, inner_parameters))
+    return devices
 
 
 def size(device, key):

@@ -43,8 +43,20 @@ let w = 2 * pi * 1.3e9
 ac lin 1 1.3e9 1.3e9
 let yin = -2 * i(Vport) / v(p)
 let divider = real(-(v(gp) - v(gn)) / (v(inp) - v(inn)))
-let gm_ms = 1000 * @m.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[gm]
-let gmb_ms = 1000 * @m.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[gmbs]
+
+* gm and gmb of side p, summed over its fingers
+let unit_fingers = 17
+let gm_ms = 0
+let gmb_ms = 0
+foreach unit a b c d
+  let finger = 1
+  while finger le unit_fingers
+    let gm_ms = gm_ms + 1000 * @m.xcore.xcg.xm1{$unit}.xf{$&finger}.msky130_fd_pr__nfet_01v8[gm]
+    let gmb_ms = gmb_ms + 1000 * @m.xcore.xcg.xm1{$unit}.xf{$&finger}.msky130_fd_pr__nfet_01v8[gmbs]
+    let finger = finger + 1
+  end
+end
+
 let yin_re_ms = 1000 * real(yin)
 let yin_im_ms = 1000 * imag(yin)
 print gm_ms gmb_ms divider yin_re_ms yin_im_ms

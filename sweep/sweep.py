@@ -289,15 +289,17 @@ class Product:
     def __init__(self):
         self.cg = (ROOT / "netlist/lna_cg.spice").read_text()
         self.load = (ROOT / "netlist/lna_load.spice").read_text()
-        pair = re.search(r"^XM1 .* W=(\S+) nf=(\d+) AD=(\S+) AS=(\S+) PD=(\S+) PS=(\S+)", self.cg, re.M)
+        fingers = re.findall(r"^XF\d+ d g s b sky130_fd_pr__nfet_01v8 L=(\S+) W=(\S+) nf=1 AD=(\S+) AS=(\S+) PD=(\S+) PS=(\S+)$",
+                             self.cg, re.M)
+        self.units = len(re.findall(r"^XM1[A-Z] dp gp inp vss lna_cg_unit$", self.cg, re.M))
         unit = re.search(r"^XRL1A .* W=(\S+) L=(\S+)", self.load, re.M)
-        if not pair or not unit:
-            raise SweepError("the pair XM1 or the load unit XRL1A is not where the sweep expects it")
-        width, self.fingers, drain_area, source_area, drain_perimeter, source_perimeter = pair.groups()
-        self.fingers = int(self.fingers)
-        self.finger_width = float(width) / self.fingers
-        drains, sources = self.fingers // 2, self.fingers // 2 + 1
-        self.strip = (float(drain_area) / drains, float(source_area) / sources, float(drain_perimeter) / drains, float(source_perimeter) / sources)
+        if not fingers or not self.units or not unit:
+            raise SweepError("the pair unit lna_cg_unit, its instances XM1 or the load unit XRL1A is not where the sweep expects it")
+        self.fingers = self.units * len(fingers)
+        self.finger_length, self.finger_width = fingers[0][0], float(fingers[0][1])
+        areas = [float(value) for finger in fingers for value in finger[2:4]]
+        perimeters = [float(value) for finger in fingers for value in finger[4:6]]
+        self.strip = {"inner": (min(areas), min(perimeters)), "end": (max(areas), max(perimeters))}
         self.unit_width, self.unit_length = float(unit[1]), float(unit[2])
         feedback = re.search(r"^XCF1A .* W=(\S+) L=\S+", self.cg, re.M)
         shunt = re.search(r"^XCP1A .* W=(\S+) L=\S+", self.cg, re.M)
@@ -316,6 +318,23 @@ class Product:
         resistance = poly_resistance(self.unit_width, self.unit_length) * self.fingers / fingers
         return Point(name, kind, boost, fingers, poly_length(self.unit_width, resistance))
 
+    def unit(self, fingers):
+        """The pair unit's fingers for a side of fingers, as the layout draws them.
+
+        Strips alternate source and drain from a source at one end, and each finger takes half of
+        an inner strip. An end strip is whole, so with an even count both ends are sources.
+        """
+        if fingers % self.units:
+            raise SweepError(f"{fingers} fingers do not split into {self.units} units")
+        count = fingers // self.units
+        lines = []
+        for k in range(count):
+            drain, source = (k + 1, k) if k % 2 == 0 else (k, k + 1)
+            area = {strip: self.strip["end" if strip in (0, count) else "inner"] for strip in (drain, source)}
+            lines.append(f"XF{k + 1} d g s b sky130_fd_pr__nfet_01v8 L={self.finger_length} W={self.finger_width:g} nf=1 "
+                         f"AD={area[drain][0]:g} AS={area[source][0]:g} PD={area[drain][1]:g} PS={area[source][1]:g}\n")
+        return "".join(lines)
+
     def write(self, point, folder, extracted=False):
         """Copies of the netlists and benches with the point's parameters applied.
 
@@ -326,18 +345,16 @@ class Product:
             shutil.rmtree(folder)
         shutil.copytree(ROOT / "netlist", folder / "netlist")
         shutil.copytree(ROOT / "bench", folder / "bench")
-        shutil.copy(ROOT / "sweep/match.sp", folder / "bench/match.sp")
+        match = (ROOT / "sweep/match.sp").read_text()
+        match = substitute(match, r"^let unit_fingers = \d+$", f"let unit_fingers = {point.fingers // self.units}", 1)
+        (folder / "bench/match.sp").write_text(match)
 
         if not extracted:
             top = (folder / "netlist/lna.spice").read_text()
             top = substitute(top, r"^(Xwires .*)$", r"\1\nXcorewires inp inn dp dn vss lna_core_wires", 1)
             (folder / "netlist/lna.spice").write_text(top)
 
-        drain_area, source_area, drain_perimeter, source_perimeter = self.strip
-        drains, sources = point.fingers // 2, point.fingers // 2 + 1
-        pair = (f"W={point.fingers * self.finger_width:g} nf={point.fingers} AD={drains * drain_area:.4g} AS={sources * source_area:.4g} "
-                f"PD={drains * drain_perimeter:.5g} PS={sources * source_perimeter:.5g}")
-        cg = substitute(self.cg, r"^(XM[12] .*) W=\S+ nf=\d+ AD=\S+ AS=\S+ PD=\S+ PS=\S+", rf"\1 {pair}", 2)
+        cg = substitute(self.cg, r"^(\.subckt lna_cg_unit .*\n)(?:XF\d+ .*\n)+", lambda match: match[1] + self.unit(point.fingers), 1)
         for prefix, side in (("XCF", point.cf_side), ("XCP", point.cp_side)):
             replacement = rf"\1 W={side:g} L={side:g}" if side else ""
             cg = substitute(cg, rf"^({prefix}[12][AB] .*sky130_fd_pr__cap_mim_m3_1) W=\S+ L=\S+", replacement, 4)

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -231,3 +232,20 @@ def test_garbled_size_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(kept.NetlistError, match="missing"):
         kept.kept_point(tmp_path / "lna_cg.spice", KEPT_LOAD)
+
+
+def test_units_of_the_pair_are_expanded(tmp_path):
+    path = tmp_path / "lna_cg.spice"
+    units = KEPT_CG.read_text().replace(
+        ".subckt lna_cg inp", ".subckt unit d g s b\n"
+        "XF1 d g s b sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.62 PD=2.33 PS=4.62\n"
+        "XF2 d g s b sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.62 AS=0.33 PD=4.62 PS=2.33\n"
+        ".ends unit\n.subckt lna_cg inp")
+    units = re.sub(r"^(XM\d[AB] \S+ \S+ \S+ vss) .*\n(\+.*\n)?", r"\1 unit\n", units, flags=re.M)
+    path.write_text(units)
+    point = kept.kept_point(path, KEPT_LOAD)
+    assert point["fingers"] == 4 and point["finger_width"] == 2.0
+
+    path.write_text(units.replace("XM1A dp gp inp vss unit", "XM1A dp gp inp unit"))
+    with pytest.raises(kept.NetlistError, match="gives 3 nodes"):
+        kept.kept_point(path, KEPT_LOAD)

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -229,3 +230,30 @@ def test_product_point_reads_the_netlists():
     assert own.kind == "product" and own.fingers == product.fingers
     assert own.boost == pytest.approx(product.fingers / sweep.FINGERS_PER_BOOST)
     assert own.cf_side > 0 and own.load_length == product.unit_length
+
+
+# pair unit
+
+def test_pair_unit_is_the_committed_one():
+    product = sweep.Product()
+    committed = re.findall(r"^XF\d+ .*$", (sweep.ROOT / "netlist/lna_cg.spice").read_text(), re.M)
+    assert product.fingers == 68 and product.units == 4
+    assert product.unit(68).splitlines() == committed
+
+
+def test_pair_unit_ends_as_drawn():
+    product = sweep.Product()
+    odd = product.unit(68).splitlines()
+    assert len(odd) == 17
+    assert "AD=0.33 AS=0.62 PD=2.33 PS=4.62" in odd[0] and "AD=0.62 AS=0.33 PD=4.62 PS=2.33" in odd[-1]
+    assert all("AD=0.33 AS=0.33 PD=2.33 PS=2.33" in line for line in odd[1:-1])
+
+    # an even count has a source at both ends
+    even = product.unit(48).splitlines()
+    assert len(even) == 12
+    assert "AS=0.62 PD=2.33 PS=4.62" in even[0] and "AS=0.62 PD=2.33 PS=4.62" in even[-1]
+
+
+def test_pair_unit_needs_whole_units():
+    with pytest.raises(SweepError):
+        sweep.Product().unit(50)
