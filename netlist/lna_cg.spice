@@ -2,10 +2,11 @@
 
 * pair unit, 17 fingers of 2 um as drawn
 * One instance a finger, because the kit scales its corner threshold shift with an instance's
-* whole width even when nf is given. A single 136 um device ran about 7 percent hot at ss_hot
-* against the drawn fingers. Junctions as the core extracts them: each finger takes half of an
-* inner strip (0.33 um^2), and the unit's two end strips (a source at one end, a drain at the other)
-* are whole.
+* whole width even when nf is given. A single 136 um device a side ran the pair 6 percent hot at
+* ss_hot, 8 percent hot at ss_cold and 8 percent cold at ff_cold against the extracted core, and
+* finger by finger it agrees within 0.01 percent. Junctions are as the core extracts them: each
+* finger takes half of an inner strip (0.33 um^2), and the unit's two end strips (a source at one
+* end, a drain at the other) are whole.
 .subckt lna_cg_unit d g s b
 XF1 d g s b sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.62 PD=2.33 PS=4.62
 XF2 d g s b sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 AD=0.33 AS=0.33 PD=2.33 PS=2.33
