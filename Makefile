@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 BENCHES = ac noise sp startup dc supply function loop trim powerdown model
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sizing bench sweep compare noise-budget chokes crossings twotone test layout layout-png plots modes signoff pending lock clean
+.PHONY: all setup tables sizing bench sweep compare noise-budget chokes crossings twotone test layout layout-png floorplan floorplan-check plots modes signoff pending lock clean
 
 all: tables test
 
@@ -93,6 +93,16 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/lna_core_png.py build/layout/lna_core.gds doc/lna_core_layout.png \
 		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# the wiring between blocks, into netlist/lna_parasitics.spice (generated, committed)
+floorplan: layout
+	$(PYTHON_EXE) layout/floorplan.py layout/floorplan.toml --out netlist/lna_parasitics.spice
+
+# the committed parasitic file must equal a fresh generation
+floorplan-check: layout
+	@mkdir -p build/floorplan
+	$(PYTHON_EXE) layout/floorplan.py layout/floorplan.toml --out build/floorplan/lna_parasitics.spice
+	diff -u netlist/lna_parasitics.spice build/floorplan/lna_parasitics.spice
 
 # The datasheet's plots are generated files (doc/lna_gain_nf_s11.png, lna_stability.png,
 # lna_startup.png, lna_trim.png and lna_powerdown.png), drawn from one run of the benches at the four corners and

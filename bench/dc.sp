@@ -19,11 +19,11 @@ Xchoken sn 0 choke
 * The replica's sources and the followers' drains reach ground and vdd through sense sources, so
 * that both currents are read at pins of lna_bias and lna_sf.
 Xcore inp inn dp dn gp gn vdd 0 lna_core
-Xcross inp inn gcp gcn vbcg hold 0 lna_cross
-Xrg gp gn gcp gcn lna_gate_resistance
+Xcross scp scn gcp gcn vbcg hold 0 lna_cross
+Xrg gp gn gwp gwn lna_gate_resistance
 Xsf dp dn outp outn vbsf vnsf follower_supply 0 lna_sf
 Xbias vdd 0 0 en vbcg vbcg pgate pgate replica_source hold vbsf vnsf vdd 0 lna_bias
-Xwires inp inn dp dn outp outn 0 lna_wires
+Xwires inp inn gwp gwn dp dn outp outn vbcg hold vbsf vnsf scp scn gcp gcn 0 lna_wires
 Vsensereplica replica_source 0 0
 Vsensefollower vdd follower_supply 0
 

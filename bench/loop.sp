@@ -14,11 +14,11 @@ Xchoken inn 0 choke
 
 * amplifier, as the body of lna, trim at mid-scale (100)
 Xcore inp inn dp dn gp gn vdd 0 lna_core
-Xcross inp inn gcp gcn vbcg hold 0 lna_cross
-Xrg gp gn gcp gcn lna_gate_resistance
+Xcross scp scn gcp gcn vbcg hold 0 lna_cross
+Xrg gp gn gwp gwn lna_gate_resistance
 Xsf dp dn outp outn vbsf vnsf vdd 0 lna_sf
 Xbias vdd 0 0 en vbcg replica_gate pgate pmirror 0 hold vbsf vnsf vdd 0 lna_bias
-Xwires inp inn dp dn outp outn 0 lna_wires
+Xwires inp inn gwp gwn dp dn outp outn vbcg hold vbsf vnsf scp scn gcp gcn 0 lna_wires
 
 * enable high through its driver's resistance
 Ren vdd en 1k

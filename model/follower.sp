@@ -16,9 +16,9 @@ Vshift vbsf bias dc 0
 Vdp dp 0 dc @drain@ ac 0.5
 Vdn dn 0 dc @drain@ ac 0.5 180
 Xsf dp dn outp outn vbsf vnsf vdd 0 lna_sf
-* The wire loads' source pins go to ground: left open, their nodes have no DC path, and the
-* operating point fell through gmin and source stepping to a transient one.
-Xwires 0 0 dp dn outp outn 0 lna_wires
+* The wire loads' source and gate pins go to ground: left open, their nodes have no DC path,
+* and the operating point fell through gmin and source stepping to a transient one.
+Xwires 0 0 0 0 dp dn outp outn vbcg hold vbsf vnsf 0 0 0 0 0 lna_wires
 Xmixp outp 0 mixer
 Xmixn outn 0 mixer
 
