@@ -89,10 +89,11 @@ layout:
 		test -s build/layout/$$cell.gds || { tail -5 build/layout/$$cell.log; exit 1; }; \
 	done
 
-# the committed picture of the core, generated from the GDS
+# the committed pictures of the core and of the placed blocks, generated from the GDS and the floorplan
+LYP = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 layout-png: layout
-	$(PYTHON_EXE) layout/lna_core_png.py build/layout/lna_core.gds doc/lna_core_layout.png \
-		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+	$(PYTHON_EXE) layout/lna_core_png.py build/layout/lna_core.gds doc/lna_core_layout.png $(LYP)
+	$(PYTHON_EXE) layout/floorplan_png.py layout/floorplan.toml doc/lna_floorplan.png $(LYP)
 
 # the wiring between blocks, into netlist/lna_parasitics.spice (generated, committed)
 floorplan: layout
@@ -106,13 +107,13 @@ floorplan-check: layout
 
 # The datasheet's plots are generated files (doc/lna_gain_nf_s11.png, lna_stability.png,
 # lna_startup.png, lna_trim.png and lna_powerdown.png), drawn from one run of the benches at the four corners and
-# committed after it. The layout's picture is reused, and drawn only when it is missing.
+# committed after it. The layout's pictures are reused, and drawn only when one is missing.
 PLOTS_RUN = build/plots/run
 plots: layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
 	signoff sim signoff/lna.toml ac noise sp startup trim powerdown --samples 0 -j 2 --out $(PLOTS_RUN)
 	$(PYTHON) -m plots.draw $(PLOTS_RUN) doc
-	@test -s doc/lna_core_layout.png || $(MAKE) layout-png
+	@test -s doc/lna_core_layout.png -a -s doc/lna_floorplan.png || $(MAKE) layout-png
 
 # the project's sign-off: every configuration, whole; signoff/core.toml reads the built layout
 signoff: layout
