@@ -230,7 +230,8 @@ def device_area(path, cell, footprint):
     return area
 
 
-def column(blocks):
+def extent(blocks):
+    """The box around the blocks."""
     boxes = [block.placed for block in blocks]
     return (min(box[0] for box in boxes), min(box[1] for box in boxes),
             max(box[2] for box in boxes), max(box[3] for box in boxes))
@@ -264,7 +265,7 @@ def place_blocks(table):
         elif entry.get("outline") == "devices":
             if place != "left":
                 raise FloorplanError(f"{name}: an outline from devices stands left of the column")
-            x1, y1, x2, y2 = column(placed)
+            x1, y1, x2, y2 = extent(placed)
             height = y2 - y1
             area = device_area(resolve(table["netlist"].format(cell=name)), name, footprint) / footprint["fill"]
             outline, pins = (-area / height, y1, 0.0, y2), {}
@@ -286,11 +287,11 @@ def place_blocks(table):
         if place == "origin":
             block.offset = (0.0, 0.0)
         elif place == "above":
-            block.offset = (-(x1 + x2) / 2, column(placed)[3] + gap - y1)
+            block.offset = (-(x1 + x2) / 2, extent(placed)[3] + gap - y1)
         elif place == "below":
-            block.offset = (-(x1 + x2) / 2, column(placed)[1] - gap - y2)
+            block.offset = (-(x1 + x2) / 2, extent(placed)[1] - gap - y2)
         else:
-            left, bottom, _, top = column(placed)
+            left, bottom, _, top = extent(placed)
             block.offset = (left - gap - x2, (bottom + top) / 2 - (y1 + y2) / 2)
 
         # pins of an estimated block that face the pins they feed, on its right edge
@@ -326,7 +327,7 @@ def end_point(blocks, end, outline, start):
 def route(table, blocks):
     """The nets between blocks with their segments, in table order."""
     margin = number(table["edge_margin"], "edge_margin")
-    left, bottom, right, top = column(blocks.values())
+    left, bottom, right, top = extent(blocks.values())
     outline = (left - margin, bottom - margin, right + margin, top + margin)
     nets = []
     for entry in table["net"]:
