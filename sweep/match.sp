@@ -11,13 +11,13 @@ Vdd vdd 0 {vdd}
 
 * the body of lna, repeated here so that the drains are nodes of the deck
 Xcore inp inn dp dn gp gn vdd 0 lna_core
-Xcross inp inn gcp gcn vbcg hold 0 lna_cross
-Xrg gp gn gcp gcn lna_gate_resistance
+Xcross scp scn gcp gcn vbcg hold 0 lna_cross
+Xrg gp gn gwp gwn lna_gate_resistance
 Xsf dp dn outp outn vbsf vnsf vdd 0 lna_sf
 Xbias vdd 0 0 en vbcg vbcg pgate pgate 0 hold vbsf vnsf vdd 0 lna_bias
 * enable high through its driver's resistance
 Ren vdd en 1k
-Xwires inp inn dp dn outp outn 0 lna_wires
+Xwires inp inn gwp gwn dp dn outp outn vbcg hold vbsf vnsf scp scn gcp gcn 0 lna_wires
 Xcorewires inp inn dp dn 0 lna_core_wires
 
 * port, balun, chokes and mixer
@@ -43,8 +43,20 @@ let w = 2 * pi * 1.3e9
 ac lin 1 1.3e9 1.3e9
 let yin = -2 * i(Vport) / v(p)
 let divider = real(-(v(gp) - v(gn)) / (v(inp) - v(inn)))
-let gm_ms = 1000 * @m.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[gm]
-let gmb_ms = 1000 * @m.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[gmbs]
+
+* gm and gmb of side p, summed over its fingers
+let unit_fingers = 17
+let gm_ms = 0
+let gmb_ms = 0
+foreach unit a b c d
+  let finger = 1
+  while finger le unit_fingers
+    let gm_ms = gm_ms + 1000 * @m.xcore.xcg.xm1{$unit}.xf{$&finger}.msky130_fd_pr__nfet_01v8[gm]
+    let gmb_ms = gmb_ms + 1000 * @m.xcore.xcg.xm1{$unit}.xf{$&finger}.msky130_fd_pr__nfet_01v8[gmbs]
+    let finger = finger + 1
+  end
+end
+
 let yin_re_ms = 1000 * real(yin)
 let yin_im_ms = 1000 * imag(yin)
 print gm_ms gmb_ms divider yin_re_ms yin_im_ms
