@@ -46,30 +46,70 @@ proc draw {cell device parameters} {
 # finger pitch as the generator draws it, with min_effl and the grid rounding
 proc finger_pitch {l} { expr {2 * ceil((max($l, 0.185)/2 + 0.29) * 200) / 200. - 0.29} }
 
-# Row unit: every finger is contacted at both ends by a poly bar, which the generator only does
-# for L under 0.26 when min_allc is lifted. The bars and the side straps make a metal1 gate ring.
-# Drains (odd strips) take their contacts on the upper half of the finger and sources on the
-# lower half. Returns the half width of the diffusion's contacted strips.
-proc finger_cell {cell device fingers w l} {
+# Row unit: every finger is contacted at both ends, which the generator only does for L under
+# 0.26 when min_allc is lifted. The heads are joined by li and metal1 straps, and the side straps
+# close a metal1 gate ring. Drains (odd strips) take their contacts on the upper half of the finger
+# and sources on the lower half. Returns the half width of the diffusion's contacted strips.
+#
+# Given a tap height, the unit is drawn for the follower, whose gate capacitance to the supplies
+# loads the core's drain. The heads are trimmed apart instead of being joined by a poly bar, the
+# ring is left open on the inner side, and each drain keeps li only on its upper half and metal
+# only as a pad at the tap height, under the vdd track.
+proc finger_cell {cell device fingers w l {tap ""}} {
     set pitch [finger_pitch $l]
     set hw [expr {$w / 2.}]
     draw $cell $device [list w $w l $l nf $fingers guard 0 min_allc 0 viasrc -45 viadrn +45]
     set edge [expr {$fingers * $pitch / 2.}]
     set bar [expr {($fingers - 1) * $pitch / 2. + max($l, 0.185) / 2. + 0.0725}]
+    set light [expr {$tap ne ""}]
+    set strap_end [expr {$light ? $bar : $edge + 0.76}]
+
+    # gate heads and straps
     foreach side {1 -1} {
-        rect poly -$bar [expr {$side * ($hw + 0.11)}] $bar [expr {$side * ($hw + 0.44)}]
+        set y1 [expr {min($side * ($hw + 0.11), $side * ($hw + 0.44))}]
+        set y2 [expr {max($side * ($hw + 0.11), $side * ($hw + 0.44))}]
+        if {$light} {
+            # The generator's heads are 0.33 wide and 0.15 apart. Trimmed to 0.27 they keep
+            # poly.2 and still enclose the licon.
+            for {set k 0} {$k <= $fingers} {incr k} {
+                set x [expr {($k - $fingers / 2.) * $pitch}]
+                box values [expr {$x - $pitch / 2. + 0.135}]um ${y1}um [expr {$x + $pitch / 2. - 0.135}]um ${y2}um
+                erase poly
+            }
+        } else {
+            rect poly -$bar $y1 $bar $y2
+        }
         box values -${bar}um [expr {min($side*($hw + 0.16), $side*($hw + 0.19))}]um ${bar}um [expr {max($side*($hw + 0.16), $side*($hw + 0.19))}]um
         erase li
         rect li -$bar [expr {$side * ($hw + 0.19)}] $bar [expr {$side * ($hw + 0.39)}]
-        rect m1 [expr {-$edge - 0.76}] [expr {$side * ($hw + 0.16)}] [expr {$edge + 0.76}] [expr {$side * ($hw + 0.39)}]
-        rect m1 [expr {$side * ($edge + 0.44)}] [expr {-$hw - 0.39}] [expr {$side * ($edge + 0.76)}] [expr {$hw + 0.39}]
+        rect m1 -$strap_end [expr {$side * ($hw + 0.16)}] [expr {$edge + 0.76}] [expr {$side * ($hw + 0.39)}]
+        if {!$light || $side > 0} {
+            rect m1 [expr {$side * ($edge + 0.44)}] [expr {-$hw - 0.39}] [expr {$side * ($edge + 0.76)}] [expr {$hw + 0.39}]
+        }
     }
+
+    # strip metal
     for {set k 0} {$k <= $fingers} {incr k} {
         set x [expr {($k - $fingers / 2.) * $pitch}]
         set side [expr {$k % 2 ? 1 : -1}]
         rect m1 [expr {$x - 0.16}] [expr {$side * 0.15}] [expr {$x + 0.16}] [expr {$side * ($hw - 0.06)}]
         rect m2 [expr {$x - 0.16}] [expr {$side * 0.15}] [expr {$x + 0.16}] [expr {$side * ($hw - 0.06)}]
         rect via1 [expr {$x - 0.13}] [expr {$side * 0.21}] [expr {$x + 0.13}] [expr {$side * ($hw - 0.12)}]
+    }
+
+    # light drains
+    if {$light} {
+        for {set k 1} {$k < $fingers} {incr k 2} {
+            set x [expr {($k - $fingers / 2.) * $pitch}]
+            foreach {y1 y2} [list -0.06 [expr {$tap - 0.2}] [expr {$tap + 0.2}] $hw] {
+                box values [expr {$x - 0.17}]um ${y1}um [expr {$x + 0.17}]um ${y2}um
+                erase m1,m2,via1
+            }
+            # a bare li end below the last licon keeps li.5
+            box values [expr {$x - 0.1}]um [expr {-$hw - 0.03}]um [expr {$x + 0.1}]um -0.05um
+            erase li
+            rect li [expr {$x - 0.085}] -0.15 [expr {$x + 0.085}] -0.05
+        }
     }
     return $edge
 }
@@ -99,7 +139,8 @@ proc strips {x y fingers l up_odd y_odd w_odd y_even w_even} {
 # cells
 if {$sink_fingers % $sink_rows} { error "sink_fingers must be a multiple of sink_rows" }
 set sink_unit [expr {$sink_fingers / $sink_rows}]
-set edge_f [finger_cell follower_unit sky130_fd_pr__nfet_01v8_lvt $follower_fingers $follower_w $follower_l]
+set tap_f [expr {$follower_w / 4. + 0.05}]
+set edge_f [finger_cell follower_unit sky130_fd_pr__nfet_01v8_lvt $follower_fingers $follower_w $follower_l $tap_f]
 set edge_fd [dummy_cell follower_dummy sky130_fd_pr__nfet_01v8_lvt $follower_dummy_fingers $follower_w $follower_l]
 set edge_s [finger_cell sink_unit sky130_fd_pr__nfet_01v8 $sink_unit $sink_w $sink_l]
 set edge_sd [dummy_cell sink_dummy sky130_fd_pr__nfet_01v8 $sink_dummy_fingers $sink_w $sink_l]
@@ -123,8 +164,9 @@ set cc_shift [expr {$cc_plate - 0.2 - $cc_w / 2.}]
 load lna_sf -silent
 
 # Floorplan, from the bottom: the coupling MIMs over the drain pins with the bias resistors
-# outside them, the follower row, its vdd and output tracks, the sink rows and their tracks, and
-# the degeneration row under the output pins. The p half is on the left.
+# outside them, the follower row with its vdd track over the drains and its output track above,
+# the sink rows and their tracks, and the degeneration row under the output pins. The p half is
+# on the left.
 set hw_f [expr {$follower_w / 2.}]
 set hw_s [expr {$sink_w / 2.}]
 set span_f [expr {$edge_f + 0.76}]
@@ -138,8 +180,9 @@ set bar_s [expr {$hw_s + 0.39}]
 # The gate's via stacks keep their metal3 pads 1.34 um from the MIM (capm.11).
 set gate_y [expr {$cc_half + 1.55}]
 set follower_y [expr {$gate_y + 1.5}]
-set vdd_y [expr {$follower_y + $bar_f + 0.6}]
-set out_y(0) [expr {$vdd_y + 1.0}]
+set vdd_pin_y [expr {$follower_y + $bar_f + 0.6}]
+set vdd_y [expr {$follower_y + $tap_f}]
+set out_y(0) [expr {$vdd_pin_y + 1.0}]
 set step [expr {$bar_s + 0.6}]
 if {$sink_rows % 2} { error "sink_rows must be even" }
 for {set row 0} {$row < $sink_rows} {incr row} {
@@ -194,10 +237,18 @@ foreach sign {-1 1} {
         vline m1 $gx [expr {$gate_y - 0.19}] [expr {$follower_y - $hw_f - 0.2}] 0.38
     }
 
-    # follower row: drains to vdd, sources to the first output track, both upward
+    # follower row: drains straight up to the vdd track, sources to the first output track
     place follower_unit $c $follower_y
     place follower_dummy [expr {$sign * $follower_dummy_x}] $follower_y
-    strips $c $follower_y $follower_fingers $follower_l 1 $vdd_y 0.32 $out_y(0) 0.26
+    for {set k 0} {$k <= $follower_fingers} {incr k} {
+        set sx [expr {$c + ($k - $follower_fingers / 2.) * $pitch_f}]
+        if {$k % 2} {
+            square via2 $sx $vdd_y 0.28
+        } else {
+            vline m2 $sx [expr {$follower_y - 0.3}] $out_y(0) 0.26
+            stack $sx $out_y(0) m2 m3
+        }
+    }
     hline m2 $out_y(0) [expr {$c - $sign * $edge_f}] [expr {$c + $sign * $edge_f}] 0.4
     hline m1 $follower_y [expr {$sign * $follower_dummy_x}] [expr {$sign * $ring_x}] 0.6
 
@@ -265,8 +316,12 @@ foreach sign {-1 1} {
 hline m1 [expr {$rs_y + $rs_head}] -$ring_x $ring_x 0.8
 
 # supply and bias lines from the left edge
+# The vdd track runs over the follower drains, so no vdd metal crosses the gate straps, and it
+# jogs up at the edge to the pin.
 set edge_x [expr {$ring_x + 0.6}]
-hline m3 $vdd_y -$edge_x [expr {$column + $edge_f - $pitch_f + 0.2}] 0.6
+hline m3 $vdd_y [expr {-$edge_x + 0.3}] [expr {$column + $edge_f - $pitch_f + 0.2}] 0.6
+vline m3 [expr {-$edge_x + 0.3}] [expr {$vdd_y - 0.3}] [expr {$vdd_pin_y + 0.3}] 0.6
+hline m3 $vdd_pin_y -$edge_x [expr {-$edge_x + 0.6}] 0.6
 hline m2 [expr {$rb_y - $rb_head}] -$edge_x [expr {$rb_inner + ($rb_units - 1) * $rb_pitch}] 0.3
 set vnsf_y $sink_y(1)
 set gate_x [expr {$column - $edge_s - 0.6}]
@@ -303,7 +358,7 @@ foreach {name sign} {dp -1 dn 1} { pin $name m4 [expr {$sign * 5.7}] [expr {$bot
 foreach {name sign} {outp -1 outn 1} { pin $name m4 [expr {$sign * $out_x}] [expr {$top + 0.65}] }
 pin vbsf m2 [expr {-$edge_x + 0.15}] [expr {$rb_y - $rb_head}]
 pin vnsf m3 [expr {-$edge_x + 0.15}] $vnsf_y
-pin vdd m3 [expr {-$edge_x + 0.15}] $vdd_y
+pin vdd m3 [expr {-$edge_x + 0.15}] $vdd_pin_y
 pin vss m1 -$ring_x [expr {($bottom + $top) / 2.}]
 
 select top cell
