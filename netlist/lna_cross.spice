@@ -6,13 +6,26 @@
 * 4 pF against about 0.6 pF of Cgs and Miller Cgd keeps the gate swing near 0.85 of the ideal
 * two times. At 2 pF the divider was 0.75 and the noise figure 0.09 dB higher at ss_hot. The
 * bottom plate sits on the source, where it adds to CP.
-XCC1 gp inn sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
-XCC2 gn inp sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
+* The kit's MIM generator stops at 30 um a side, so each Cc is four 22.2 um units, drawn as a
+* cross-quad of unit pairs (A and B above, C and D below). With the model's area and perimeter
+* terms a unit is 1.000 pF at tt, so each Cc stays at 4.00 pF.
+XCC1A gp inn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XCC1B gp inn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XCC1C gp inn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XCC1D gp inn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XCC2A gn inp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XCC2B gn inp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XCC2C gn inp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XCC2D gn inp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 
 * gate bias
-* 21 kohm: its noise current into the floating gate node is negligible in band
-XRG1 gp vbcg vss sky130_fd_pr__res_high_po W=0.35 L=20.5
-XRG2 gn vbcg vss sky130_fd_pr__res_high_po W=0.35 L=20.5
+* 21 kohm: its noise current into the floating gate node is negligible in band. Each resistor is
+* two 9.76 um units in series, which with the extra head give 20.88 kohm at tt, as the single
+* 20.5 um unit did.
+XRG1A gp gp_half vss sky130_fd_pr__res_high_po W=0.35 L=9.76
+XRG1B gp_half vbcg vss sky130_fd_pr__res_high_po W=0.35 L=9.76
+XRG2A gn gn_half vss sky130_fd_pr__res_high_po W=0.35 L=9.76
+XRG2B gn_half vbcg vss sky130_fd_pr__res_high_po W=0.35 L=9.76
 
 * gate bypass
 * Through 21 kohm each gate settles with a time constant of 0.1 us, and the pair current needs
