@@ -8,10 +8,11 @@ from the kit's model files. A second reading of the plan against the specificati
 SR2. The first cut was then reviewed from simulation (R1 to R8), with the project's benches and
 independent ones that agreed within 0.01 dB, and the revised plan once more by reading and hand
 calculation (C1 to C5). A review of the noise-margin plan and the power-down plan added D1 to D5,
-and a later one E1. Every finding below changed the plan, and the last column names the row,
+and a review of the plan to draw the other blocks E1 to E5. Every finding below changed the plan, and the last column names the row,
 bench or run that now covers it. Rows named as ``spec:ROW`` are rows of ``signoff/lna.toml``
 (the locked limits and the project's own rows), ``crossing:ROW`` rows are in
-``signoff/lna_crossings.toml`` and ``core:ROW`` rows in ``signoff/core.toml``. Figures in the last two groups come from ``signoff run`` of 2026-12-23 with
+``signoff/lna_crossings.toml``, and ``core:``, ``cross:`` and ``sf:`` rows in ``signoff/core.toml``,
+``signoff/cross.toml`` and ``signoff/sf.toml``. Figures in the last two groups come from ``signoff run`` of 2026-12-23 with
 the core extracted, unless they say otherwise.
 
 .. list-table::
@@ -246,20 +247,24 @@ the core extracted, unless they say otherwise.
      - The dc and loop benches read ports and labelled nets only. Each loop's break point and
        the replica's sources are pairs of lna_bias pins that lna joins, and both benches write
        lna's body with sense sources or breaks between them. The noise budget, outside CI,
-       still groups its devices by instance path.
+       takes each block's share by its instance in the top level (E5).
      - tests/test_bench_top.py holds both decks to lna's body; spec:pair_ratio,
-       pair_current_spread, follower_current and the four loop rows
+       pair_current_spread, follower_current and the four loop rows, with lna_sf extracted
    * - D4
      - Once a block is drawn, a fault patched into its netlist changes only the LVS reference, so
        it no longer reaches the row that it should fail.
      - medium
-     - A fault in a drawn block is to patch both its netlist and its layout script. Today only
-       lna_core is drawn; its fault (one Cf unit to the opposite source) patches the layout
-       script and fails LVS. The model, start-up and power-down faults sit in blocks that stay
-       schematic, and each patches one or two lines, so that it can patch a layout script too
-       once its block is drawn.
-     - core:lvs under tests/faults/cf_opposite_source.patch; spec:off_current under
-       tests/faults/pgate_switch_off.patch; the rule applies when lna_bias or lna_cross is drawn
+     - A fault in a drawn block patches both its netlist and its layout script, and its build
+       step (``make layout``) draws the slip. The model fault returns all four units of one Cc
+       of lna_cross to its own source in both, so the layout still passes LVS against the
+       patched netlist and the extracted block carries the slip into the model bench. Each drawn
+       block also has a layout fault of its own that LVS refuses (core: a Cf unit on the other
+       source; lna_cross: a via of the channel crossing landed on the other source's track;
+       lna_sf: a coupling MIM with its plates swapped). The start-up and power-down faults sit
+       in lna_bias, which is still a schematic.
+     - spec:model_gain under tests/faults/cc_own_source.patch (fails at ss_hot and ss_cold);
+       core:lvs, cross:lvs and sf:lvs under their layout faults; spec:startup and
+       spec:off_current under their netlist faults
    * - D5
      - An off-current row at the locked corners misses the leakiest case, ff at 1.98 V and 85 C.
      - medium
@@ -278,3 +283,43 @@ the core extracted, unless they say otherwise.
        The loop's own restart from a supply step was measured once (0.34 to 0.48 us over the
        corners) and is in the wake-up budget.
      - spec:wake_up and spec:wake_up_mismatch (powerdown bench); the datasheet's wake-up budget
+   * - E2
+     - A configuration that lists one drawn block simulates every other block from its
+       schematic, so a block's own row would be judged beside a core that the product no longer
+       has (the single wide pair device runs about 7 percent hot at ss_hot), and core_sp would
+       lose the Cc bottom plates once lna_cross is drawn.
+     - medium
+     - Every configuration that simulates the amplifier lists every drawn leaf with its layout:
+       lna.toml, lna_crossings.toml, core.toml, cross.toml and sf.toml, and the outside-CI
+       configurations through their include of lna.toml. A block's own row names that block,
+       and the other blocks' DRC and LVS run again in its configuration.
+     - the [library] and [[cell]] lists of every configuration in signoff/; core:s11,
+       cross:nf and sf:gain
+   * - E3
+     - One multi-finger instance keeps the width error of the corner shift, because the kit
+       scales it with the instance's total width while Magic extracts single fingers.
+     - medium
+     - lna_cg and lna_sf write one instance per drawn finger (lna_cg as a 17-finger unit used
+       four times a side). The schematic and the extraction agree to every printed digit at the
+       four corners on the pair current, the pair ratio, the follower current, the supply power
+       and vbcg, vbsf and vnsf; the old single device ran 5.9 percent hot at ss_hot, 8.1
+       percent hot at ss_cold and 8.0 percent cold at ff_cold.
+     - ``signoff sim signoff/lna.toml dc supply`` at the four corners with and without
+       ``--schematic``, recorded in the design failures
+   * - E4
+     - The Cc loop's wiring has resistance that no netlist carried, about 0.01 dB of noise
+       figure per ohm at ss_hot.
+     - low
+     - layout/floorplan.py places the blocks from layout/floorplan.toml and writes the wiring
+       between them into the parasitic file: every wire's capacitance from its length and width
+       with the kit's area and fringe values, and for the Cc loop's gate and source nets also
+       its resistance from the kit's sheet resistance, in series beside the gate-resistance
+       estimate, including the drawn segments inside lna_cross. Via cuts are not counted.
+     - ``make floorplan-check`` in CI; spec:nf and spec:nf_mismatch with the wiring in place
+   * - E5
+     - The noise budget grouped devices by instance path, which fails once lna_sf is extracted.
+     - low
+     - Each block's share is taken by its instance in the top level (the core split into pair
+       and loads by device kind), and the split inside lna_sf comes from a second run with every
+       block as its schematic, which the generated page names as such.
+     - ``make noise-budget`` (doc/noise_budget.md); tests/test_budget.py

@@ -73,20 +73,19 @@ def met(row, value):
 # runs
 
 def read_run(folder, benches):
-    """(crossing, {row: value}, date, benches whose core is not extracted) of one --out folder."""
+    """(crossing, {row: value}, date, {bench: blocks extracted}) of one --out folder."""
     try:
         crossing, values, date = values_file.read_run(folder)
     except ValuesError as error:
         raise TableError(str(error)) from None
 
-    schematic = []
+    extracted = {}
     for bench in benches:
         cells = Path(folder) / "spec" / bench / crossing / "cells.spice"
         if not cells.is_file():
             raise TableError(f"{folder} holds no run of the {bench} bench at {crossing}")
-        if "lna_core, extracted" not in cells.read_text():
-            schematic.append(bench)
-    return crossing, values, date, schematic
+        extracted[bench] = values_file.extracted_cells(cells)
+    return crossing, values, date, extracted
 
 
 def order_runs(runs, crossings):
@@ -129,14 +128,15 @@ def page(runs, crossings, rows, config_name):
     runs = order_runs(runs, names)
     judged, table = figures(rows, runs)
     dates = sorted({date.isoformat() for _, _, date, _ in runs})
-    schematic = [(crossing, bench) for crossing, _, _, benches in runs for bench in benches]
     count = len(names)
 
-    if schematic:
-        places = ", ".join(f"{bench} at {crossing}" for crossing, bench in schematic)
-        netlist = f"lna_core as its schematic in {places}, extracted from its layout elsewhere"
-    else:
-        netlist = "lna_core extracted from its layout (Magic, capacitance only) and the other blocks as their schematics"
+    drawn = set().union(*(cells for *_, benches in runs for cells in benches.values()))
+    missing = {}
+    for crossing, _, _, benches in runs:
+        for bench, cells in benches.items():
+            for block in sorted(drawn - cells):
+                missing.setdefault(block, []).append(f"{bench} at {crossing}")
+    netlist = values_file.netlist_words(drawn, {block: ", ".join(places) for block, places in missing.items()})
 
     lines = [
         "# Crossings",

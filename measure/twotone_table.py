@@ -55,7 +55,7 @@ def read_run(folder):
     deck = runs / "run.sp"
     if not cells.is_file() or not deck.is_file():
         raise TableError(f"{runs} holds no deck or cells of the {BENCH} bench")
-    core = "extracted" if "lna_core, extracted" in cells.read_text() else "schematic"
+    core = values_file.extracted_cells(cells)
     settings = [line.strip() for line in deck.read_text().splitlines() if line.lower().startswith((".options", "tran "))]
     settings = list(dict.fromkeys(settings))
     return corner, values, date, core, settings
@@ -105,15 +105,14 @@ def failures(corner, values):
 def page(runs, corners):
     runs = order_runs(runs, corners)
     dates = sorted({date.isoformat() for _, _, date, _, _ in runs})
-    cores = {core for _, _, _, core, _ in runs}
+    drawn = set().union(*(core for _, _, _, core, _ in runs))
+    missing = {block: ", ".join(corner for corner, _, _, core, _ in runs if block not in core)
+               for block in drawn if any(block not in core for _, _, _, core, _ in runs)}
     settings = runs[0][4]
     columns = [column(corner, values) for corner, values, *_ in runs]
     results = [compare(values) for values in columns]
 
-    if cores == {"extracted"}:
-        netlist = "lna_core extracted from its layout (Magic, capacitance only) and the other blocks as their schematics"
-    else:
-        netlist = "lna_core as its schematic, not the extracted layout"
+    netlist = values_file.netlist_words(drawn, missing)
     lines = [
         "# Two-tone IIP3 on transistors",
         "",

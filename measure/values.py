@@ -3,6 +3,7 @@
 import csv
 import datetime
 import math
+import re
 from pathlib import Path
 
 
@@ -66,3 +67,21 @@ def in_order(runs, names, kind="corners"):
     if missing:
         raise ValuesError(f"no run at {', '.join(missing)}")
     return [found[name] for name in names]
+
+
+def extracted_cells(cells):
+    """The blocks that a run's cells.spice holds as Magic's extraction."""
+    return set(re.findall(r"^\* (\S+), extracted by Magic", Path(cells).read_text(), re.M))
+
+
+def netlist_words(drawn, missing):
+    """How a page names its netlist: the drawn blocks, and where one of them ran as its schematic."""
+    names = ", ".join(sorted(drawn))
+    if not drawn:
+        return "every block as its schematic"
+    layouts = "its layout" if len(drawn) == 1 else "their layouts"
+    words = f"{names} extracted from {layouts} (Magic, capacitance only) and the other blocks as their schematics"
+    if missing:
+        places = "; ".join(f"{cell} as its schematic in {where}" for cell, where in sorted(missing.items()))
+        words += f", except {places}"
+    return words

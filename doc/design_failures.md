@@ -590,3 +590,71 @@ resistors at 61 um instead of 72 um the same deck gave -4.56 dBm, so the DC solu
 first point, not the circuit, moved. Solving the first point once on its own before the sweep
 did not change it. The row's limit is -12 dBm, and the two-tone transient is what checks the
 model's IIP3, so this is listed here and left as it is.
+
+## The pair's schematic ran hot as one wide device
+
+The kit scales its corner threshold shift with an instance's total width, even when nf is given,
+while Magic extracts the drawn fingers one by one. lna_cg's single 136 um device a side therefore
+ran the pair 5.9 percent hot at ss_hot, 8.1 percent hot at ss_cold and 8.0 percent cold at ff_cold
+against the extracted core, and its pair ratio of 0.889 at ff_cold missed the 0.9 row on the
+schematic (`signoff sim signoff/lna.toml dc supply` at the four corners, with and without
+`--schematic`). lna_cg now writes one instance per drawn finger, as a 17-finger unit used four times
+a side, and lna_sf writes its followers and sinks the same way. Schematic and extraction then agree
+to every printed digit at all four corners on the pair current, its ratio to the replica, the
+follower current, the supply power and vbcg, vbsf and vnsf. The followers' current moved by -0.67,
+-0.91 and +0.79 percent at ss_hot, ss_cold and ff_cold from the old multi-finger schematic.
+The sweep's match deck read gm by the path of the old device and now sums it over the fingers.
+
+## lna_cross as drawn
+
+The 44.6 um Cc of the schematic is over the 30 um that the kit's MIM generator draws, so each Cc is
+four 22.2 um units, 1.000 pF each at tt by the model's area and perimeter terms. A via4 over a MIM's
+top-plate contact erases the contact under it, so the units are drawn with their contact pulled
+back from the inner side, where the via4s land. Via2 pads standing past a track near a plate edge
+tripped capm.11 and the metal3 spacing rules; contacts now fill their metal flush. The lvt switch
+drawn with `topc 0` is re-centred by the generator, so the hold wire first missed its gate.
+
+The first cut ran both gate buses side by side on the axis with metal5 straps over the other bus,
+which gave 22 fF from gp to gn. A gate-to-gate capacitance subtracts from the cross-coupling on both
+sides, and that alone cost 0.035 dB of the first cut's 0.046 dB at ss_hot (noise bench, lna_cross
+extracted). Redrawn with the gates crossing only twice, each time as one 1.6 um square, gp to gn
+fell to 5 fF and the cost to 0.012 dB (3.646 to 3.658 dB, before the floorplan's wiring).
+
+## lna_sf as drawn
+
+The layout's own slips were: metal3 pads of the gate stacks within 1.34 um of a MIM plate, notches
+under 0.14 um where the follower sources met the first sink row's drains on metal2, a metal4 via
+pad under the minimum area at each drain pin, and, in the redraw, li enclosure of the drain contacts
+(li.5) and metal1 islands under the minimum area (met1.6) once the drain metal became pads. Each was
+fixed in the script. The layout fault's patch first came out empty, because git had not yet
+tracked the script; it is now written with `diff -u`.
+
+Drawn, lna_sf cost far more than its estimate. At ss_hot the noise figure went from 3.644 to
+3.757 dB and the gain at 1.8 GHz from 14.91 to 14.37 dB (noise and ac benches, the core and lna_sf
+extracted, lna_sf's 5 fF and 10 fF estimates dropped). Dropping groups of extracted capacitors in
+copies of the deck found the follower gate net: about 17.5 fF a side that no estimate held, 8.9 fF
+to vss, 3.6 fF to vdd and 4 fF to the output, 12.7 fF of it inside the 32-finger row. The gate bars
+at both ends of the fingers alone gave 7.2 fF to substrate. The drain (5.8 fF against 5 fF) and the
+41 fF on each output cost little. Three redraws of the gate net, each measured the same way:
+
+| Attempt | Gate to vss / vdd (fF) | Noise figure (dB) | Gain at 1.8 GHz (dB) |
+|---|---|---|---|
+| first cut | 8.87 / 3.60 | 3.757 | 14.373 |
+| 1: a poly head per finger end, joined on li and metal1, in place of the poly bars | 7.90 / 3.44 | 3.749 | 14.413 |
+| 2: as 1, with the vdd track over the drains and the drain li on their upper half | 7.92 / 2.55 | 3.746 | 14.447 |
+| 3: as 2, with the drain metal as pads and the inner gate strap removed (kept) | 7.52 / 2.15 | 3.740 | 14.477 |
+
+Separate heads have more poly edge than one bar, so they paid only 1 fF. What is left to vss is
+about 1.8 fF at each finger end, 0.9 fF at the MIM's top plate, 0.55 fF in the three feed stacks and
+0.6 fF at the bias resistor's head, and at about 6 mdB per femtofarad even removing all of it would
+leave about 0.04 dB. The drawn gate net's resistance is about 10.5 ohm a side, which no netlist
+carries (see the datasheet's known limits).
+
+## Wiring between blocks
+
+With lna_cross and lna_sf still estimated, replacing the hand-set wire loads by the floorplan's
+wiring raised the noise figure at ss_hot from 3.646 to 3.678 dB: 0.015 dB from the Cc loop's wire
+resistance (about 0.014 dB per ohm) and 0.017 dB from the added capacitance. With lna_cross drawn
+its inside runs were restated as its drawn segments, and the four resistors became 0.51 (inp),
+1.05 (inn), 0.86 (gp) and 0.93 ohm (gn). The inn side pays for the metal2 jump under the inp track
+in the channel between the unit pairs.
