@@ -129,10 +129,16 @@ rect m3 -$riser_out $low_bottom -$riser_in $up_top
 rect m3 -$riser_out $low_bottom $plate_out $low_top
 rect m3 $plate_in [expr {$lower_high - 0.2}] $plate_out $track_low
 rect m3 -$plate_out [expr {$lower_high - 0.2}] -$plate_in $low_top
-contact via2 [expr {-$plate_in - $track_w}] $low_bottom -$plate_in $low_top
-rect m2 [expr {-$plate_in - $track_w}] $low_bottom $riser_out $low_top
-rect m2 $riser_in $low_bottom $riser_out $up_top
-contact via2 $riser_in $up_bottom $riser_out $up_top
+
+# The inn jump is metal2 as tall as the lower plate's edge allows, and its riser is twice the
+# metal3 riser's width, because metal2 has nearly three times the sheet resistance of metal3.
+# Its via2 arrays stop short of the capm edges (capm.8).
+set jump_bottom [expr {$lower_high - 0.2}]
+set jump_riser_out [expr {$riser_in + 2 * $riser_w}]
+contact via2 [expr {-$plate_in - $track_w}] [expr {$lower_high + 0.2}] -$plate_in $low_top
+rect m2 [expr {-$plate_in - $track_w}] $jump_bottom $jump_riser_out $low_top
+rect m2 $riser_in $low_top $jump_riser_out $up_top
+contact via2 $riser_in $up_bottom $plate_in $up_top
 rect m3 $riser_in $up_bottom $plate_out $up_top
 
 # metal4 over the free strip of every top plate, and across the gap inside a pair
@@ -172,27 +178,28 @@ rect m5 -$jump_out $gp_y $jump_out [expr {$gp_y + $strip_w}]
 rect m5 -$jump_out [expr {-$plate_edge - $landing}] -$jump_in [expr {$gp_y + $strip_w}]
 
 # Top crossing to the pins: gn on metal4 from the upper left pair, gp on metal5 from the upper
-# right. Both step down to metal2 side by side, and the pin stubs are 1.6 um wide to keep the
-# gate loop's resistance low.
+# right. Both step down to metal2 side by side in stacks 3.6 um wide at the pins. The gn line
+# stays 1.6 um wide where the gp line passes over it and widens only above, to keep the
+# gate-to-gate square as small as in the array.
 set top_plate [expr {$capm_top - 0.195}]
 set gn_run [expr {$capm_top + 0.2}]
 set gp_run [expr {$capm_top + 1.6}]
-set stack_top [expr {$capm_top + 4.8}]
 set pin_in 0.15
 set pin_out [expr {$pin_in + $strip_w}]
+set pin_wide [expr {$pin_in + 3.6}]
+set stack_low [expr {$gp_run + $strip_w + 0.3}]
 rect m4 -$gate_strip [expr {$top_plate - 1.0}] -$strip_in [expr {$gn_run + 1.0}]
 rect m4 -$gate_strip $gn_run $pin_out [expr {$gn_run + 1.0}]
-rect m4 $pin_in $gn_run $pin_out $stack_top
-contact via3 $pin_in [expr {$gp_run + 0.4}] $pin_out $stack_top
-contact via2 $pin_in [expr {$gp_run + 0.4}] $pin_out $stack_top
-rect m2 $pin_in [expr {$gp_run + 0.4}] $pin_out $pin_end
+rect m4 $pin_in $gn_run $pin_out $pin_end
+contact via3 $pin_in $stack_low $pin_wide $pin_end
+contact via2 $pin_in $stack_low $pin_wide $pin_end
 contact via4 $jump_in [expr {$top_plate - $landing}] $jump_out $top_plate
 rect m5 $jump_in [expr {$top_plate - $landing}] $jump_out [expr {$gp_run + $strip_w}]
-rect m5 -$pin_out $gp_run $jump_out [expr {$gp_run + $strip_w}]
-contact via4 -$pin_out $gp_run -$pin_in $stack_top
-contact via3 -$pin_out $gp_run -$pin_in $stack_top
-contact via2 -$pin_out $gp_run -$pin_in $stack_top
-rect m2 -$pin_out $gp_run -$pin_in $pin_end
+rect m5 -$pin_wide $gp_run $jump_out [expr {$gp_run + $strip_w}]
+rect m5 -$pin_wide $gp_run -$pin_in $pin_end
+contact via4 -$pin_wide $stack_low -$pin_in $pin_end
+contact via3 -$pin_wide $stack_low -$pin_in $pin_end
+contact via2 -$pin_wide $stack_low -$pin_in $pin_end
 
 # lower pairs down to the bias row
 set bias_top [expr {$capm_bottom - 2.5}]
