@@ -201,7 +201,10 @@ set out_x 1.0
 set sink_dummy_x [expr {$column + $span_s + 0.2 + $edge_sd + 0.76}]
 set sp_x [expr {$sink_dummy_x + $edge_sd + 0.76 + 0.6}]
 set follower_dummy_x [expr {$column + $span_f + 0.2 + $edge_fd + 0.76}]
-set cc_edge [expr {$column + $cc_shift + $cc_plate}]
+# The MIM is centred on the follower row unless that brings its capm within 1.1 um of the
+# axis, where the two halves' bottom plates would meet. A larger MIM then grows outward.
+set cc_column [expr {max($column, 1.1 + $cc_w / 2.)}]
+set cc_edge [expr {$cc_column + $cc_shift + $cc_plate}]
 set rb_pitch 1.2
 set rb_inner [expr {$cc_edge + 0.8}]
 set rs_pitch [expr {$rs_w + 1.2}]
@@ -212,7 +215,8 @@ set ring_x [expr {max($rs_outer, $rb_inner + ($rb_units - 1) * $rb_pitch + 0.635
 # bias resistor heights: the array's top is level with the MIM's
 set rb_head [expr {$rb_unit_l / 2. + 1.0}]
 set rb_y [expr {$cc_half - $rb_unit_l / 2. - 2.08}]
-set bottom [expr {$rb_y - $rb_unit_l / 2. - 2.28 - 0.65}]
+# A MIM taller than the bias array sets the bottom instead, to keep the drain pin's via3 below it.
+set bottom [expr {min($rb_y - $rb_unit_l / 2. - 2.28 - 0.65, -$cc_half - 1.5)}]
 
 # degeneration heights
 set rs_head [expr {$rs_l / 2. + 1.0}]
@@ -223,7 +227,7 @@ foreach sign {-1 1} {
     set c [expr {$sign * $column}]
 
     # coupling MIM, and the drain stub to the pin straight below
-    place cc_unit [expr {$sign * ($column + $cc_shift)}] 0
+    place cc_unit [expr {$sign * ($cc_column + $cc_shift)}] 0
     set pin_x [expr {$sign * 5.7}]
     vline m3 $pin_x [expr {$bottom - 0.65}] [expr {-$cc_half + 0.3}] 0.3
     stack $pin_x [expr {$bottom - 0.65}] m3 m4

@@ -14,8 +14,8 @@ set sink_l 0.5
 set sink_dummy_fingers 2
 
 # coupling MIM, one per side
-set cc_w 13
-set cc_l 13
+set cc_w 18.5
+set cc_l 18.5
 
 # gate bias resistor, per side, equal units in series
 set rb_w 0.35
