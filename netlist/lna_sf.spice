@@ -6,8 +6,9 @@
 * coupling capacitors
 * 700 fF against the follower's input and the gate net's drawn wiring (about 17 fF). Going from
 * 350 fF to 700 fF took 0.09 dB off the noise figure at ss_hot with the blocks extracted, well
-* more than the larger bottom plate costs on the drain. The bottom plate (c1, metal3) faces the core drain, which is driven from about 600 ohm, to
-* keep substrate pickup off the high-impedance follower gate.
+* more than the larger bottom plate costs on the drain. The bottom plate (c1, metal3) faces the
+* core drain, which is driven from about 600 ohm, to keep substrate pickup off the
+* high-impedance follower gate.
 XCP gp dp sky130_fd_pr__cap_mim_m3_1 W=18.5 L=18.5
 XCN gn dn sky130_fd_pr__cap_mim_m3_1 W=18.5 L=18.5
 
