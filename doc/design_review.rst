@@ -85,9 +85,11 @@ the core extracted, unless they say otherwise.
      - The output pole moves with the passive corners, so the gain spread misses the stretch
        goal and the follower noise rises at 1.8 GHz.
      - medium
-     - Everything on the drain except Cf is kept small (pair Cdb, follower input through a
-       350 fF coupling capacitor, 15 fF of wiring and bottom plate). The followers get current
-       for noise.
+     - Everything on the drain except Cf is kept small (pair Cdb, the follower input through
+       its coupling capacitor, the drain wiring and the capacitor's bottom plate). The followers
+       get current for noise. With lna_sf drawn, the coupling capacitor went from 350 to 700 fF,
+       because the drawn gate net's wiring divided the signal more than the larger bottom plate
+       costs on the drain.
      - stretch rows gain_1g2_lowest and gain_1g2_highest (goal gain_spread_db); spec:gain
    * - DR9
      - The model's IIP3 leaves out the followers and the drain swing.

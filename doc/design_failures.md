@@ -658,3 +658,30 @@ resistance (about 0.014 dB per ohm) and 0.017 dB from the added capacitance. Wit
 its inside runs were restated as its drawn segments, and the four resistors became 0.51 (inp),
 1.05 (inn), 0.86 (gp) and 0.93 ohm (gn). The inn side pays for the metal2 jump under the inp track
 in the channel between the unit pairs.
+
+## Noise figure target missed with lna_cross and lna_sf drawn
+
+With the three blocks extracted and the floorplan's wiring in place the noise figure at ss_hot read
+3.784 dB nominal and 3.791 to 3.878 dB over the ten seeds, against the design's own 3.75 dB at the
+worst seed (noise bench, `signoff sim signoff/lna.toml noise --corner ss_hot`, lna_bias as its
+schematic). The specification's 4.0 dB held. Drawing the two blocks had cost 0.138 dB and 0.49 dB
+of gain at 1.8 GHz (3.646 to 3.784 dB, 14.90 to 14.41 dB), against an allowance of 0.05 and 0.3 dB.
+lna_sf was the cause (0.096 dB after its three redraws above), then the Cc loop's wire resistance
+(0.021 dB for all four resistors, about 0.0056 dB per ohm rather than the 0.014 first measured),
+lna_cross (0.012 dB) and the drain wires over the core (about 0.01 dB). The attempts after the
+redraws of lna_sf, each measured at ss_hot nominal:
+
+| Attempt | Noise figure (dB) | Gain at 1.8 GHz (dB) |
+|---|---|---|
+| as drawn | 3.7837 | 14.411 |
+| 1: lna_cross's gate pin stacks and inn jump widened (Rinn 1.05 to 0.66, Rgp 0.86 to 0.64, Rgn 0.93 to 0.79 ohm) | 3.7810 | 14.414 |
+| 2: follower coupling MIM 350 to 500 fF | 3.7262 | 14.564 |
+| 3: follower coupling MIM 700 fF (kept) | 3.6907 | 14.664 |
+
+At 700 fF the ten seeds read 3.696 to 3.781 dB. A 1 pF MIM gave 3.670 dB but widened lna_sf past
+the tap distance of LU.2, and the model puts it at only 0.02 dB beyond 700 fF, so it was not kept.
+With the capacitors at 700 fF, centring them on the follower rows made the two meet across the axis
+and short dp to dn, and the drain pin's via stack then landed inside a capacitor once the block's
+bottom edge followed the bias resistors. They now grow outward from the axis, and the bottom edge
+follows whichever of the two reaches lower. The first wider inn jump put its via2 arrays 0.1 um
+from the capacitor layer (capm.8), and they were pulled back to the capacitor's edges.
