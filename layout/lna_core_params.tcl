@@ -8,8 +8,8 @@ set finger_l 0.15
 set pair_dummy_fingers 2
 
 # MIM units, two per side
-set cf_w 5.8
-set cf_l 5.8
+set cf_w 5.58
+set cf_l 5.58
 set cp_w 1.95
 set cp_l 1.95
 

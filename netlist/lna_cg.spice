@@ -46,17 +46,17 @@ XM2D dn gn inn vss lna_cg_unit
 
 * feedback, drain to own source
 * The net drain-to-source C (the model bench's, which counts the drain's path through Cgd and Cc
-* to the opposite source) is 125 fF at tt. The design-point sweep kept 146 fF, but the drawn
-* lna_sf loads the drains more than its estimate did, and 20 fF less net C brings the noise
-* figure at ss_hot back under 3.75 dB at every seed while S11 at ff_cold stays at -11.4 dB. The
-* drawn core adds 20 fF from drain to its own source and 9 fF from drain to its own gate, which
-* the cross-coupling carries to the opposite source, so 12 fF of net C in all. The MIMs give
-* 142 fF, in two 71 fF units a side for the common-centroid array. Bottom plate on the source
+* to the opposite source) is 114 fF at tt. The design-point sweep kept 146 fF, but the drawn
+* lna_sf loads the drains more than its estimate did. 30 fF less net C brings the noise figure at
+* ss_hot to 3.73 dB at its worst seed, and S11 at ff_cold stays at -11.0 dB. The drawn core adds
+* about 20 fF from drain to its own source and 9 fF from drain to its own gate, which the
+* cross-coupling carries to the opposite source, so about 12 fF of net C in all. The MIMs give
+* 132 fF, in two 66 fF units a side for the common-centroid array. Bottom plate on the source
 * (wide metal).
-XCF1A dp inp sky130_fd_pr__cap_mim_m3_1 W=5.8 L=5.8
-XCF1B dp inp sky130_fd_pr__cap_mim_m3_1 W=5.8 L=5.8
-XCF2A dn inn sky130_fd_pr__cap_mim_m3_1 W=5.8 L=5.8
-XCF2B dn inn sky130_fd_pr__cap_mim_m3_1 W=5.8 L=5.8
+XCF1A dp inp sky130_fd_pr__cap_mim_m3_1 W=5.58 L=5.58
+XCF1B dp inp sky130_fd_pr__cap_mim_m3_1 W=5.58 L=5.58
+XCF2A dn inn sky130_fd_pr__cap_mim_m3_1 W=5.58 L=5.58
+XCF2B dn inn sky130_fd_pr__cap_mim_m3_1 W=5.58 L=5.58
 
 * source shunt
 * Cgs across the cross-coupling, Csb and the Cc bottom plate already give the source nearly all

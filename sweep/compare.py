@@ -12,7 +12,8 @@ TABLE = ROOT / "doc" / "comparison.md"
 CORNERS = ("tt", "ss_hot", "ss_cold")
 
 # The sweep's pick at a boost of 1.7 (b17_step2): 174 fF of Cf in the schematic for 145 fF of net
-# drain-to-source C, which the drawn core gives as 161 fF of MIM and its own drain-source coupling.
+# drain-to-source C. The product was later re-centred to 114 fF of net C for its drawn followers'
+# drain load, and this comparison stays at the sweep's pick.
 BOOST = 1.7
 CF_SIDE = 6.45
 CP_SIDE = 1.95
