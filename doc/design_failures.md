@@ -685,3 +685,23 @@ and short dp to dn, and the drain pin's via stack then landed inside a capacitor
 bottom edge followed the bias resistors. They now grow outward from the axis, and the bottom edge
 follows whichever of the two reaches lower. The first wider inn jump put its via2 arrays 0.1 um
 from the capacitor layer (capm.8), and they were pulled back to the capacitor's edges.
+
+The rest had to come from the design point, which the sweep had chosen with lna_sf as a schematic
+with estimated loads. Feeding the model with the model bench's parameters at ss_hot gave -0.036 dB
+for 20 fF less net drain-to-source C and -0.048 dB for 30 fF less with CP's trim removed. Each step
+was drawn, extracted and run the same way (noise at ss_hot over the ten seeds, sp at ff_cold):
+
+| Attempt | Cf MIM a side (fF) | CP a side (fF) | Noise figure, nominal / worst seed (dB) | S11 at ff_cold (dB) |
+|---|---|---|---|---|
+| at the sweep's point | 162 | 18 | 3.691 / 3.781 | -11.97 |
+| 4: Cf units 6.2 to 5.8 um | 142 | 18 | 3.657 / 3.746 | -11.36 |
+| 5: Cf units 5.58 um (kept) | 132 | 18 | 3.640 / 3.725 | -11.05 |
+| 6: as 5, CP units 1.95 to 1.1 um | 132 | 6 | 3.631 / 3.711 | -11.09 |
+
+The model had predicted -0.036 dB for attempt 4, and it measured -0.034 dB. Attempt 4 met the
+target by 0.004 dB only, while the bias, still a schematic, moves the noise figure by about
+0.015 dB per percent of pair current once it is drawn, so attempt 5 is kept. Its net C is 114 fF at
+tt (model bench), S11 stays under -10 dB at every corner and over the ten seeds at tt, and the gain
+spread at 1.2 GHz falls to 2.28 dB. Attempt 6 changed the most for 0.014 dB more. CP units of
+1.0 um fail m4.1, because the core script ties a dummy unit's top plate with a strip 0.8 um
+shorter than the unit, so 1.1 um is the smallest CP that the script draws.
