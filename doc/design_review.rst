@@ -240,7 +240,7 @@ the core extracted, unless they say otherwise.
        switches sit on their drains, so that idle they leave the small-signal loops as they
        were. The datasheet's power-down section gives the budget.
      - spec:wake_up at the four corners and spec:wake_up_mismatch over ten seeds at tt
-       (powerdown bench); ``make modes``' toggle at code 000 and ss_cold (0.73 us, extracted core); the four
+       (powerdown bench); ``make modes``' toggle at code 000 and ss_cold (0.75 us, the three RF blocks extracted); the four
        loop rows (lowest 61.2 degrees and 19.3 dB at ff_cold)
    * - D3
      - Once lna_bias and lna_sf are drawn, the dc bench's instance paths and the loop bench's

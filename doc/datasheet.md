@@ -187,21 +187,22 @@ discharge, not the devices' leakage.
 
 ### Mode changes
 
-`make modes` ran each case once (bench/modes.toml, `signoff sim` of 2026-12-23, extracted core).
+`make modes` ran each case once (bench/modes.toml, `signoff sim` of 2026-12-23, with lna_core,
+lna_cross and lna_sf extracted and lna_bias as its schematic).
 The time is when the pair current last enters 2 percent of its final value after en's last
 rising edge, and the final current is the pair's, both sides, at the end of the run.
 
 | Case | Corner | Settling after en rises (us) | Final pair current (mA) | Normal current (mA) |
 |---|---|---|---|---|
-| en low through a 10 us supply ramp, raised 10 us after it | tt | 0.29 | 2.580 | 2.580 |
-| | ss_hot | 0.33 | 2.440 | 2.440 |
-| | ss_cold | 0.53 | 1.917 | 1.917 |
-| | ff_cold | 0.22 | 2.724 | 2.724 |
+| en low through a 10 us supply ramp, raised 10 us after it | tt | 0.26 | 2.580 | 2.580 |
+| | ss_hot | 0.34 | 2.440 | 2.440 |
+| | ss_cold | 0.59 | 1.917 | 1.917 |
+| | ff_cold | 0.32 | 2.724 | 2.724 |
 | a 50 ns low pulse on en | tt | 0.25 | 2.580 | 2.580 |
-| | ss_hot | 0.23 | 2.440 | 2.440 |
-| | ss_cold | 0.36 | 1.917 | 1.917 |
-| | ff_cold | 0.31 | 2.724 | 2.724 |
-| en low 1 us, high 0.2 us, low 1 us, then high, at code 000 | ss_cold | 0.73 | 1.502 | 1.501 |
+| | ss_hot | 0.24 | 2.440 | 2.440 |
+| | ss_cold | 0.37 | 1.917 | 1.917 |
+| | ff_cold | 0.32 | 2.724 | 2.724 |
+| en low 1 us, high 0.2 us, low 1 us, then high, at code 000 | ss_cold | 0.75 | 1.502 | 1.501 |
 
 Every case ends with the amplifier at its normal current, the settled current of the start-up
 bench at that corner (at code 000, twice the trim bench's figure for one side). The toggle raises en again before the timer has run
@@ -379,6 +380,6 @@ which Cf lowers. It gives Cf a cost of 0.05 to 0.11 dB of noise figure, against 
   sweep), the charge nonlinearity of the junctions, and the phase between the pair's and the
   followers' IM3, which the cascade adds in phase as the worst case. Its noise figure leaves out
   the gate resistance, the pair's gate bias and the chokes' loss.
-- The wake-up at code 000 and ss_cold (0.73 us in `make modes`' toggle) is outside CI, and
+- The wake-up at code 000 and ss_cold (0.75 us in `make modes`' toggle) is outside CI, and
   mismatch of the wake-up was run at tt only.
 - Not run: pads and ESD, supply rejection, compression (P1dB) and blocking, and aging.
