@@ -5,8 +5,8 @@ hard IP. Its input is a common-gate pair whose gates are cross-coupled to the op
 capacitors. A feedback capacitor Cf runs from each drain to its own source, and a small CP sits at
 each source. With Cf the input resistance becomes (1 + w^2 C^2 Rout^2) / (2 gm), so the pair can
 run at about 1.8 times the gm of a plain 50 ohm common-gate match (Ito, Okada and Matsuzawa, "A
-0.8-1.8 GHz Wideband Low Noise Amplifier with Capacitive Feedback", section III). Cf is 161 fF of
-MIM a side, for 145 fF of net drain-to-source C at tt. That is less than the full match of eqs. (9)
+0.8-1.8 GHz Wideband Low Noise Amplifier with Capacitive Feedback", section III). Cf is 132 fF of
+MIM a side, for 114 fF of net drain-to-source C at tt. That is less than the full match of eqs. (9)
 and (10) asks, because a larger Cf lowers the drain's gain, through which the followers' noise is
 referred to the input. The drains drive res_high_po loads and, through AC coupling, lvt source
 followers into the mixer. A constant-gm bias with start-up and a 3-bit trim sets the pair's
@@ -29,11 +29,13 @@ ss_cold), and the model's IIP3 at ss_cold by 0.06 dB.
            | (board)|   |  inn |  and the RL loads (drawn)    |  dn  | AC-coupled|  outn   100 fF
            +--------+---|----->|                              |----->| lvt       |------>  each
                         |      +------------------------------+      | followers |
-                 choke  | x2                          | gp gn        +-----------+
-            (board) to vss                            | gate resistance estimate ^    ^
+                 choke  | x2                          | gp gn        | (drawn)   |
+            (board) to vss                            |              +-----------+
+                                                      | gate resistance estimate ^    ^
                                 +---------------------+--------+                 |    |
                                 | lna_cross: Cc to the opposite|                 |    |
                                 | source, gate bias from vbcg  |                 |    |
+                                | (drawn)                      |                 |    |
                                 +--------------+---------------+                 |    |
                                                ^ vbcg                       vbsf |    | vnsf
                                       +--------+---------------------------------+----+--+
@@ -223,7 +225,42 @@ core extracted, and committed with their generator.
 
 ![Pair and supply current through power-down and wake-up](lna_powerdown.png)
 
-![The drawn core](lna_core_layout.png)
+
+## Layout
+
+lna_core, lna_cross and lna_sf are drawn and simulated extracted (Magic, capacitance only) in
+every figure of this datasheet that names the three blocks. lna_bias is a schematic, and its
+outline in the floorplan is an estimate. The wiring between the blocks comes from the floorplan
+(layout/floorplan.toml, `make floorplan`), as each wire's length and width times the kit's
+capacitance per area and fringe, and for the Cc loop's gate and source nets also its resistance
+(0.51 to 0.79 ohm a side, beside the pair's 2.25 ohm gate-resistance estimate).
+
+![Placed blocks](lna_floorplan.png)
+
+| Block | Width x height (um) | Area (um^2) | Source |
+|---|---|---|---|
+| lna_core | 61.5 x 61.4 | 3774 | layout |
+| lna_cross | 61.0 x 125.7 | 7670 | layout |
+| lna_sf | 57.8 x 52.9 | 3061 | layout |
+| lna_bias | 96.5 x 244.0 | 23546 | estimate from its devices' footprints at half fill |
+| IP outline | 166.0 x 248.0 | 41168 | floorplan |
+
+Drawing lna_cross and lna_sf costs more than the 0.05 dB of noise figure and 0.3 dB of gain
+that the design allowed for it. Against the same blocks as schematics with their estimated wire
+loads, at the same design point and with the same floorplan wiring (`signoff sim
+signoff/lna.toml noise ac` at ss_hot, 2026-12-23):
+
+| Figure at ss_hot | Schematics with estimates | Drawn and extracted | Cost |
+|---|---|---|---|
+| Noise figure, highest over the band (dB) | 3.545 | 3.640 | 0.095 |
+| Noise figure over ten seeds (dB) | 3.555 to 3.630 | 3.648 to 3.725 | |
+| Gain at 1.8 GHz (dB) | 15.82 | 15.31 | 0.51 |
+
+Nearly all of it is lna_sf's follower gate net, which carries about 8 fF to vss and 2 fF to vdd
+a side in its drawn poly heads, straps and feeds, and divides the signal against the coupling
+capacitor. Three redraws took its cost from 0.113 to 0.096 dB, and the coupling capacitor went
+from 350 to 700 fF and Cf from 161 to 132 fF of MIM to win the noise figure back (design
+failures, "Noise figure target missed with lna_cross and lna_sf drawn").
 
 ## The model beside the transistors
 
@@ -370,11 +407,19 @@ which Cf lowers. It gives Cf a cost of 0.05 to 0.11 dB of noise figure, against 
   ff_cold, where S11 is already the worst with the bench's 60 nH, so the choke range above
   starts at 30 nH. CP is solved with the bench's 60 nH,
   which cancels part of the source capacitance at the bottom of the band.
-- Only lna_core is drawn (3850 um^2, with 241.2 fF of extracted wiring capacitance, from
-  `signoff run --release signoff/core.toml` of 2026-12-23, extracted layout). lna_cross, lna_sf
-  and lna_bias are schematics with estimated wire loads and MIM bottom plates, and the pair's gate
-  resistance is a hand estimate (2.25 ohm a side). The extraction is capacitance only, with no
-  resistance or inductance of the wiring.
+- lna_core, lna_cross and lna_sf are drawn, and lna_bias is a schematic with an estimated outline.
+  The extraction is capacitance only. The pair's gate resistance is a hand estimate (2.25 ohm a
+  side), and the floorplan gives the Cc loop's wiring its resistance from length, width and sheet
+  resistance without the via cuts (the single-cut stacks at lna_cross's gate pins add about
+  0.4 ohm). No netlist carries the resistance of the wiring inside the core (its gate lines and
+  source spines, about 2.8 ohm end to end, spread along the fingers) or the follower gate net's
+  resistance in lna_sf (about 10.5 ohm a side from the coupling capacitor's top plate through the
+  feed stacks, poly heads and straps). The follower's resistance adds to its own channel noise,
+  which is about a quarter of F - 1 at ss_hot, so it is the larger of the two.
+- Drawing lna_cross and lna_sf costs 0.095 dB of noise figure and 0.51 dB of gain at ss_hot,
+  over the 0.05 and 0.3 dB that the design allowed (see Layout). It is listed in signoff/pending.
+- The chokes' table above, the crossings and the two-tone and comparison pages come from runs with
+  only the core drawn, at the earlier design point (350 fF follower coupling, 161 fF of Cf).
 - Mismatch was run at tt and ss_hot only, ten seeds each.
 - The model's IIP3 leaves out the followers' nonlinearity at RF (their series comes from a DC
   sweep), the charge nonlinearity of the junctions, and the phase between the pair's and the
