@@ -13,7 +13,8 @@ bench or run that now covers it. Rows named as ``spec:ROW`` are rows of ``signof
 (the locked limits and the project's own rows), ``crossing:ROW`` rows are in
 ``signoff/lna_crossings.toml``, and ``core:``, ``cross:`` and ``sf:`` rows in ``signoff/core.toml``,
 ``signoff/cross.toml`` and ``signoff/sf.toml``. Figures in the last two groups come from ``signoff run`` of 2026-12-23 with
-the core extracted, unless they say otherwise.
+the core extracted, and those of E2 to E5 with lna_core, lna_cross and lna_sf extracted, unless
+they say otherwise.
 
 .. list-table::
    :header-rows: 1

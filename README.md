@@ -47,7 +47,7 @@ between the blocks, which `make floorplan` computes from the floorplan (see Draw
 | inp, inn | RF input: the sources of the pair, returned to vss through off-chip chokes |
 | outp, outn | RF output: the follower outputs into the mixer input |
 | en | enable, high for operation and low in power-down, where every bias current stops and only leakage is left |
-| trim2, trim1, trim0 | bias trim, binary, tied to vdd or vss; mid-scale is 100, about 6 percent of the pair current a step (1.00 to 1.51 mA over the eight codes at tt, trim bench of the release run in Results, extracted core) |
+| trim2, trim1, trim0 | bias trim, binary, tied to vdd or vss; mid-scale is 100, about 6 percent of the pair current a step (1.00 to 1.51 mA over the eight codes at tt, trim bench of the CI run in Results) |
 
 ## Design point
 
@@ -55,7 +55,7 @@ The pair has 68 fingers of 2 um a side, the sweep's boost of 1.7 at 40 fingers p
 (gm 18.0 mS at tt, so 2 gm RS is 1.8 by gm), with RL of 565 ohm, Cf of 132 fF of MIM for 114 fF
 of net drain-to-source C at tt, and an 18 fF CP trim. The replica in lna_bias has 22 fingers, so
 the pair runs 68/22 times its current: 1.29 mA a side at tt and 1.22 mA at ss_hot, where the load
-drops 0.79 V (model, trim and dc benches of the release run in Results, extracted core).
+drops 0.79 V (model, trim and dc benches of the CI run in Results).
 
 It was chosen by `make sweep` (doc/design_sweep.md) over two axes. The first is the boost, 1.0 to
 1.8, with the pair at 40 fingers per unit of boost and RL as 1 / boost, so the drop at 85 C stays.
@@ -94,93 +94,101 @@ extracted). The design failures hold each step.
 ## Results
 
 Every figure below comes from `signoff run signoff/lna.toml` of 2026-12-23, as `bash .ci/run` ran
-it on a fresh clone of 3656561 (trim at 100), with the core extracted from its layout (Magic,
-capacitance only) and lna_cross, lna_sf and lna_bias as their schematics, with junction areas on
-every transistor, the estimated wire loads of the schematic blocks and the gate-resistance
-estimate. The IIP3 and model rows come from the model (model/lna.py), with every parameter
-simulated at the corner by the model bench; the rest are the transistors'.
+it on a fresh clone of 811baab (trim at 100), with lna_core, lna_cross and lna_sf extracted from
+their layouts (Magic, capacitance only) and lna_bias as its schematic, with junction areas on
+every transistor, the floorplan's wiring between the blocks and the gate-resistance estimate. The
+IIP3 and model rows come from the model (model/lna.py), with every parameter simulated at the
+corner by the model bench; the rest are the transistors'.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain, lowest over 0.8-1.8 GHz (dB) | at least 11 | 16.48 | 14.90 | 15.33 | 18.13 |
-| gain at 1.2 GHz (dB) | spread at most 2 (stretch) | 18.40 | 17.27 | 17.65 | 19.59 |
-| noise figure, highest over the band (dB) | at most 4.0 | 2.74 | 3.65 | 2.33 | 1.91 |
-| S11, highest over the band (dB) | at most -7 | -15.83 | -15.33 | -16.20 | -12.56 |
-| Rollett K, lowest over 0.1-10 GHz | above 1 | 28.2 | 27.7 | 26.8 | 29.4 |
-| \|delta\|, highest over 0.1-10 GHz | at most 1 | 0.288 | 0.334 | 0.323 | 0.246 |
+| gain, lowest over 0.8-1.8 GHz (dB) | at least 11 | 16.85 | 15.31 | 15.74 | 18.48 |
+| gain at 1.2 GHz (dB) | spread at most 2 (stretch) | 18.73 | 17.63 | 18.01 | 19.91 |
+| noise figure, highest over the band (dB) | at most 4.0 | 2.73 | 3.64 | 2.33 | 1.90 |
+| S11, highest over the band (dB) | at most -7 | -13.76 | -14.53 | -14.93 | -11.05 |
+| Rollett K, lowest over 0.1-10 GHz | above 1 | 32.7 | 31.7 | 30.8 | 34.6 |
+| \|delta\|, highest over 0.1-10 GHz | at most 1 | 0.306 | 0.357 | 0.346 | 0.260 |
 | start-up after a 10 us ramp (us) | at most 2 | 0 | 0 | 0 | 0 |
 | load drop, larger side (V) | at most 0.9 | 0.728 | 0.793 | 0.600 | 0.654 |
 | supply power (mW) | at most 16, at tt | 13.43 |  |  |  |
-| IIP3 at 0.8 GHz, model (dBm) | at least -12 | -2.77 | -4.12 | -4.50 | -1.46 |
-| model against transistors, gain at 1.2 GHz (dB) | at most 1 | 0.29 | 0.19 | 0.20 | 0.45 |
-| model against transistors, noise figure (dB) | at most 0.25 (own row) | 0.04 | 0.11 | 0.05 | 0.03 |
-| model's gain, lowest over the band (dB) | at least 11 (own row) | 16.31 | 14.80 | 15.22 | 17.82 |
-| transient tone gain at 1.2 GHz from start-up (dB) | at least 11 | 18.39 | 17.27 | 17.64 | 19.58 |
+| IIP3 at 0.8 GHz, model (dBm) | at least -12 | -2.81 | -4.32 | -4.42 | -1.59 |
+| model against transistors, gain at 1.2 GHz (dB) | at most 1 | 0.29 | 0.20 | 0.21 | 0.44 |
+| model against transistors, noise figure (dB) | at most 0.25 (own row) | 0.06 | 0.14 | 0.07 | 0.01 |
+| model's gain, lowest over the band (dB) | at least 11 (own row) | 16.66 | 15.20 | 15.62 | 18.16 |
+| transient tone gain at 1.2 GHz from start-up (dB) | at least 11 | 18.72 | 17.63 | 18.01 | 19.91 |
 | pair current over 68/22 x replica | 0.9 to 1.1 (own row) | 0.975 | 0.981 | 0.975 | 0.967 |
-| replica loop, phase / gain margin | 45 deg / 10 dB (own rows) | 81.3 / 22.8 | 86.4 / 26.5 | 87.7 / 24.9 | 74.2 / 19.9 |
+| replica loop, phase / gain margin | 45 deg / 10 dB (own rows) | 81.4 / 22.9 | 86.6 / 26.6 | 87.8 / 25.0 | 74.3 / 20.0 |
 | equalizer loop, phase / gain margin | 45 deg / 10 dB (own rows) | 65.8 / 19.9 | 68.9 / 20.4 | 78.8 / 24.9 | 61.2 / 19.3 |
 | trim, smallest step (mA) | above 0 (own row) | 0.070 | 0.063 | 0.051 | 0.074 |
-| supply current with en low (uA) | at most 1 (own row) | 0.005 | 0.014 | 0.006 | 0.005 |
-| wake-up from en's rise (us) | at most 1 (own row) | 0.30 | 0.33 | 0.49 | 0.33 |
+| supply current with en low (uA) | at most 1 (own row) | 0.023 | 0.025 | 0.010 | 0.011 |
+| wake-up from en's rise (us) | at most 1 (own row) | 0.34 | 0.43 | 0.57 | 0.34 |
 
 Ten fixed mismatch seeds, same run:
 
 | Figure | Limit | tt | ss_hot |
 |---|---|---|---|
-| gain, lowest (dB) | at least 11 | 16.27 to 16.58 | |
-| S11, highest (dB) | at most -7 | -16.25 to -15.64 | |
+| gain, lowest (dB) | at least 11 | 16.54 to 16.80 | |
+| S11, highest (dB) | at most -7 | -14.30 to -13.90 | |
 | start-up (us) | at most 2 | 0 in every seed | |
-| noise figure, highest (dB) | at most 4.0 | | 3.62 to 3.70 |
-| load drop (V) | at most 0.9 | | 0.767 to 0.821 |
-| pair current spread, sigma over mean | at most 0.04 (own row) | 0.025 | 0.022 |
-| follower current (mA) | 1.73 to 2.35 (own row) | | 1.88 to 2.01 |
-| wake-up from en's rise (us) | at most 1 (own row) | 0.25 to 0.36 | |
+| noise figure, highest (dB) | at most 4.0 | | 3.65 to 3.73 |
+| load drop (V) | at most 0.9 | | 0.757 to 0.797 |
+| pair current spread, sigma over mean | at most 0.04 (own row) | 0.017 | 0.015 |
+| follower current (mA) | 1.73 to 2.35 (own row) | | 1.85 to 1.98 |
+| wake-up from en's rise (us) | at most 1 (own row) | 0.32 to 0.39 | |
 
-The noise figure at ss_hot is 3.70 dB at its worst seed, 0.30 dB inside the specification's
+The noise figure at ss_hot is 3.73 dB at its worst seed, 0.27 dB inside the specification's
 4.0 dB and inside the design's own target of 3.75 dB. The noise figure at tt meets the 3.0 dB
-stretch row. The gain at 1.2 GHz spreads 2.32 dB over the corners, which misses the 2 dB stretch
-row (printed, not gating). Four attempts at it are recorded in doc/design_failures.md, and 2.32 dB
+stretch row. The gain at 1.2 GHz spreads 2.28 dB over the corners, which misses the 2 dB stretch
+row (printed, not gating). Five attempts at it are recorded in doc/design_failures.md, and 2.28 dB
 is the best. The spread grows with Cf, and every point with less net C at the candidate boosts
 would need a negative CP.
 
-With en low the supply current is 5 to 14 nA after 5 us, and the amplifier is back within
-2 percent of its pair current and 0.5 dB of its tone 0.30 to 0.49 us after en rises, under the
-design's 0.5 us target. The power-down mode moved no row of the specification by more than
-0.02 dB (S11 by 0.019 dB at ss_cold, every other transistor row by under 0.002 dB). The model's
-IIP3 at ss_cold moved from -4.56 to -4.50 dBm, because the first point of the followers' DC sweep
-now converges 7.6 uV off the others there (see the design failures).
+Drawing lna_cross and lna_sf cost 0.095 dB of noise figure and 0.51 dB of gain at 1.8 GHz at
+ss_hot against the same blocks as schematics with their estimated wire loads, more than the 0.05
+and 0.3 dB that the design allowed. Nearly all of it is the follower gate net's drawn wiring
+(datasheet, Layout). It stands in signoff/pending with its attempts. The follower coupling
+capacitor (350 to 700 fF) and Cf (161 to 132 fF of MIM) were changed to win the noise figure back.
+
+With en low the supply current is 10 to 25 nA after 5 us, and the amplifier is back within
+2 percent of its pair current and 0.5 dB of its tone 0.34 to 0.57 us after en rises, inside the
+1 us row. The drawn lna_cross's wiring on the gate nodes made the wake-up slower than with its
+schematic (0.30 to 0.49 us), and it now misses the design's 0.5 us target at ss_cold by 0.07 us.
 
 Slow transistors with low passives at 85 C, a crossing that the locked corners leave out, give a
 load drop of 0.852 V, and fast transistors at 1.98 V and 85 C with low passives a supply current
-of 0.072 uA with en low (`signoff run signoff/lna_crossings.toml`, same CI run, extracted core).
-The other crossings were run once with `make crossings`, before the power-down mode, and are
-recorded in doc/crossings.md. Every row held there except the power at ss_hot with low passives
-(16.03 mW), a row that the specification sets at tt only, and the tt-only noise stretch row.
+of 0.072 uA with en low (`signoff run signoff/lna_crossings.toml`, same CI run, the three blocks
+extracted). The other crossings were run once with `make crossings`, with only the core drawn and
+before the power-down mode, and are recorded in doc/crossings.md. Every row held there except the
+power at ss_hot with low passives (16.03 mW), a row that the specification sets at tt only, and
+the tt-only noise stretch row.
 
 A two-tone transient of the whole amplifier at 0.8 GHz (`make twotone`, doc/twotone.md, run on
-the same day before the power-down mode, extracted core) gives an IIP3 of -3.31, -4.75, -5.30 and
--1.44 dBm at tt, ss_hot, ss_cold and ff_cold on the transistors, 3.7 dB or more better than the
--9 dBm that the design aims at and clear of the specification's -12 dBm. The model of that run
-gave -2.77, -4.12, -4.56 and -1.46 dBm, within 0.73 dB of the transistors at every corner.
+the same day with only the core drawn, at the earlier design point) gives an IIP3 of -3.31,
+-4.75, -5.30 and -1.44 dBm at tt, ss_hot, ss_cold and ff_cold on the transistors, 3.7 dB or more
+better than the -9 dBm that the design aims at and clear of the specification's -12 dBm. The
+model of that run gave -2.77, -4.12, -4.56 and -1.46 dBm, within 0.73 dB of the transistors at
+every corner. The model of the release run gives -2.81, -4.32, -4.42 and -1.59 dBm.
 
 The datasheet for the engineer who integrates the block is doc/datasheet.md. It adds the curves,
-the model beside the transistors at each corner with the noise budget that explains where they
-part, the comparison with the plain cross-coupled stage and with the same pair without Cf, and
-the known limits.
+the layout, the model beside the transistors at each corner with the noise budget that explains
+where they part, the comparison with the plain cross-coupled stage and with the same pair without
+Cf, and the known limits.
 
 ### Release check
 
 `signoff run` of 2026-12-23 in the CI run above ended as follows on every configuration in
-signoff/.
-signoff/pending holds one row of the project's own, gain_spread_stretch, the stretch row on the gain
-spread that stays unmet at 2.32 dB with its attempts. It does not gate, and no check of `signoff` is
-waived by it.
+signoff/, with `signoff lock` passing in each. signoff/pending holds two rows of the project's
+own: gain_spread_stretch, the stretch row on the gain spread that stays unmet at 2.28 dB with its
+attempts, and drawing_cost_cross_sf, the cost of drawing lna_cross and lna_sf above its
+allowance. Neither gates, and no check of `signoff` is waived by them.
 
-| Configuration | Verdict |
-|---|---|
-| signoff/lna.toml | SIGNOFF PASS |
-| signoff/core.toml | SIGNOFF PASS |
-| signoff/lna_crossings.toml | SIGNOFF PASS |
+| Configuration | Locked row | Verdict |
+|---|---|---|
+| signoff/lna.toml | the specification | SIGNOFF PASS |
+| signoff/core.toml | S11 with lna_core extracted | SIGNOFF PASS |
+| signoff/cross.toml | noise figure with lna_cross extracted | SIGNOFF PASS |
+| signoff/sf.toml | gain with lna_sf extracted | SIGNOFF PASS |
+| signoff/lna_crossings.toml | the project's own crossing rows | SIGNOFF PASS |
 
 ## The model
 
@@ -208,15 +216,16 @@ tests/test_model.py holds both. A row of the project's own (model_noise_agreemen
 model's noise figure within 0.25 dB of the noise bench at every corner.
 
 The model bench (model/bench.py, bench model of signoff/lna.toml) simulates the blocks at each
-corner through signoff's header and netlist, so the core is read from its extraction: the whole
+corner through signoff's header and netlist, so the drawn blocks are read from their extraction: the whole
 amplifier from the port (the transistors' gain, the gate divider), with the drains driven and the
 sources held (Rout, Co, gds and C), with the sources driven and the drains held (CP), the core
 alone (gm and its first two derivatives, gmb, gds, the channel noise), and the followers alone
 (their gain into the mixer). It exits non-zero when a simulation fails or a figure is missing, and
 writes no cache. The planted model fault (tests/faults/cc_own_source.patch) returns one Cc of
-lna_cross to its own source, and the model's lowest gain then falls to 9.84 dB at ss_hot (the
-fault's run in `signoff run --release signoff/lna.toml` of 2026-12-23, extracted core), which
-fails the own row model_gain.
+lna_cross to its own source, in its netlist and its layout script alike, since the extracted block
+is what the benches simulate. The model's lowest gain then falls to 10.24 dB at ss_hot and
+10.67 dB at ss_cold (the fault's run in the CI run of Results), which fails the own row
+model_gain.
 
 ## Drawn blocks
 
@@ -342,6 +351,42 @@ about 6 mdB of noise figure and 0.035 dB of gain at ss_hot.
 | vdd | | left edge, metal3 |
 | vss | guard ring, metal1 | guard ring, metal1 |
 
+### Each block on its own
+
+Each drawn block has a configuration of its own, kind analog, that includes its locked limits
+file and lists every drawn block with its layout, so its row is judged with the other two
+extracted as well and their DRC and LVS run again. Its bench is the whole amplifier's deck of that
+name, and its fault is a slip in its layout script that LVS refuses. The figures are from the CI
+run of Results (`signoff run` on each, extracted layouts).
+
+| Configuration | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| signoff/core.toml | S11, highest over 0.8-1.8 GHz (dB) | at most -7 | -13.76 | -14.53 | -14.93 | -11.05 |
+| signoff/cross.toml | noise figure, highest over the band (dB) | at most 4.0 | 2.73 | 3.64 | 2.33 | 1.90 |
+| signoff/sf.toml | gain, lowest over the band (dB) | at least 11 | 16.85 | 15.31 | 15.74 | 18.48 |
+
+| Block | Area (um^2) | Extracted wiring (fF) | Layout fault |
+|---|---|---|---|
+| lna_core | 3774 | 236.3 | one Cf unit's bottom plate on the other source |
+| lna_cross | 7670 | 506.0 | a via of the channel crossing landed on the other source's track |
+| lna_sf | 3061 | 278.7 | a coupling MIM with its plates swapped |
+
+The extracted coupling of each side, summed by net pair from the netlists that `signoff extract`
+writes (build/extracted), is below for the nets that carry the signal.
+
+| Nets | fF | Nets | fF |
+|---|---|---|---|
+| core: drain to own source (beside Cf) | 19.9 | lna_cross: gate to opposite source (beside Cc) | 184 |
+| core: drain to vss | 6.4 | lna_cross: source to vss (Cc bottom plates) | 45 to 47 |
+| core: drain to own gate | 8.7 | lna_cross: gp to gn | 5.2 |
+| core: source to vss | 29.3 | lna_cross: gate to vss | 7.6 to 9.6 |
+| core: gate to vss | 20.1 | lna_sf: drain to follower gate (beside the MIM) | 31.8 |
+| core: inp to inn | 17.9 | lna_sf: drain to vss (MIM bottom plate) | 8.8 |
+| core: gp to gn | 3.0 | lna_sf: follower gate to vss / vdd | 8.3 / 2.1 |
+
+Much of the core's drain to own source coupling and nearly all of its drain to own gate coupling
+sit in the fingers' own contacts and metal, so the wiring can't remove them.
+
 ### Schematics as drawn
 
 The kit scales its corner threshold shift with an instance's total width, even when nf is given,
@@ -389,7 +434,7 @@ Other targets:
 | `make signoff` | draws the blocks, then `signoff run` on every configuration in signoff/ |
 | `make pending` | prints the open items |
 
-`bash .ci/run` is CI (5 min 48 s on a fresh clone of 3656561, on 8 cores): it installs what it uses, builds the tables, runs `make test`, signs off
+`bash .ci/run` is CI (14 min 46 s on a fresh clone of 811baab, on 8 cores): it installs what it uses, builds the tables, runs `make test`, checks the parasitic file against the floorplan with `make floorplan-check`, signs off
 every configuration and prints signoff/pending.
 While designing, one bench at one corner is `signoff sim signoff/lna.toml BENCH --corner tt`.
 

@@ -12,14 +12,14 @@ referred to the input. The drains drive res_high_po loads and, through AC coupli
 followers into the mixer. A constant-gm bias with start-up and a 3-bit trim sets the pair's
 current through a replica.
 
-Every figure below names the run that made it and says where it comes from: the extracted core
-(lna_core drawn and extracted by Magic, capacitance only, with lna_cross, lna_sf and lna_bias as
-their schematics), the schematic, or the model. Unless a table says otherwise, the trim is at its
-mid-scale code 100 and the figures are from `signoff run signoff/lna.toml` of 2026-12-23, as
-`bash .ci/run` ran it on a fresh clone of 3656561, with the core extracted. The model, two-tone,
-comparison and crossing pages come from runs of the same day before the power-down mode was
-added. That mode moved no row of the specification by more than 0.02 dB (S11 by 0.019 dB at
-ss_cold), and the model's IIP3 at ss_cold by 0.06 dB.
+Every figure below names the run that made it and says where it comes from: the drawn blocks
+(lna_core, lna_cross and lna_sf drawn and extracted by Magic, capacitance only, with lna_bias as
+its schematic and the floorplan's wiring between the blocks), the schematic, or the model. Unless
+a table says otherwise, the trim is at its mid-scale code 100 and the figures are from `signoff
+run signoff/lna.toml` of 2026-12-23, as `bash .ci/run` ran it on a fresh clone of 811baab. The
+two-tone, comparison, choke and crossing pages come from earlier runs of the same day with only the
+core drawn, at the earlier design point (350 fF of follower coupling and 161 fF of Cf), and say so
+where they are used.
 
 ## Block diagram
 
@@ -47,7 +47,7 @@ ss_cold), and the model's IIP3 at ss_cold by 0.06 dB.
 
 | Pin | Direction | Function |
 |---|---|---|
-| inp, inn | input | RF input, the sources of the pair. Each needs a choke to vss on the board, which carries the pair's DC current (1.29 mA at tt in the trim bench of the release run, extracted core). |
+| inp, inn | input | RF input, the sources of the pair. Each needs a choke to vss on the board, which carries the pair's DC current (1.29 mA at tt in the trim bench of the release run). |
 | outp, outn | output | RF output, the follower sources, for a mixer input of 4 kohm and 100 fF on each side (AC-coupled in the benches). |
 | trim2, trim1, trim0 | input | Bias trim, binary, tied statically to vdd (1) or vss (0). The code 100 is mid-scale. |
 | en | input | Enable, CMOS from the 1.8 V logic on the same supply. High for operation, low for power-down (see Power-down). |
@@ -71,23 +71,24 @@ high passives at 85 C (ss_hot) and -40 C (ss_cold), and ff at 1.98 V, -40 C with
 
 ## Results over the corners
 
-Extracted core, trim 100. Min and max are over the four corners, and typ is tt.
+lna_core, lna_cross and lna_sf extracted, trim 100. Min and max are over the four corners, and typ
+is tt.
 
 | Figure | Limit | Min | Typ | Max | Corner of the worst |
 |---|---|---|---|---|---|
-| Voltage gain, port to mixer load, lowest over the band (dB) | at least 11 | 14.90 | 16.48 | 18.13 | ss_hot |
-| Gain at 1.2 GHz (dB) | | 17.27 | 18.40 | 19.59 | |
-| Noise figure, highest over the band (dB) | at most 4.0 | 1.91 | 2.74 | 3.65 | ss_hot |
-| S11, highest over the band (dB) | at most -7 | -16.20 | -15.83 | -12.56 | ff_cold |
-| Rollett K, lowest over 0.1 to 10 GHz | above 1 | 26.8 | 28.2 | 29.4 | ss_cold |
-| \|delta\|, highest over 0.1 to 10 GHz | at most 1 | 0.246 | 0.288 | 0.334 | ss_hot |
+| Voltage gain, port to mixer load, lowest over the band (dB) | at least 11 | 15.31 | 16.85 | 18.48 | ss_hot |
+| Gain at 1.2 GHz (dB) | | 17.63 | 18.73 | 19.91 | |
+| Noise figure, highest over the band (dB) | at most 4.0 | 1.90 | 2.73 | 3.64 | ss_hot |
+| S11, highest over the band (dB) | at most -7 | -14.93 | -13.76 | -11.05 | ff_cold |
+| Rollett K, lowest over 0.1 to 10 GHz | above 1 | 30.8 | 32.7 | 34.6 | ss_cold |
+| \|delta\|, highest over 0.1 to 10 GHz | at most 1 | 0.260 | 0.306 | 0.357 | ss_hot |
 | Start-up after a 10 us supply ramp (us) | at most 2 | 0 | 0 | 0 | |
 | Load drop, larger side (V) | at most 0.9 | 0.600 | 0.728 | 0.793 | ss_hot |
 | Supply power (mW) | at most 16, at tt | | 13.43 | | |
-| IIP3 at 0.8 GHz, model (dBm) | at least -12 | -4.50 | -2.77 | -1.46 | ss_cold |
-| Model against transistors, gain at 1.2 GHz (dB) | at most 1 | 0.19 | 0.29 | 0.45 | ff_cold |
-| Model against transistors, noise figure, highest over the band (dB) | at most 0.25 | 0.03 | 0.04 | 0.11 | ss_hot |
-| Tone gain at 1.2 GHz, transient from a supply ramp (dB) | at least 11 | 17.26 | 18.39 | 19.58 | ss_hot |
+| IIP3 at 0.8 GHz, model (dBm) | at least -12 | -4.42 | -2.81 | -1.59 | ss_cold |
+| Model against transistors, gain at 1.2 GHz (dB) | at most 1 | 0.20 | 0.29 | 0.44 | ff_cold |
+| Model against transistors, noise figure, highest over the band (dB) | at most 0.25 | 0.01 | 0.06 | 0.14 | ss_hot |
+| Tone gain at 1.2 GHz, transient from a supply ramp (dB) | at least 11 | 17.63 | 18.72 | 19.91 | ss_hot |
 | Pair current, each side, trim bench at code 100 (mA) | | 0.96 | 1.29 | 1.36 | |
 | Pair current over 68/22 times the replica's | 0.9 to 1.1 | 0.967 | 0.975 | 0.981 | |
 | Trim, pair current over the eight codes at tt (mA) | rising | | 1.00 to 1.51 | | |
@@ -95,8 +96,8 @@ Extracted core, trim 100. Min and max are over the four corners, and typ is tt.
 | Bias loops, lowest phase margin (deg) | at least 45 | 61.2 | | | ff_cold |
 | Bias loops, lowest gain margin (dB) | at least 10 | 19.3 | | | ff_cold |
 
-The gain at 1.2 GHz spreads 2.32 dB over the corners (17.27 dB at ss_hot to 19.59 dB at ff_cold),
-which still misses the specification's 2 dB stretch row. The noise figure at tt, 2.74 dB, meets
+The gain at 1.2 GHz spreads 2.28 dB over the corners (17.63 dB at ss_hot to 19.91 dB at ff_cold),
+which still misses the specification's 2 dB stretch row. The noise figure at tt, 2.73 dB, meets
 the 3.0 dB stretch row.
 
 ### Ten mismatch seeds
@@ -105,29 +106,31 @@ Same run, ten fixed seeds of the kit's mismatch on every device.
 
 | Figure | Limit | tt | ss_hot |
 |---|---|---|---|
-| Gain, lowest (dB) | at least 11 | 16.27 to 16.58 | |
-| S11, highest (dB) | at most -7 | -16.25 to -15.64 | |
+| Gain, lowest (dB) | at least 11 | 16.54 to 16.80 | |
+| S11, highest (dB) | at most -7 | -14.30 to -13.90 | |
 | Start-up (us) | at most 2 | 0 in every seed | |
-| Noise figure, highest (dB) | at most 4.0 | | 3.62 to 3.70 |
-| Load drop (V) | at most 0.9 | | 0.767 to 0.821 |
-| Pair current, sigma over mean | at most 0.04 | 0.025 | 0.022 |
-| Follower current (mA) | 1.73 to 2.35 | | 1.88 to 2.01 |
-| Wake-up from en's rise (us) | at most 1 | 0.25 to 0.36 | |
+| Noise figure, highest (dB) | at most 4.0 | | 3.65 to 3.73 |
+| Load drop (V) | at most 0.9 | | 0.757 to 0.797 |
+| Pair current, sigma over mean | at most 0.04 | 0.017 | 0.015 |
+| Follower current (mA) | 1.73 to 2.35 | | 1.85 to 1.98 |
+| Wake-up from en's rise (us) | at most 1 | 0.32 to 0.39 | |
 
-The noise figure at ss_hot over mismatch has 0.30 dB to spare, and the load drop 0.079 V.
+The noise figure at ss_hot over mismatch has 0.27 dB to spare, and 0.02 dB inside the design's own
+3.75 dB. The load drop has 0.103 V to spare.
 
 ### Crossings
 
 The specification's ranges also allow corners that the locked four leave out. `make crossings`
-ran every bench once at five of them (the generated page "Crossings", 2026-12-23, extracted core),
+ran every bench once at five of them (the generated page "Crossings", 2026-12-23, with only the
+core drawn and before the power-down mode),
 and every row that holds at every corner also held at every crossing. Two rows that the
 specification sets at tt only are printed there for comparison and read past their limits. The
 supply power reaches 16.03 mW at slow transistors, low passives and 85 C, against the power row's
 16 mW, and the noise figure reads 3.20 to 3.36 dB at three crossings, against the 3.0 dB of the
 stretch row. The highest noise figure, 3.36 dB, and the highest load drop, 0.852 V, are both at
 slow transistors, low passives and 85 C. That load drop is kept as a row in CI
-(signoff/lna_crossings.toml), and its release run of the same day gives the same 0.852 V with the
-core extracted.
+(signoff/lna_crossings.toml), and the CI run of 811baab gives the same 0.852 V with the three RF
+blocks extracted.
 
 ## Power-down
 
@@ -150,8 +153,8 @@ measure.
 
 The wake-up is budgeted as charge over the current that restores each node. The budget is
 closed at ss_cold with code 000, where the currents are lowest. The times below come from
-scratch transients of the powerdown bench's form, without the tone (`signoff sim`, extracted
-core).
+scratch transients of the powerdown bench's form, without the tone (`signoff sim`, with only the
+core drawn, at the earlier design point).
 
 | Node | Charge | Restoring current while hold is high | Time after en rises |
 |---|---|---|---|
@@ -169,20 +172,23 @@ and code 000), measured once before the equalizer's boost was added.
 
 ### Off current and wake-up
 
-From the powerdown bench (`signoff run signoff/lna.toml` of 2026-12-23, run by `bash .ci/run` on a fresh clone of 3656561, extracted core, trim 100).
-The off current is the supply current averaged over the last microsecond of a 5 us power-down.
-The wake-up runs from en's rising edge (1 ns through 1 kohm) until the pair current has entered
-and stays within 2 percent of its final value and the 1.2 GHz tone at the mixer load within
-0.5 dB of its steady amplitude.
+From the powerdown bench (`signoff run signoff/lna.toml` of 2026-12-23, run by `bash .ci/run` on a
+fresh clone of 811baab, lna_core, lna_cross and lna_sf extracted, trim 100). The off current is
+the supply current averaged over the last microsecond of a 5 us power-down. The wake-up runs from
+en's rising edge (1 ns through 1 kohm) until the pair current has entered and stays within
+2 percent of its final value and the 1.2 GHz tone at the mixer load within 0.5 dB of its steady
+amplitude.
 
 | Figure | Limit (own row) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Supply current with en low (uA) | at most 1 | 0.005 | 0.014 | 0.006 | 0.005 |
-| Wake-up (us) | at most 1 | 0.30 | 0.33 | 0.49 | 0.33 |
+| Supply current with en low (uA) | at most 1 | 0.023 | 0.025 | 0.010 | 0.011 |
+| Wake-up (us) | at most 1 | 0.34 | 0.43 | 0.57 | 0.34 |
 
-Over the ten mismatch seeds at tt the wake-up reads 0.25 to 0.36 us. The design's target of 0.5 us
-holds at every corner and seed. The pair current settles last at tt, ss_cold and ff_cold. At
-ss_hot the tone does, 9 ns after it. The leakiest case, ff at 1.98 V and 85 C with low passives, is a row of
+Over the ten mismatch seeds at tt the wake-up reads 0.32 to 0.39 us. The 1 us row holds with
+0.43 us to spare, but ss_cold now misses the 0.5 us that the power-down plan aimed at, which it met
+at the earlier design point (0.49 us with only the core drawn). The same deck with lna_cross and
+lna_sf as schematics at the present design point reads 0.57 us at ss_cold as well, so the drawing
+did not cause it. The leakiest case, ff at 1.98 V and 85 C with low passives, is a row of
 signoff/lna_crossings.toml on the powerdown_off bench, without the tone, and reads 0.072 uA
 against the same 1 uA. What the transient reads after 5 us is mostly the tail of the bias nodes'
 discharge, not the devices' leakage.
@@ -281,62 +287,63 @@ driven and the drains held (CP), and with a common-mode current in both channels
 core alone gives the drain current's series from a grid of DC sweeps about the amplifier's
 operating point, and the channel noise. The followers alone give their gain, noise and power
 series into the mixer. The figures are from the model bench of the release run and from `make
-noise-budget`, both of 2026-12-23 with the core extracted. The admittances and the gate divider
-are read at 1.2 GHz.
+noise-budget`, both of 2026-12-23 with lna_core, lna_cross and lna_sf extracted. The admittances
+and the gate divider are read at 1.2 GHz.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | gm, each side (mS) | 18.00 | 15.12 | 15.76 | 23.09 |
-| Gate divider a | 0.840 | 0.873 | 0.869 | 0.791 |
-| G = gm (1 + a) + gmb (mS) | 36.2 | 31.2 | 32.6 | 44.8 |
-| gds (mS) | 0.96 | 0.82 | 0.78 | 1.11 |
-| C, drain to source (fF) | 144.8 | 169.3 | 169.3 | 122.5 |
-| CP, source to ground (fF) | 712.2 | 730.4 | 732.8 | 693.2 |
-| Rout (ohm) | 566 | 654 | 629 | 479 |
-| Co (fF) | 172.2 | 181.5 | 177.5 | 164.4 |
+| Gate divider a | 0.838 | 0.870 | 0.866 | 0.791 |
+| G = gm (1 + a) + gmb (mS) | 36.2 | 31.2 | 32.5 | 44.8 |
+| gds (mS) | 0.95 | 0.81 | 0.77 | 1.10 |
+| C, drain to source (fF) | 114.4 | 134.8 | 134.8 | 96.1 |
+| CP, source to ground (fF) | 722.0 | 741.9 | 743.8 | 700.3 |
+| Rout (ohm) | 566 | 655 | 630 | 480 |
+| Co (fF) | 195.7 | 205.0 | 201.0 | 188.0 |
 | Channel noise, S_id / (4 k T gm) | 1.47 | 1.63 | 1.41 | 1.40 |
-| Follower gain into the mixer at 1.2 GHz (dB) | -2.11 | -2.07 | -2.07 | -2.38 |
-| Followers' noise at the drain, worst point (nV/rtHz) | 2.21 | 2.64 | 1.89 | 1.79 |
-| Gain at 1.2 GHz, model (dB) | 18.11 | 17.08 | 17.45 | 19.14 |
-| Gain at 1.2 GHz, transistors (dB) | 18.40 | 17.27 | 17.65 | 19.59 |
-| S11, highest, model (dB) | -16.95 | -15.68 | -16.81 | -13.63 |
-| S11, highest, transistors from the same run's port (dB) | -16.41 | -15.40 | -16.43 | -12.95 |
-| Noise figure, highest, eq. (12) alone (dB) | 2.21 | 2.85 | 1.85 | 1.61 |
-| Noise figure, highest, model with the followers (dB) | 2.70 | 3.53 | 2.28 | 1.94 |
-| Noise figure, highest, noise bench (dB) | 2.74 | 3.64 | 2.33 | 1.91 |
-| Noise figure with only the pair's and the loads' noise, noise budget (dB) | 2.10 | 2.77 | 1.77 | 1.47 |
-| Followers, sinks and gate bias, share of F - 1, model (%) | 22.9 | 26.1 | 23.0 | 20.3 |
-| Followers, sinks and gate bias, share of F - 1, noise budget (%) | 27.1 | 30.5 | 27.4 | 24.5 |
-| IIP3 at 0.8 GHz, model (dBm) | -2.77 | -4.12 | -4.56 | -1.46 |
+| Follower gain into the mixer at 1.2 GHz (dB) | -1.88 | -1.87 | -1.86 | -2.10 |
+| Followers' noise at the drain, worst point (nV/rtHz) | 2.04 | 2.46 | 1.76 | 1.63 |
+| Gain at 1.2 GHz, model (dB) | 18.44 | 17.43 | 17.81 | 19.47 |
+| Gain at 1.2 GHz, transistors (dB) | 18.73 | 17.63 | 18.01 | 19.91 |
+| S11, highest, model (dB) | -14.64 | -15.01 | -15.61 | -11.92 |
+| S11, highest, transistors from the same run's port (dB) | -14.16 | -14.69 | -15.22 | -11.35 |
+| Noise figure, highest, eq. (12) alone (dB) | 2.22 | 2.87 | 1.86 | 1.61 |
+| Noise figure, highest, model with the followers (dB) | 2.67 | 3.50 | 2.26 | 1.91 |
+| Noise figure, highest, noise bench (dB) | 2.73 | 3.64 | 2.33 | 1.90 |
+| Noise figure with only the pair's and the loads' noise, noise budget (dB) | 2.11 | 2.79 | 1.78 | 1.48 |
+| Followers, sinks and gate bias, share of F - 1, model (%) | 21.3 | 24.6 | 21.6 | 18.5 |
+| lna_sf's share of F - 1, noise budget (%) | 25.7 | 29.2 | 26.3 | 22.7 |
+| IIP3 at 0.8 GHz, model (dBm) | -2.81 | -4.32 | -4.42 | -1.59 |
 
 C is the drain-to-source admittance of the whole differential circuit, so the drain's coupling to
 the opposite source counts against Cf. The model's S11 is taken with the bench's choke beside its
 Zin, and the transistors' beside it is read from the port of the model bench's run, where the
-outputs see only the mixer. The model reads 0.28 to 0.68 dB below that port. The sp bench, which
-also terminates the outputs in its 100 ohm second port, reads 0.05 to 0.57 dB above it. The
-model's gain at 1.2 GHz is 0.19 to 0.45 dB low.
+outputs see only the mixer. The model reads 0.32 to 0.57 dB below that port. The sp bench, which
+also terminates the outputs in its 100 ohm second port, reads 0.16 to 0.40 dB above it. The
+model's gain at 1.2 GHz is 0.20 to 0.44 dB low.
 
-The model's noise figure now agrees with the noise bench within 0.11 dB at every corner. It reads
-0.04 to 0.11 dB low at tt, ss_hot and ss_cold and 0.03 dB high at ff_cold. Eq. (12) alone counts
-the source, the pair's channel and Rout, and reads 0.30 to 0.79 dB below the bench. What the
-model adds is the followers' part, 20 to 26 percent of its F - 1.
+The model's noise figure agrees with the noise bench within 0.14 dB at every corner. It reads
+0.06 to 0.14 dB low at tt, ss_hot and ss_cold and 0.01 dB high at ff_cold. Eq. (12) alone counts
+the source, the pair's channel and Rout, and reads 0.28 to 0.77 dB below the bench. What the
+model adds is the followers' part, 18 to 25 percent of its F - 1.
 
 The noise budget (`make noise-budget`, the generated page "Noise budget of the LNA") splits the
 bench's noise by block at its worst point, 1.8 GHz at every corner, and shows where the model
-still differs. With only the pair's and the loads' noise counted, the transistors give 2.10 to
-2.77 dB, and eq. (12) reads 0.08 to 0.14 dB above them. The followers, their sinks and their gate
-bias give 24.5 to 30.5 percent of F - 1, about 4 points more than the model gives them. The
-gate-resistance estimate, the pair's gate bias and the chokes' loss, which the model leaves out,
-give another 1.6 to 2.5 percent. The model's excess on the pair and loads and its shortfall
+still differs. With only the pair's and the loads' noise counted, the transistors give 1.48 to
+2.79 dB, and eq. (12) reads 0.08 to 0.14 dB above them. lna_sf (the followers, their sinks and
+their gate bias) gives 22.7 to 29.2 percent of F - 1, about 4 points more than the model gives
+them. The gate-resistance estimate, the floorplan's wire resistance, the pair's gate bias and the
+chokes' loss, which the model leaves out, give another 2.1 to 3.4 percent. The model's excess on the pair and loads and its shortfall
 on the followers partly cancel, and its total agrees more closely than either part.
 
 ## Two-tone check of IIP3
 
 `make twotone` (the generated page "Two-tone IIP3 on transistors") drives the whole amplifier from
 the port with two equal tones at 800 and 804 MHz and takes IM3 from a coherent transform of one
-period of the spacing, at -40 and -35 dBm a tone. The transistors' figures are from its runs of
-2026-12-23 at the four corners with the core extracted, and the model's are those of the release
-run.
+period of the spacing, at -40 and -35 dBm a tone. The figures are from its runs of 2026-12-23 at the
+four corners with only the core drawn, at the earlier design point (350 fF of follower coupling
+and 161 fF of Cf), and the model's beside them are of the same point. The model of the release
+run at the present point reads -2.81, -4.32, -4.42 and -1.59 dBm, within 0.20 dB of those.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -358,8 +365,9 @@ model, as the specification sets it.
 
 `make compare` (sweep/compare.py, the generated page "The amplifier beside the plain cross-coupled
 stage") simulates three points on the schematic with the core's wire estimate, all at about the
-same load drop. They are the amplifier (boost 1.7, with the schematic's Cf of 174 fF, which the
-drawn core's 161 fF matches with its own drain-to-source coupling), the same pair without Cf, and
+same load drop. They are the amplifier at the sweep's pick (boost 1.7, with the schematic's Cf of
+174 fF, which the drawn core's 161 fF of MIM matched with its own drain-to-source coupling before
+Cf was re-centred to 132 fF for the drawn followers), the same pair without Cf, and
 the plain cross-coupled common-gate stage (boost 1, 40 fingers, no Cf and no CP). The figures are
 from its run of 2026-12-23, schematic, at tt, ss_hot and ss_cold.
 
