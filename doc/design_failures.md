@@ -705,3 +705,18 @@ tt (model bench), S11 stays under -10 dB at every corner and over the ten seeds 
 spread at 1.2 GHz falls to 2.28 dB. Attempt 6 changed the most for 0.014 dB more. CP units of
 1.0 um fail m4.1, because the core script ties a dummy unit's top plate with a strip 0.8 um
 shorter than the unit, so 1.1 um is the smallest CP that the script draws.
+
+## Wake-up at ss_cold slowed by the larger coupling capacitor
+
+With the follower coupling capacitor at 700 fF the wake-up at ss_cold read 0.57 us in the CI run of
+811baab, against 0.49 us before, above the 0.5 us that the power-down plan aimed at (inside the 1 us
+row). The same deck with lna_cross and lna_sf as schematics read 0.571 us, and with the capacitor
+back at 350 fF 0.493 us (`signoff sim signoff/lna.toml powerdown --corner ss_cold`), so the drawing
+was not the cause. The follower gate charges from vbsf through its 61 kohm bias resistor, and the
+larger capacitor doubled that time constant to about 43 ns. With the resistor at 31 kohm, which
+puts the high-pass corner back near the 7 MHz it had with 350 fF, the wake-up fell from 0.34 to
+0.30 us at tt and from 0.43 to 0.35 us at ss_hot, but stayed at 0.569 us at ss_cold, and the
+noise figure at ss_hot rose by 0.005 dB (0.007 dB at the worst seed). The gate's time constant
+is therefore not what sets the wake-up at ss_cold, and the resistor stays at 61 kohm. The extra
+charge on the two follower gates comes through vbsf from lna_bias, whose restoring current at
+ss_cold was not measured here. The 1 us row holds with 0.43 us to spare.
