@@ -151,8 +151,8 @@ capacitor (350 to 700 fF) and Cf (161 to 132 fF of MIM) were changed to win the 
 
 With en low the supply current is 10 to 25 nA after 5 us, and the amplifier is back within
 2 percent of its pair current and 0.5 dB of its tone 0.34 to 0.57 us after en rises, inside the
-1 us row. The drawn lna_cross's wiring on the gate nodes made the wake-up slower than with its
-schematic (0.30 to 0.49 us), and it now misses the design's 0.5 us target at ss_cold by 0.07 us.
+1 us row. The 700 fF follower coupling capacitor made it slower than before (0.30 to 0.49 us), and
+at ss_cold it is now 0.07 us above the 0.5 us that the power-down plan aimed at (design failures).
 
 Slow transistors with low passives at 85 C, a crossing that the locked corners leave out, give a
 load drop of 0.852 V, and fast transistors at 1.98 V and 85 C with low passives a supply current

@@ -187,8 +187,9 @@ amplitude.
 Over the ten mismatch seeds at tt the wake-up reads 0.32 to 0.39 us. The 1 us row holds with
 0.43 us to spare, but ss_cold now misses the 0.5 us that the power-down plan aimed at, which it met
 at the earlier design point (0.49 us with only the core drawn). The same deck with lna_cross and
-lna_sf as schematics at the present design point reads 0.57 us at ss_cold as well, so the drawing
-did not cause it. The leakiest case, ff at 1.98 V and 85 C with low passives, is a row of
+lna_sf as schematics reads 0.57 us at ss_cold as well, and 0.49 us with the follower coupling
+capacitor back at 350 fF, so the larger capacitor, not the drawing, slowed it (design failures,
+"Wake-up at ss_cold slowed by the larger coupling capacitor"). The leakiest case, ff at 1.98 V and 85 C with low passives, is a row of
 signoff/lna_crossings.toml on the powerdown_off bench, without the tone, and reads 0.072 uA
 against the same 1 uA. What the transient reads after 5 us is mostly the tail of the bias nodes'
 discharge, not the devices' leakage.
@@ -434,6 +435,7 @@ which Cf lowers. It gives Cf a cost of 0.05 to 0.11 dB of noise figure, against 
   sweep), the charge nonlinearity of the junctions, and the phase between the pair's and the
   followers' IM3, which the cascade adds in phase as the worst case. Its noise figure leaves out
   the gate resistance, the pair's gate bias and the chokes' loss.
-- The wake-up at code 000 and ss_cold (0.75 us in `make modes`' toggle) is outside CI, and
-  mismatch of the wake-up was run at tt only.
+- The wake-up at ss_cold (0.57 us) is above the 0.5 us that the power-down plan aimed at, since
+  the follower coupling capacitor grew to 700 fF. The wake-up at code 000 and ss_cold (0.75 us in
+  `make modes`' toggle) is outside CI, and mismatch of the wake-up was run at tt only.
 - Not run: pads and ESD, supply rejection, compression (P1dB) and blocking, and aging.
