@@ -720,3 +720,11 @@ noise figure at ss_hot rose by 0.005 dB (0.007 dB at the worst seed). The gate's
 is therefore not what sets the wake-up at ss_cold, and the resistor stays at 61 kohm. The extra
 charge on the two follower gates comes through vbsf from lna_bias, whose restoring current at
 ss_cold was not measured here. The 1 us row holds with 0.43 us to spare.
+
+## CI time with three blocks drawn
+
+A fresh clone's `bash .ci/run` took 14 min 46 s at 811baab on 8 cores with an empty HOME (66 min
+of CPU), against 3 min 33 s at 69543f6. Two more configurations, DRC and LVS of the three blocks in
+each block's own configuration, and the extraction of lna_cross and lna_sf in
+every bench account for most of it. `make plots` ran beside it on two cores for its first eight
+minutes. Every configuration ended SIGNOFF PASS.
