@@ -724,7 +724,7 @@ ss_cold was not measured here. The 1 us row holds with 0.43 us to spare.
 ## CI time with three blocks drawn
 
 A fresh clone's `bash .ci/run` took 14 min 46 s at 811baab on 8 cores with an empty HOME (66 min
-of CPU), against 3 min 33 s at 69543f6. Two more configurations, DRC and LVS of the three blocks in
-each block's own configuration, and the extraction of lna_cross and lna_sf in
-every bench account for most of it. `make plots` ran beside it on two cores for its first eight
-minutes. Every configuration ended SIGNOFF PASS.
+of CPU), against 3 min 33 s at 69543f6. The run now holds two more configurations, DRC and LVS of
+the three blocks in each block's own configuration, and lna_cross and lna_sf extracted in every
+bench. The time of each part was not measured. `make plots` ran beside it on two cores for its
+first eight minutes. Every configuration ended SIGNOFF PASS.
