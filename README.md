@@ -85,9 +85,9 @@ doc/design_failures.md has each attempt.
 
 The sweep ran with lna_sf as a schematic with estimated wire loads. Drawn, lna_sf's follower gate
 net carries about 17 fF a side of wiring that no estimate held, and the noise figure at ss_hot
-rose to 3.78 dB at its worst seed against the design's 3.75 dB. The follower coupling capacitor
-therefore went from 350 to 700 fF, and Cf from 161 to 132 fF of MIM (30 fF less net C), which the
-model had predicted would pay once the drain carried the drawn load. At that point the worst seed
+rose to 3.88 dB at its worst seed against the design's 3.75 dB. The follower coupling capacitor
+therefore went from 350 to 700 fF (3.78 dB), and Cf from 161 to 132 fF of MIM (30 fF less net C),
+which the model had predicted would pay once the drain carried the drawn load. At that point the worst seed
 reads 3.73 dB and S11 at ff_cold -11.0 dB (`signoff sim` at ss_hot and ff_cold, the three RF blocks
 extracted). The design failures hold each step.
 
