@@ -1,34 +1,8 @@
 # lna_core layout: writes $env(LAYOUT_DIR)/lna_core.gds from the sizes in lna_core_params.tcl
 source [file join [file dirname [info script]] lna_core_params.tcl]
+source [file join [file dirname [info script]] draw.tcl]
 snap internal
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-
-# drawing helpers, in um
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-proc hline {layer y x1 x2 w} { rect $layer $x1 [expr {$y - $w/2.}] $x2 [expr {$y + $w/2.}] }
-proc vline {layer x y1 y2 w} { rect $layer [expr {$x - $w/2.}] $y1 [expr {$x + $w/2.}] $y2 }
-proc square {layer x y s} { rect $layer [expr {$x - $s/2.}] [expr {$y - $s/2.}] [expr {$x + $s/2.}] [expr {$y + $s/2.}] }
-
-# via stack between two metals, pads first and then the cuts
-proc stack {x y from to} {
-    set metals {m1 m2 m3 m4}
-    set i [lsearch $metals $from]
-    set j [lsearch $metals $to]
-    if {$i > $j} { lassign [list $j $i] i j }
-    for {set k $i} {$k < $j} {incr k} {
-        set size [lindex {0.26 0.28 0.32} $k]
-        square [lindex $metals $k] $x $y [expr {$size + 0.12}]
-        square [lindex $metals $k+1] $x $y [expr {$size + 0.12}]
-    }
-    # a lone metal3 pad between via2 and via3 is under the minimum area
-    if {$i <= 1 && $j >= 3} { square m3 $x $y 0.5 }
-    for {set k $i} {$k < $j} {incr k} {
-        square [lindex {via1 via2 via3} $k] $x $y [lindex {0.26 0.28 0.32} $k]
-    }
-}
 
 # Two lines that swap tracks on the axis. The net on the upper track at the left takes the lower
 # track at the right, and the other net jumps over it on the next metal, so that both nets are
@@ -46,27 +20,13 @@ proc cross {layer jump y_up y_low w x_up x_low a} {
     stack $a $y_up $layer $jump
 }
 
-# place a cell with its origin at (x, y), flipped left to right on the left half and upside
-# down if asked
-proc place {cell x y {upside_down 0}} {
-    set flip [expr {$x < 0 ? ($upside_down ? "180" : "h") : ($upside_down ? "v" : "")}]
-    getcell $cell {*}$flip child 0 0 parent ${x}um ${y}um
-}
-
-proc draw {cell device parameters} {
-    load $cell -silent
-    box values 0 0 0 0
-    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $parameters]
-}
-
 # pair unit
 # Each finger is contacted at both ends by a poly bar, which the generator only does
 # for L under 0.26 when min_allc is lifted; the bars then merge the contact heads.
 if {$pair_fingers % $pair_units} { error "pair_fingers must be a multiple of pair_units" }
 set nf [expr {$pair_fingers / $pair_units}]
 
-# finger pitch as the generator draws it, with min_effl and the grid rounding
-set pitch [expr {2 * ceil((max($finger_l, 0.185)/2 + 0.29) * 200) / 200. - 0.29}]
+set pitch [finger_pitch $finger_l]
 set hw [expr {$finger_w / 2.}]
 
 proc pair_cell {cell fingers} {
@@ -378,19 +338,8 @@ foreach sign {-1 1} {
     foreach y [list 0 $row_top] { hline m1 $y [expr {$sign * $dummy_x}] [expr {$sign * $ring_x}] 0.6 }
 }
 
-# guard ring
-proc ring_side {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-    rect li [expr {$x1 + 0.135}] [expr {$y1 + 0.135}] [expr {$x2 - 0.135}] [expr {$y2 - 0.135}]
-    set along [expr {$x2 - $x1 > $y2 - $y1 ? {0.5 0.215} : {0.215 0.5}}]
-    lassign $along dx dy
-    foreach layer {psc mcon} {
-        rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 - $dx}] [expr {$y2 - $dy}]
-    }
-}
-# A tap row between the drain tracks keeps the upper row within 15 um of a tap (LU.2) and
-# screens dp from dn.
+# Guard ring. A tap row between the drain tracks keeps the upper row within 15 um of a tap (LU.2)
+# and screens dp from dn.
 set tap_y [expr {($drain_low + $drain_up) / 2.}]
 foreach sign {-1 1} {
     lassign [lsort -real [list [expr {$sign * ($drain_a + 1.0)}] [expr {$sign * $dummy_x}]]] x1 x2
@@ -398,18 +347,9 @@ foreach sign {-1 1} {
     vline m1 [expr {$sign * $dummy_x}] 0 $row_top 0.6
 }
 
-set r [expr {$ring_x + 0.3}]
-ring_side -$r [expr {$bottom - 0.3}] $r [expr {$bottom + 0.3}]
-ring_side -$r [expr {$top - 0.3}] $r [expr {$top + 0.3}]
-ring_side -$r [expr {$bottom - 0.3}] -[expr {$ring_x - 0.3}] [expr {$top + 0.3}]
-ring_side [expr {$ring_x - 0.3}] [expr {$bottom - 0.3}] $r [expr {$top + 0.3}]
+ring $ring_x $bottom $top
 
 # pins
-proc pin {name layer x y} {
-    square $layer $x $y 0.3
-    label $name c $layer
-    port make
-}
 set edge_x [expr {$ring_x + 0.6}]
 foreach {name sign} {dp -1 dn 1} { pin $name m4 [expr {$sign * $cf_in}] $load_y }
 pin inp m3 -$spine_source_out [expr {$bottom - 0.65}]

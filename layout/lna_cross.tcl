@@ -1,16 +1,8 @@
 # lna_cross layout: writes $env(LAYOUT_DIR)/lna_cross.gds from the sizes in lna_cross_params.tcl
 source [file join [file dirname [info script]] lna_cross_params.tcl]
+source [file join [file dirname [info script]] draw.tcl]
 snap internal
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-
-# drawing helpers, in um
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-proc hline {layer y x1 x2 w} { rect $layer $x1 [expr {$y - $w/2.}] $x2 [expr {$y + $w/2.}] }
-proc vline {layer x y1 y2 w} { rect $layer [expr {$x - $w/2.}] $y1 [expr {$x + $w/2.}] $y2 }
-proc square {layer x y s} { rect $layer [expr {$x - $s/2.}] [expr {$y - $s/2.}] [expr {$x + $s/2.}] [expr {$y + $s/2.}] }
 
 # A contact filling a rectangle of both metals; Magic cuts it into an array.
 proc contact {cut x1 y1 x2 y2} {
@@ -18,32 +10,6 @@ proc contact {cut x1 y1 x2 y2} {
     rect $low $x1 $y1 $x2 $y2
     rect $high $x1 $y1 $x2 $y2
     rect $cut [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
-}
-
-# single-cut stack between two metals
-proc stack {x y from to} {
-    set metals {m1 m2 m3 m4}
-    set i [lsearch $metals $from]
-    set j [lsearch $metals $to]
-    if {$i > $j} { lassign [list $j $i] i j }
-    for {set k $i} {$k < $j} {incr k} {
-        set size [lindex {0.26 0.28 0.32} $k]
-        square [lindex $metals $k] $x $y [expr {$size + 0.12}]
-        square [lindex $metals $k+1] $x $y [expr {$size + 0.12}]
-        square [lindex {via1 via2 via3} $k] $x $y $size
-    }
-}
-
-# place a cell with its origin at (x, y), flipped left to right on the left half
-proc place {cell x y} {
-    set flip [expr {$x < 0 ? "h" : ""}]
-    getcell $cell {*}$flip child 0 0 parent ${x}um ${y}um
-}
-
-proc draw {cell device parameters} {
-    load $cell -silent
-    box values 0 0 0 0
-    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $parameters]
 }
 
 # Cc unit; the generator puts the bottom plate's via3 on the east side, which place turns outward.
@@ -255,28 +221,10 @@ foreach sign {-1 1} {
 }
 
 # guard ring
-proc ring_side {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-    rect li [expr {$x1 + 0.135}] [expr {$y1 + 0.135}] [expr {$x2 - 0.135}] [expr {$y2 - 0.135}]
-    set along [expr {$x2 - $x1 > $y2 - $y1 ? {0.5 0.215} : {0.215 0.5}}]
-    lassign $along dx dy
-    foreach layer {psc mcon} {
-        rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 - $dx}] [expr {$y2 - $dy}]
-    }
-}
+ring $ring_x $bottom_ring $top_ring
 set r [expr {$ring_x + 0.3}]
-ring_side -$r [expr {$bottom_ring - 0.3}] $r [expr {$bottom_ring + 0.3}]
-ring_side -$r [expr {$top_ring - 0.3}] $r [expr {$top_ring + 0.3}]
-ring_side -$r [expr {$bottom_ring - 0.3}] -[expr {$ring_x - 0.3}] [expr {$top_ring + 0.3}]
-ring_side [expr {$ring_x - 0.3}] [expr {$bottom_ring - 0.3}] $r [expr {$top_ring + 0.3}]
 
 # pins
-proc pin {name layer x y} {
-    square $layer $x $y 0.3
-    label $name c $layer
-    port make
-}
 set pin_y [expr {$top_ring + 0.65}]
 pin inp m3 -$spine_x $pin_y
 pin inn m3 $spine_x $pin_y
