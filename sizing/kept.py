@@ -32,6 +32,20 @@ def poly_resistance(width, length):
     return HEAD / (effective + 0.1558) + SHEET * (length + 0.247) / effective
 
 
+def read_layout_params(path):
+    """{name: value} of a layout script's params file, one `set name number` a line."""
+    params = {}
+    for line in Path(path).read_text().splitlines():
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        match = re.fullmatch(r"set (\w+) (-?[0-9.]+)", line)
+        if not match:
+            raise NetlistError(f"{Path(path).name}: unparsed line: {line}")
+        params[match[1]] = float(match[2])
+    return params
+
+
 def read_subckt(path, name):
     """[(instance, nodes, model, {parameter: value})] of one subcircuit, names in lower case.
 

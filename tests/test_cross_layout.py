@@ -4,36 +4,17 @@ from pathlib import Path
 
 import pytest
 
+from sizing import kept
+
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "layout" / "lna_cross_params.tcl"
 NETLIST = ROOT / "netlist" / "lna_cross.spice"
 
 
-def read_params(path):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        match = re.fullmatch(r"set (\w+) (-?[0-9.]+)", line)
-        if not match:
-            raise ValueError(f"{Path(path).name}: unparsed line: {line}")
-        values[match[1]] = float(match[2])
-    return values
-
-
 def read_instances(path):
-    text = Path(path).read_text()
-    body = re.search(r"^\.subckt lna_cross .*?^\.ends", text, re.M | re.S)
-    if not body:
-        raise ValueError(f"{Path(path).name}: no lna_cross subcircuit")
-    instances = {}
-    for line in body[0].splitlines():
-        if not line.startswith("X"):
-            continue
-        name, *tokens = line.split()
-        instances[name] = {key.upper(): float(value) for key, value in (t.split("=") for t in tokens if "=" in t)}
-    return instances
+    """{INSTANCE: {PARAMETER: value}} of lna_cross, from the kept-point reader."""
+    return {instance.upper(): {key.upper(): value for key, value in values.items()}
+            for instance, _, _, values in kept.read_subckt(path, "lna_cross")}
 
 
 def expected(params):
@@ -52,7 +33,7 @@ def expected(params):
 
 
 def mismatches(params_path, netlist_path):
-    want = expected(read_params(params_path))
+    want = expected(kept.read_layout_params(params_path))
     have = read_instances(netlist_path)
     problems = [f"{name} is not in the params file" for name in sorted(set(have) - set(want))]
     for name, sizes in want.items():
@@ -90,7 +71,7 @@ def test_missing_unit_is_caught(tmp_path):
 def test_garbled_or_missing_input_fails(tmp_path):
     params = tmp_path / "lna_cross_params.tcl"
     params.write_text(PARAMS.read_text() + "set cc_w [expr {22.2}]\n")
-    with pytest.raises(ValueError):
+    with pytest.raises(kept.NetlistError):
         mismatches(params, NETLIST)
     empty = tmp_path / "empty.tcl"
     empty.write_text("")
@@ -100,7 +81,7 @@ def test_garbled_or_missing_input_fails(tmp_path):
         mismatches(tmp_path / "absent.tcl", NETLIST)
     netlist = tmp_path / "lna_cross.spice"
     netlist.write_text(NETLIST.read_text().replace(".subckt lna_cross", ".subckt lna_other"))
-    with pytest.raises(ValueError):
+    with pytest.raises(kept.NetlistError):
         mismatches(PARAMS, netlist)
 
 
@@ -111,7 +92,7 @@ def test_each_cc_is_four_picofarads():
     area = float(re.search(r"camimc\s*=\s*([0-9.e+-]+)", corner)[1])
     perimeter = float(re.search(r"cpmimc\s*=\s*([0-9.e+-]+)", corner)[1])
     offset = float(re.search(r"m3_dw\s*=\s*([0-9.e+-]+)u", (kit / "sky130_fd_pr__model__r+c.model.spice").read_text())[1])
-    params = read_params(PARAMS)
+    params = kept.read_layout_params(PARAMS)
     width, length = params["cc_w"] + offset, params["cc_l"] + offset
     total = params["cc_units"] * (area * width * length + perimeter * 2 * (width + length))
     assert total == pytest.approx(4.0e-12, rel=2e-3)

@@ -6,65 +6,29 @@ from pathlib import Path
 
 import pytest
 
+from sizing import kept
+
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "layout" / "lna_sf_params.tcl"
 NETLIST = ROOT / "netlist" / "lna_sf.spice"
 
 
-def read_params(path):
-    params = {}
-    for line in Path(path).read_text().splitlines():
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        match = re.fullmatch(r"set (\w+) (\S+)", line)
-        if not match:
-            raise ValueError(f"{path}: unparsed line: {line}")
-        params[match[1]] = float(match[2])
-    return params
-
-
-def read_subcircuits(path):
-    """{name: [(instance, nodes, model, {parameter: value})]} for every .subckt in the file."""
-    subcircuits, body = {}, None
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            body = subcircuits.setdefault(words[1], [])
-        elif words[0].lower() == ".ends":
-            body = None
-        elif body is not None and words[0][0] in "Xx":
-            values = {key.upper(): float(value) for key, value in (word.split("=") for word in words if "=" in word)}
-            positional = [word for word in words[1:] if "=" not in word]
-            body.append((words[0].upper(), positional[:-1], positional[-1], values))
-        else:
-            raise ValueError(f"{path}: unparsed line: {line}")
-    return subcircuits
-
-
-def devices(subcircuits, name, path=""):
-    """Every kit device under subcircuit name, flattened, as (instance path, nodes, model, values)."""
-    for instance, nodes, model, values in subcircuits[name]:
-        if model in subcircuits:
-            yield from devices(subcircuits, model, f"{path}{instance}.")
-        else:
-            yield f"{path}{instance}", nodes, model, values
+def devices(path):
+    """Every kit device of lna_sf, flattened, as (INSTANCE.PATH, nodes, model, {PARAMETER: value})."""
+    return [(instance.upper().replace("/", "."), nodes, model, {key.upper(): value for key, value in values.items()})
+            for instance, nodes, model, values in kept.read_subckt(path, "lna_sf")]
 
 
 def mismatches(params_path, netlist_path):
-    p = read_params(params_path)
-    cells = read_subcircuits(netlist_path)
-    if "lna_sf" not in cells:
-        raise ValueError(f"{netlist_path}: no subcircuit lna_sf")
+    p = kept.read_layout_params(params_path)
+    every = devices(netlist_path)
     found = []
 
     def check(what, got, want):
         if got != pytest.approx(want, rel=1e-9):
             found.append(f"{what}: netlist {got}, layout {want}")
 
-    side = [d for d in devices(cells, "lna_sf") if d[0].startswith(("XMP.", "XSP.", "XRP.", "XCP", "XRSP"))]
+    side = [d for d in every if d[0].startswith(("XMP.", "XSP.", "XRP.", "XCP", "XRSP"))]
     shorted = lambda nodes: len(set(nodes)) == 1
 
     # followers and their dummies
@@ -116,7 +80,7 @@ def mismatches(params_path, netlist_path):
         check("degeneration L", values["L"], p["rs_l"])
 
     # the n half equals the p half
-    other = [d for d in devices(cells, "lna_sf") if d[0].startswith(("XMN.", "XSN.", "XRN.", "XCN", "XRSN"))]
+    other = [d for d in every if d[0].startswith(("XMN.", "XSN.", "XRN.", "XCN", "XRSN"))]
     check("n half devices", len(other), len(side))
     return found
 
@@ -147,5 +111,5 @@ def test_missing_or_garbled_input_fails(tmp_path):
         mismatches(tmp_path / "absent.tcl", NETLIST)
     garbled = tmp_path / "lna_sf_params.tcl"
     garbled.write_text(PARAMS.read_text() + "set follower_w\n")
-    with pytest.raises(ValueError):
+    with pytest.raises(kept.NetlistError):
         mismatches(garbled, NETLIST)
