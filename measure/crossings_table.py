@@ -84,7 +84,10 @@ def read_run(folder, benches):
         cells = Path(folder) / "spec" / bench / crossing / "cells.spice"
         if not cells.is_file():
             raise TableError(f"{folder} holds no run of the {bench} bench at {crossing}")
-        extracted[bench] = values_file.extracted_cells(cells)
+        try:
+            extracted[bench] = values_file.extracted_cells(cells)
+        except ValuesError as error:
+            raise TableError(str(error)) from None
     return crossing, values, date, extracted
 
 

@@ -55,7 +55,10 @@ def read_run(folder):
     deck = runs / "run.sp"
     if not cells.is_file() or not deck.is_file():
         raise TableError(f"{runs} holds no deck or cells of the {BENCH} bench")
-    core = values_file.extracted_cells(cells)
+    try:
+        core = values_file.extracted_cells(cells)
+    except ValuesError as error:
+        raise TableError(str(error)) from None
     settings = [line.strip() for line in deck.read_text().splitlines() if line.lower().startswith((".options", "tran "))]
     settings = list(dict.fromkeys(settings))
     return corner, values, date, core, settings

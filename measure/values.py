@@ -69,9 +69,28 @@ def in_order(runs, names, kind="corners"):
     return [found[name] for name in names]
 
 
-def extracted_cells(cells):
+def netlist_kinds(path):
+    """{cell: "extracted" or "schematic"} of a run's cells.spice, from the line above each subcircuit."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValuesError(f"{path} is missing")
+    cells = {}
+    previous = ""
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            name = match.group(1)
+            extracted = re.match(rf"^\*\s*{re.escape(name)},\s*extracted\b", previous)
+            cells[name] = "extracted" if extracted else "schematic"
+        previous = line
+    if not cells:
+        raise ValuesError(f"{path} holds no subcircuit")
+    return cells
+
+
+def extracted_cells(path):
     """The blocks that a run's cells.spice holds as Magic's extraction."""
-    return set(re.findall(r"^\* (\S+), extracted by Magic", Path(cells).read_text(), re.M))
+    return {cell for cell, kind in netlist_kinds(path).items() if kind == "extracted"}
 
 
 def netlist_words(drawn, missing):

@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 from measure import waveform
-from measure.values import ValuesError, read_values
+from measure.values import ValuesError, netlist_kinds, read_values
 from measure.waveform import MeasureError, read
 
 
@@ -111,22 +111,11 @@ def run_date(out):
 
 
 def netlists(path):
-    """{cell: "extracted" or "schematic"} of a run's cells.spice, from the line above each subcircuit."""
-    path = Path(path)
-    if not path.is_file():
-        raise RunError(f"{path} is missing")
-    cells = {}
-    previous = ""
-    for line in path.read_text().splitlines():
-        match = re.match(r"^\.subckt\s+(\S+)", line, re.IGNORECASE)
-        if match:
-            name = match.group(1)
-            extracted = re.match(rf"^\*\s*{re.escape(name)},\s*extracted\b", previous)
-            cells[name] = "extracted" if extracted else "schematic"
-        previous = line
-    if not cells:
-        raise RunError(f"{path} holds no subcircuit")
-    return cells
+    """{cell: "extracted" or "schematic"} of a run's cells.spice."""
+    try:
+        return netlist_kinds(path)
+    except ValuesError as error:
+        raise RunError(str(error)) from None
 
 
 # specification

@@ -88,7 +88,7 @@ def test_every_row_met(runs, tmp_path):
 
 
 def test_schematic_core_is_said(runs, tmp_path):
-    (runs[1] / "spec" / "dc" / "ff_hot_highres" / "cells.spice").write_text("* The cells of bench dc\n")
+    (runs[1] / "spec" / "dc" / "ff_hot_highres" / "cells.spice").write_text("* The cells of bench dc\n.subckt lna_core inp inn dp dn gp gn vdd vss\n.ends lna_core\n")
     text = write_page(runs, tmp_path)
     assert "lna_core as its schematic in dc at ff_hot_highres" in text
 

@@ -155,6 +155,6 @@ def test_garbled_value_fails(runs, tmp_path):
 
 
 def test_schematic_core_is_said(runs, tmp_path):
-    (runs[0] / "spec" / "twotone" / "tt" / "cells.spice").write_text("* The cells of bench twotone\n")
+    (runs[0] / "spec" / "twotone" / "tt" / "cells.spice").write_text("* The cells of bench twotone\n.subckt lna_core inp inn dp dn gp gn vdd vss\n.ends lna_core\n")
     text = write_page(runs, tmp_path)
     assert "lna_core as its schematic" in text

@@ -76,12 +76,15 @@ def test_in_order_missing_twice_or_foreign_fails(runs):
 def test_extracted_cells_and_their_words(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text("* lna_core, extracted by Magic\n.subckt lna_core a b\n.ends\n* lna_sf, extracted by Magic\n"
-                     "* lna_bias as its schematic\n")
+                     ".subckt lna_sf a b\n.ends\n.subckt lna_bias a b\n.ends\n")
     assert values.extracted_cells(cells) == {"lna_core", "lna_sf"}
     words = values.netlist_words({"lna_sf", "lna_core"}, {})
     assert words.startswith("lna_core, lna_sf extracted from their layouts")
     assert values.netlist_words({"lna_core"}, {}).startswith("lna_core extracted from its layout ")
     assert values.netlist_words({"lna_core"}, {"lna_core": "dc at tt"}).endswith("except lna_core as its schematic in dc at tt")
     assert values.netlist_words(set(), {}) == "every block as its schematic"
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(ValuesError):
         values.extracted_cells(tmp_path / "none.spice")
+    cells.write_text("* lna_core, extracted by Magic\n")
+    with pytest.raises(ValuesError):
+        values.extracted_cells(cells)
