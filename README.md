@@ -372,7 +372,8 @@ run of Results (`signoff run` on each, extracted layouts).
 | lna_sf | 3061 | 278.7 | a coupling MIM with its plates swapped |
 
 The extracted coupling of each side, summed by net pair from the netlists that `signoff extract`
-writes (build/extracted), is below for the nets that carry the signal.
+writes (build/extracted, run of 2026-12-23 on the layouts of the CI run), is below for the nets that
+carry the signal.
 
 | Nets | fF | Nets | fF |
 |---|---|---|---|
@@ -394,7 +395,8 @@ while Magic extracts single fingers. lna_cg and lna_sf therefore write one trans
 drawn finger (lna_cg as a 17-finger unit used four times a side). The schematic and the extraction
 agree to every printed digit at the four corners on the pair current, its ratio to the replica,
 the follower current, the supply power and vbcg, vbsf and vnsf (`signoff sim signoff/lna.toml dc
-supply` with and without `--schematic`). The old single 136 um pair device ran 5.9 percent hot at
+supply` with and without `--schematic`, 2026-12-23, run before Cf and the follower coupling
+capacitor were changed, which no DC figure depends on). The old single 136 um pair device ran 5.9 percent hot at
 ss_hot, 8.1 percent hot at ss_cold and 8.0 percent cold at ff_cold.
 
 ## Tools
