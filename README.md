@@ -98,7 +98,8 @@ it on a fresh clone of 811baab (trim at 100), with lna_core, lna_cross and lna_s
 their layouts (Magic, capacitance only) and lna_bias as its schematic, with junction areas on
 every transistor, the floorplan's wiring between the blocks and the gate-resistance estimate. The
 IIP3 and model rows come from the model (model/lna.py), with every parameter simulated at the
-corner by the model bench; the rest are the transistors'.
+corner by the model bench; the rest are the transistors'. The CI run of c4cbbdc, after the layout
+scripts moved onto shared drawing helpers with the GDS unchanged, printed the same figures.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -436,7 +437,7 @@ Other targets:
 | `make signoff` | draws the blocks, then `signoff run` on every configuration in signoff/ |
 | `make pending` | prints the open items |
 
-`bash .ci/run` is CI (14 min 46 s on a fresh clone of 811baab, on 8 cores): it installs what it uses, builds the tables, runs `make test`, checks the parasitic file against the floorplan with `make floorplan-check`, signs off
+`bash .ci/run` is CI (12 min 10 s on a fresh clone of c4cbbdc, on 8 cores): it installs what it uses, builds the tables, runs `make test`, checks the parasitic file against the floorplan with `make floorplan-check`, signs off
 every configuration and prints signoff/pending.
 While designing, one bench at one corner is `signoff sim signoff/lna.toml BENCH --corner tt`.
 

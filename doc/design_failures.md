@@ -727,4 +727,5 @@ A fresh clone's `bash .ci/run` took 14 min 46 s at 811baab on 8 cores with an em
 of CPU), against 3 min 33 s at 69543f6. The run now holds two more configurations, DRC and LVS of
 the three blocks in each block's own configuration, and lna_cross and lna_sf extracted in every
 bench. The time of each part was not measured. `make plots` ran beside it on two cores for its
-first eight minutes. Every configuration ended SIGNOFF PASS.
+first eight minutes. Every configuration ended SIGNOFF PASS. At c4cbbdc, with nothing else running, it took 12 min 10 s with the same
+figures.
