@@ -41,7 +41,7 @@ proc draw {cell device parameters} {
 }
 
 # finger pitch as the generator draws it, with min_effl and the grid rounding
-proc finger_pitch {l} { expr {2 * ceil((max($l, 0.185)/2 + 0.29) * 200) / 200. - 0.29} }
+proc finger_pitch {l} { expr {2 * ceil((max($l, 0.185) / 2. + 0.29) * 200) / 200. - 0.29} }
 
 # substrate tap strip, li and metal1 over it
 proc ring_side {x1 y1 x2 y2} {
