@@ -46,12 +46,17 @@ def window_mean(time, values, start, stop):
     return float(numpy.sum((samples[1:] + samples[:-1]) * numpy.diff(stamps)) / (2 * (stop - start)))
 
 
-def off_current(time, enable, supply, current, window=1e-6):
-    """Mean supply current over window seconds that end at en's rise."""
+def off_current(time, enable, supply, current, window=1e-6, guard=10e-9):
+    """Mean supply current over window seconds that end guard seconds before en's rise.
+
+    The guard keeps the first half of en's edge out, because its displacement current into the
+    supply is no leakage and, averaged over the window, is as large as the leakage itself.
+    """
     fall, rise = enable_edges(time, enable, supply)
-    if rise - window < fall:
+    stop = rise - guard
+    if stop - window < fall:
         raise MeasureError("en is low for less than the averaging window")
-    return window_mean(time, current, rise - window, rise)
+    return window_mean(time, current, stop - window, stop)
 
 
 def entry_time(stamps, values, final, limit):

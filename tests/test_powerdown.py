@@ -145,11 +145,33 @@ def test_swapped_or_missing_edge_fails(corners):
 
 # supply current with en low
 
+def off(columns):
+    return powerdown.off_current(columns["time"], columns["v(en)"], columns["v(vdd)"], columns["supply"])
+
+
 def test_off_current_is_the_mean_of_the_last_microsecond():
+    # 0.5 uA until 0.5 us before the rise, then 0.1 uA, over the microsecond that ends 10 ns
+    # before the rise; the 7.5 mA either side must not count
+    assert off(run()) == pytest.approx(0.51 * 0.5e-6 + 0.49 * 0.1e-6, rel=1e-3)
+
+
+def test_edge_of_en_does_not_count():
+    # en's first half-edge pushes 50 uA back into the supply, as a drawn en line does
     columns = run()
-    # 0.5 uA until 0.5 us before the rise, then 0.1 uA; the 7.5 mA either side must not count
-    current = powerdown.off_current(columns["time"], columns["v(en)"], columns["v(vdd)"], columns["supply"])
-    assert current == pytest.approx(0.3e-6, rel=1e-3)
+    edge = (columns["time"] > RISE - 0.5e-9) & (columns["time"] < RISE)
+    assert edge.any()
+    quiet = off(columns)
+    columns["supply"] = numpy.where(edge, -50e-6, columns["supply"])
+    assert off(columns) == pytest.approx(quiet, rel=1e-6)
+
+
+def test_charge_before_the_guard_counts():
+    # 1 pC taken 20 ns before the rise, over a 1 us window, reads 1 uA more
+    columns = run()
+    quiet = off(columns)
+    pulse = (columns["time"] > RISE - 25e-9) & (columns["time"] < RISE - 15e-9)
+    columns["supply"] = numpy.where(pulse, columns["supply"] + 1e-12 / 10e-9, columns["supply"])
+    assert off(columns) - quiet == pytest.approx(1e-6, rel=0.02)
 
 
 def test_short_power_down_fails():
@@ -171,7 +193,7 @@ def test_command_prints_both_figures(tmp_path, monkeypatch, capsys):
     powerdown.main(["--design", str(DESIGN)])
     lines = capsys.readouterr().out.splitlines()
     assert [line.split("=")[0].strip() for line in lines] == ["off_current_ua", "wake_us"]
-    assert float(lines[0].split("=")[1]) == pytest.approx(0.3, rel=1e-3)
+    assert float(lines[0].split("=")[1]) == pytest.approx(0.304, rel=1e-3)
     assert float(lines[1].split("=")[1]) == pytest.approx(0.1 * math.log(50), abs=0.003)
 
 
@@ -183,7 +205,7 @@ def test_command_off_only(tmp_path, monkeypatch, capsys):
     assert len(lines) == 1
     name, value = lines[0].split("=")
     assert name.strip() == "off_current_ua"
-    assert float(value) == pytest.approx(0.3, rel=1e-3)
+    assert float(value) == pytest.approx(0.304, rel=1e-3)
 
 
 @pytest.mark.parametrize("folder, file, arguments", [
