@@ -82,7 +82,7 @@ test: setup
 
 # The drawn blocks, one script each. Magic exits 0 on a script error, so the GDS itself is the test.
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS = lna_core lna_cross lna_sf
+LAYOUTS = lna_core lna_cross lna_sf lna_bias
 layout:
 	@mkdir -p build/layout
 	@for cell in $(LAYOUTS); do \

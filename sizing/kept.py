@@ -46,6 +46,33 @@ def read_layout_params(path):
     return params
 
 
+def read_layout_rows(path):
+    """[(kind, [item, ...])] of a row-based params file's `set rows { ... }` block, each item a list of words."""
+    rows, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        line = line.strip()
+        if not inside:
+            if line == "set rows {":
+                inside = True
+            continue
+        if line == "}":
+            break
+        if not line or line.startswith("#"):
+            continue
+        words = line.split()
+        if words[0] == "row":
+            if len(words) != 2 or words[1] not in ("passive", "n", "p"):
+                raise NetlistError(f"{Path(path).name}: unparsed row: {line}")
+            rows.append((words[1], []))
+        elif words[0] in ("mos", "dummy", "res", "mim") and rows:
+            rows[-1][1].append(words)
+        else:
+            raise NetlistError(f"{Path(path).name}: unparsed line: {line}")
+    else:
+        raise NetlistError(f"{Path(path).name}: no closed `set rows {{` block")
+    return rows
+
+
 def read_subckt(path, name):
     """[(instance, nodes, model, {parameter: value})] of one subcircuit, names in lower case.
 
