@@ -92,10 +92,12 @@ layout:
 		test -s build/layout/$$cell.gds || { tail -5 build/layout/$$cell.log; exit 1; }; \
 	done
 
-# the committed pictures of the core and of the placed blocks, generated from the GDS and the floorplan
+# the committed pictures of the core, of lna_bias and of the placed blocks, generated from the GDS and
+# the floorplan
 LYP = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 layout-png: layout
-	$(PYTHON_EXE) layout/lna_core_png.py build/layout/lna_core.gds doc/lna_core_layout.png $(LYP)
+	$(PYTHON_EXE) layout/block_png.py build/layout/lna_core.gds doc/lna_core_layout.png $(LYP)
+	$(PYTHON_EXE) layout/block_png.py build/layout/lna_bias.gds doc/lna_bias_layout.png $(LYP) 600 1400
 	$(PYTHON_EXE) layout/floorplan_png.py layout/floorplan.toml doc/lna_floorplan.png $(LYP)
 
 # the wiring between blocks, into netlist/lna_parasitics.spice (generated, committed)
@@ -116,7 +118,7 @@ plots: layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
 	signoff sim signoff/lna.toml ac noise sp startup trim powerdown --samples 0 -j 2 --out $(PLOTS_RUN)
 	$(PYTHON) -m plots.draw $(PLOTS_RUN) doc
-	@test -s doc/lna_core_layout.png -a -s doc/lna_floorplan.png || $(MAKE) layout-png
+	@test -s doc/lna_core_layout.png -a -s doc/lna_bias_layout.png -a -s doc/lna_floorplan.png || $(MAKE) layout-png
 
 # the project's sign-off: every configuration, whole; signoff/core.toml reads the built layout
 signoff: layout
