@@ -93,13 +93,20 @@ def extracted_cells(path):
     return {cell for cell, kind in netlist_kinds(path).items() if kind == "extracted"}
 
 
+# the leaf blocks under the top level
+LEAVES = frozenset({"lna_bias", "lna_core", "lna_cross", "lna_sf"})
+
+
 def netlist_words(drawn, missing):
     """How a page names its netlist: the drawn blocks, and where one of them ran as its schematic."""
     names = ", ".join(sorted(drawn))
     if not drawn:
         return "every block as its schematic"
     layouts = "its layout" if len(drawn) == 1 else "their layouts"
-    words = f"{names} extracted from {layouts} (Magic, capacitance only) and the other blocks as their schematics"
+    if set(drawn) >= LEAVES:
+        words = f"every block ({names}) extracted from {layouts} (Magic, capacitance only)"
+    else:
+        words = f"{names} extracted from {layouts} (Magic, capacitance only) and the other blocks as their schematics"
     if missing:
         places = "; ".join(f"{cell} as its schematic in {where}" for cell, where in sorted(missing.items()))
         words += f", except {places}"

@@ -83,6 +83,10 @@ def test_extracted_cells_and_their_words(tmp_path):
     assert values.netlist_words({"lna_core"}, {}).startswith("lna_core extracted from its layout ")
     assert values.netlist_words({"lna_core"}, {"lna_core": "dc at tt"}).endswith("except lna_core as its schematic in dc at tt")
     assert values.netlist_words(set(), {}) == "every block as its schematic"
+    every = values.netlist_words({"lna_bias", "lna_core", "lna_cross", "lna_sf"}, {})
+    assert every.startswith("every block (lna_bias, lna_core, lna_cross, lna_sf) extracted from their layouts")
+    assert "schematic" not in every
+    assert "other blocks as their schematics" in values.netlist_words({"lna_core", "lna_cross", "lna_sf"}, {})
     with pytest.raises(ValuesError):
         values.extracted_cells(tmp_path / "none.spice")
     cells.write_text("* lna_core, extracted by Magic\n")
