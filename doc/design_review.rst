@@ -8,13 +8,14 @@ from the kit's model files. A second reading of the plan against the specificati
 SR2. The first cut was then reviewed from simulation (R1 to R8), with the project's benches and
 independent ones that agreed within 0.01 dB, and the revised plan once more by reading and hand
 calculation (C1 to C5). A review of the noise-margin plan and the power-down plan added D1 to D5,
-and a review of the plan to draw the other blocks E1 to E5. Every finding below changed the plan, and the last column names the row,
+and a review of the plan to draw the other blocks E1 to E5. Drawing lna_bias added E6. Every finding below changed the plan, and the last column names the row,
 bench or run that now covers it. Rows named as ``spec:ROW`` are rows of ``signoff/lna.toml``
 (the locked limits and the project's own rows), ``crossing:ROW`` rows are in
-``signoff/lna_crossings.toml``, and ``core:``, ``cross:`` and ``sf:`` rows in ``signoff/core.toml``,
-``signoff/cross.toml`` and ``signoff/sf.toml``. Figures in the last two groups come from ``signoff run`` of 2026-12-23 with
-the core extracted, and those of E2 to E5 with lna_core, lna_cross and lna_sf extracted, unless
-they say otherwise.
+``signoff/lna_crossings.toml``, and ``core:``, ``cross:``, ``sf:`` and ``bias:`` rows in ``signoff/core.toml``,
+``signoff/cross.toml``, ``signoff/sf.toml`` and ``signoff/bias.toml``. Figures in the last two groups come from ``signoff run`` of 2026-12-23 with
+the core extracted, those of E2 to E5 with lna_core, lna_cross and lna_sf extracted, and those of
+E6 and the lna_bias parts of D3, D4, E2 and E3 from runs of 2026-12-24 with all four blocks
+extracted, unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -252,7 +253,7 @@ they say otherwise.
        lna's body with sense sources or breaks between them. The noise budget, outside CI,
        takes each block's share by its instance in the top level (E5).
      - tests/test_bench_top.py holds both decks to lna's body; spec:pair_ratio,
-       pair_current_spread, follower_current and the four loop rows, with lna_sf extracted
+       pair_current_spread, follower_current and the four loop rows, with every block extracted
    * - D4
      - Once a block is drawn, a fault patched into its netlist changes only the LVS reference, so
        it no longer reaches the row that it should fail.
@@ -263,11 +264,14 @@ they say otherwise.
        patched netlist and the extracted block carries the slip into the model bench. Each drawn
        block also has a layout fault of its own that LVS refuses (core: a Cf unit on the other
        source; lna_cross: a via of the channel crossing landed on the other source's track;
-       lna_sf: a coupling MIM with its plates swapped). The start-up and power-down faults sit
-       in lna_bias, which is still a schematic.
+       lna_sf: a coupling MIM with its plates swapped; lna_bias: the joins of neighbouring
+       resistor heads drawn on the opposite heads). The start-up fault (XSKICK's gate on vss) and
+       the power-down fault (XDPG's gate on vdd) patch lna_bias's netlist and its drawn rows in
+       layout/lna_bias_params.tcl alike, so LVS still passes and the slip reaches the extracted
+       bias.
      - spec:model_gain under tests/faults/cc_own_source.patch (fails at ss_hot and ss_cold);
-       core:lvs, cross:lvs and sf:lvs under their layout faults; spec:startup and
-       spec:off_current under their netlist faults
+       core:lvs, cross:lvs, sf:lvs and bias:lvs under their layout faults; spec:startup (999)
+       and spec:off_current (487 uA at tt) under their faults, each rebuilt by ``make layout``
    * - D5
      - An off-current row at the locked corners misses the leakiest case, ff at 1.98 V and 85 C.
      - medium
@@ -293,22 +297,28 @@ they say otherwise.
        lose the Cc bottom plates once lna_cross is drawn.
      - medium
      - Every configuration that simulates the amplifier lists every drawn leaf with its layout:
-       lna.toml, lna_crossings.toml, core.toml, cross.toml and sf.toml, and the outside-CI
-       configurations through their include of lna.toml. A block's own row names that block,
+       lna.toml, lna_crossings.toml, core.toml, cross.toml, sf.toml and bias.toml, and the
+       outside-CI configurations through their include of lna.toml. All four leaves are now
+       drawn, so no row is judged beside a schematic block. A block's own row names that block,
        and the other blocks' DRC and LVS run again in its configuration.
      - the [library] and [[cell]] lists of every configuration in signoff/; core:s11,
-       cross:nf and sf:gain
+       cross:nf, sf:gain and bias:startup
    * - E3
      - One multi-finger instance keeps the width error of the corner shift, because the kit
        scales it with the instance's total width while Magic extracts single fingers.
      - medium
-     - lna_cg and lna_sf write one instance per drawn finger (lna_cg as a 17-finger unit used
-       four times a side). The schematic and the extraction agree to every printed digit at the
-       four corners on the pair current, the pair ratio, the follower current, the supply power
-       and vbcg, vbsf and vnsf; the old single device ran 5.9 percent hot at ss_hot, 8.1
-       percent hot at ss_cold and 8.0 percent cold at ff_cold.
-     - ``signoff sim signoff/lna.toml dc supply`` at the four corners with and without
-       ``--schematic``, recorded in the design failures
+     - lna_cg, lna_sf and lna_bias write one instance per drawn finger (lna_cg as a 17-finger
+       unit used four times a side, lna_bias's constant-gm pair as a two-finger unit). The
+       schematic and the extraction agree to every printed digit at the four corners on the pair
+       current, the pair ratio, the follower current, the supply power and vbcg, vbsf and vnsf;
+       the old single device ran 5.9 percent hot at ss_hot, 8.1 percent hot at ss_cold and 8.0
+       percent cold at ff_cold. With lna_bias drawn the pair current moves by less than 0.01
+       percent at every corner against its per-finger schematic, and the per-finger schematic
+       moved it by 0.13 percent or less against the old one.
+     - ``signoff sim signoff/lna.toml dc supply`` at the four corners with lna_bias extracted
+       and as its schematic, and with and without ``--schematic``, recorded in the design
+       failures; tests/test_bias_layout.py holds lna_bias's drawn rows to its netlist finger by
+       finger
    * - E4
      - The Cc loop's wiring has resistance that no netlist carried, about 0.01 dB of noise
        figure per ohm at ss_hot.
@@ -326,3 +336,18 @@ they say otherwise.
        and loads by device kind), and the split inside lna_sf comes from a second run with every
        block as its schematic, which the generated page names as such.
      - ``make noise-budget`` (doc/noise_budget.md); tests/test_budget.py
+   * - E6
+     - The bias's loops and its start-up have nodes that carry only a few femtofarads in the
+       schematic. On the first cut of lna_bias, where every net that reached two channels ran
+       to a spine at the block's edge, the start-up's kick node carried 69 fF and the replica
+       amplifier's mirror nodes about 80 fF. The loop started 0.1 to 0.3 us late, the wake-up
+       read 1.19 us at ss_cold against the 1 us row, and the replica loop lost 22 degrees of
+       phase margin at tt.
+     - high
+     - The amplifiers' n and p rows, and the start-up's pull-up and its sense and kick devices,
+       stand in neighbouring rows, and a net that reaches only two neighbouring channels
+       crosses the row between them on a short metal4 line of its own. kick fell to 17 fF and
+       the mirror nodes to about 20 fF. The wake-up is 0.39 to 0.68 us over the corners and the
+       replica loop's margin 73.6 degrees or more.
+     - spec:startup, spec:wake_up and the four loop rows with every block extracted;
+       bias:startup

@@ -729,3 +729,59 @@ the three blocks in each block's own configuration, and lna_cross and lna_sf ext
 bench. The time of each part was not measured. `make plots` ran beside it on two cores for its
 first eight minutes. Every configuration ended SIGNOFF PASS. At c4cbbdc, with nothing else running, it took 12 min 10 s with the same
 figures.
+
+## lna_bias as drawn
+
+The first script drew every MOS row with the generator's heads at both ends of each finger and
+joined only the lower ones. With 0.15 um gates the upper heads stand 0.15 um apart, which broke
+poly.2 and li.3 (48 places each in the KLayout deck), so the upper heads are joined by poly and
+li as well. The same first run found the MIMs 0.5 um from unrelated metal3 (capm.11 asks
+1.34 um), tracks and spines of a single via under the metal3 and metal4 minimum area, and the
+set chain's n-well tap 0.41 um from the resistor implant (rpm.3 asks 0.525 um). The MIMs then
+moved over the transistor rows and the RB array, clear of both channels, which also took a row
+and 26 um of height away, nets with a single terminal in the block (the nodes inside the
+start-up's series stack) lost their tracks, and the tap moved down. `finger_pitch` in
+layout/draw.tcl divided an integer gate length in integer arithmetic, so L=1 gave a pitch of
+0.29 um and the 48-finger mirror stood on top of its dummies; it now divides in floating point,
+which leaves the other blocks' GDS unchanged.
+
+## Wake-up over 1 us at ss_cold with lna_bias drawn
+
+On the first cut every net that reached two channels ran along metal3 to a metal4 spine at the
+block's right edge. The extracted bias then gave a wake-up of 0.59, 0.90, 1.19 and 0.44 us at tt,
+ss_hot, ss_cold and ff_cold against 0.33, 0.43, 0.59 and 0.34 us with the same bias as its
+schematic (`signoff sim signoff/lna.toml powerdown` with and without lna_bias's layout, the other
+blocks extracted), and a start-up of 0.37 us at ss_cold. The pair current stayed at zero for
+0.2 to 0.3 us after en rose, against 0.1 us in the schematic. The start-up's kick node carried
+69 fF of wiring, which its 0.3 uA pull-up takes about 0.1 us to charge, and the replica
+amplifier's mirror nodes about 80 fF each, which also cost the replica loop 22 degrees of phase
+margin at tt (81.5 to 59.3 degrees) and the equalizer 8 degrees. The amplifiers' n-channel row
+and their loads' p-channel row now stand next to each other, as do the start-up's pull-up and
+its sense and kick devices, and a net that reaches only two neighbouring channels crosses the row
+between them on a short metal4 line. kick fell to 17 fF and the mirror nodes to about 20 fF, the
+start-up reads 0 at every corner, and the wake-up is 0.39 to 0.68 us, 0.09 us slower than the
+schematic at ss_cold (inside the 1 us row, above the plan's 0.5 us aim, which the schematic missed
+as well). The replica loop's phase margin is 73.6 degrees or more.
+
+## Off current read below zero with lna_bias drawn
+
+With the bias extracted the off current read -0.011 uA at ff_cold and -0.004 uA at tt, under the
+row's lower bound of zero. The averaging window ended at en's rise through half the supply, so
+it held the first half of en's edge. Through the drawn en and enb wiring that edge pushes up to
+45 uA back into the supply for a nanosecond or so, which over a 1 us window is as large as the
+leakage itself. Over the window's first 800 ns the supply current was 14 to 16 nA at ff_cold,
+as before. The window now ends 10 ns before en's rise, and the same runs read 0.015 to 0.029 uA
+drawn and 0.013 to 0.027 uA schematic. The row's bounds are unchanged.
+
+## lna_bias schematic in single fingers
+
+Writing lna_bias one instance per drawn finger moved the pair current by 0.13 percent or less and
+the follower current by up to 0.89 percent (ss_cold) against the old netlist, with lna_bias as
+its schematic and the other blocks extracted. About three quarters of the follower move came from
+XNMIR, whose single 32 um instance had a different width-scaled corner shift from the 8 um
+XNFEED finger that it feeds; as equal fingers the feed is one XNMIR finger, as meant. The
+follower mirror's 40 um fingers became 20 um fingers, because a 40 um finger lies more than
+15 um from the taps above and below it (LU.3), and that moved nothing. The ten-seed pair current
+spread read 0.029 at ss_hot against 0.015 before, but over 30 seeds at tt the new netlist gives
+0.026 against 0.038 for the old one: adding instances reorders the kit's random draws for every
+block, and ten samples estimate sigma to about 30 percent.
