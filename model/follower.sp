@@ -2,8 +2,10 @@
 * Their gate bias passes through Vshift, which moves both gates at DC for the sweep.
 
 * The cubic term of the sweep is small against its slope, so the sweep is solved well below the
-* default tolerance.
-.options reltol=1e-7 vntol=1e-12 abstol=1e-15
+* default tolerance. At that tolerance the extracted bias needs more than the default 50 Newton
+* steps a sweep point at ss_cold; without itl2 every point fell back to a transient op, 18 minutes
+* instead of one, 3 uV off the Newton solution in every point alike.
+.options reltol=1e-7 vntol=1e-12 abstol=1e-15 itl2=1000
 
 * supply, trim at mid-scale (100)
 Vdd vdd 0 {vdd}
