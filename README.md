@@ -88,61 +88,70 @@ net carries about 17 fF a side of wiring that no estimate held, and the noise fi
 rose to 3.88 dB at its worst seed against the design's 3.75 dB. The follower coupling capacitor
 therefore went from 350 to 700 fF (3.78 dB), and Cf from 161 to 132 fF of MIM (30 fF less net C),
 which the model had predicted would pay once the drain carried the drawn load. At that point the worst seed
-reads 3.73 dB and S11 at ff_cold -11.0 dB (`signoff sim` at ss_hot and ff_cold, the three RF blocks
-extracted). The design failures hold each step.
+read 3.73 dB and S11 at ff_cold -11.0 dB (`signoff sim` at ss_hot and ff_cold, the three RF blocks
+extracted). With lna_bias drawn as well the worst seed reads 3.68 dB (Results). The design
+failures hold each step.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lna.toml` of 2026-12-23, as `bash .ci/run` ran
-it on a fresh clone of 811baab (trim at 100), with lna_core, lna_cross and lna_sf extracted from
-their layouts (Magic, capacitance only) and lna_bias as its schematic, with junction areas on
-every transistor, the floorplan's wiring between the blocks and the gate-resistance estimate. The
-IIP3 and model rows come from the model (model/lna.py), with every parameter simulated at the
-corner by the model bench; the rest are the transistors'. The CI run of c4cbbdc, after the layout
-scripts moved onto shared drawing helpers with the GDS unchanged, printed the same figures.
+Every figure below comes from `signoff run signoff/lna.toml` of 2026-12-24, as `bash .ci/run` ran
+it on a fresh clone of 2333d85 (trim at 100), with all four blocks (lna_core, lna_cross, lna_sf
+and lna_bias) extracted from their layouts (Magic, capacitance only), junction areas on every
+transistor, the floorplan's wiring between the blocks and the gate-resistance estimate. The IIP3
+and model rows come from the model (model/lna.py), with every parameter simulated at the corner by
+the model bench; the rest are the transistors'.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain, lowest over 0.8-1.8 GHz (dB) | at least 11 | 16.85 | 15.31 | 15.74 | 18.48 |
-| gain at 1.2 GHz (dB) | spread at most 2 (stretch) | 18.73 | 17.63 | 18.01 | 19.91 |
+| gain, lowest over 0.8-1.8 GHz (dB) | at least 11 | 16.85 | 15.30 | 15.73 | 18.48 |
+| gain at 1.2 GHz (dB) | spread at most 2 (stretch) | 18.73 | 17.62 | 18.01 | 19.91 |
 | noise figure, highest over the band (dB) | at most 4.0 | 2.73 | 3.64 | 2.33 | 1.90 |
-| S11, highest over the band (dB) | at most -7 | -13.76 | -14.53 | -14.93 | -11.05 |
-| Rollett K, lowest over 0.1-10 GHz | above 1 | 32.7 | 31.7 | 30.8 | 34.6 |
-| \|delta\|, highest over 0.1-10 GHz | at most 1 | 0.306 | 0.357 | 0.346 | 0.260 |
+| S11, highest over the band (dB) | at most -7 | -13.76 | -14.54 | -14.93 | -11.04 |
+| Rollett K, lowest over 0.1-10 GHz | above 1 | 32.7 | 31.8 | 30.8 | 34.6 |
+| \|delta\|, highest over 0.1-10 GHz | at most 1 | 0.308 | 0.359 | 0.348 | 0.262 |
 | start-up after a 10 us ramp (us) | at most 2 | 0 | 0 | 0 | 0 |
-| load drop, larger side (V) | at most 0.9 | 0.728 | 0.793 | 0.600 | 0.654 |
+| load drop, larger side (V) | at most 0.9 | 0.728 | 0.792 | 0.599 | 0.654 |
 | supply power (mW) | at most 16, at tt | 13.43 |  |  |  |
-| IIP3 at 0.8 GHz, model (dBm) | at least -12 | -2.81 | -4.32 | -4.42 | -1.59 |
+| IIP3 at 0.8 GHz, model (dBm) | at least -12 | -2.82 | -4.36 | -4.79 | -1.31 |
 | model against transistors, gain at 1.2 GHz (dB) | at most 1 | 0.29 | 0.20 | 0.21 | 0.44 |
 | model against transistors, noise figure (dB) | at most 0.25 (own row) | 0.06 | 0.14 | 0.07 | 0.01 |
-| model's gain, lowest over the band (dB) | at least 11 (own row) | 16.66 | 15.20 | 15.62 | 18.16 |
-| transient tone gain at 1.2 GHz from start-up (dB) | at least 11 | 18.72 | 17.63 | 18.01 | 19.91 |
-| pair current over 68/22 x replica | 0.9 to 1.1 (own row) | 0.975 | 0.981 | 0.975 | 0.967 |
-| replica loop, phase / gain margin | 45 deg / 10 dB (own rows) | 81.4 / 22.9 | 86.6 / 26.6 | 87.8 / 25.0 | 74.3 / 20.0 |
-| equalizer loop, phase / gain margin | 45 deg / 10 dB (own rows) | 65.8 / 19.9 | 68.9 / 20.4 | 78.8 / 24.9 | 61.2 / 19.3 |
+| model's gain, lowest over the band (dB) | at least 11 (own row) | 16.66 | 15.19 | 15.62 | 18.16 |
+| transient tone gain at 1.2 GHz from start-up (dB) | at least 11 | 18.72 | 17.62 | 18.00 | 19.91 |
+| pair current over 68/22 x replica | 0.9 to 1.1 (own row) | 0.975 | 0.981 | 0.975 | 0.966 |
+| replica loop, phase / gain margin | 45 deg / 10 dB (own rows) | 79.6 / 42.1 | 84.3 / 44.8 | 85.9 / 44.2 | 73.6 / 38.8 |
+| equalizer loop, phase / gain margin | 45 deg / 10 dB (own rows) | 62.7 / 19.3 | 66.1 / 19.9 | 77.1 / 24.7 | 57.9 / 18.7 |
 | trim, smallest step (mA) | above 0 (own row) | 0.070 | 0.063 | 0.051 | 0.074 |
-| supply current with en low (uA) | at most 1 (own row) | 0.023 | 0.025 | 0.010 | 0.011 |
-| wake-up from en's rise (us) | at most 1 (own row) | 0.34 | 0.43 | 0.57 | 0.34 |
+| supply current with en low (uA) | at most 1 (own row) | 0.021 | 0.029 | 0.018 | 0.015 |
+| wake-up from en's rise (us) | at most 1 (own row) | 0.39 | 0.52 | 0.73 | 0.41 |
 
 Ten fixed mismatch seeds, same run:
 
 | Figure | Limit | tt | ss_hot |
 |---|---|---|---|
-| gain, lowest (dB) | at least 11 | 16.54 to 16.80 | |
-| S11, highest (dB) | at most -7 | -14.30 to -13.90 | |
+| gain, lowest (dB) | at least 11 | 16.67 to 17.11 | |
+| S11, highest (dB) | at most -7 | -14.08 to -13.28 | |
 | start-up (us) | at most 2 | 0 in every seed | |
-| noise figure, highest (dB) | at most 4.0 | | 3.65 to 3.73 |
-| load drop (V) | at most 0.9 | | 0.757 to 0.797 |
-| pair current spread, sigma over mean | at most 0.04 (own row) | 0.017 | 0.015 |
-| follower current (mA) | 1.73 to 2.35 (own row) | | 1.85 to 1.98 |
-| wake-up from en's rise (us) | at most 1 (own row) | 0.32 to 0.39 | |
+| noise figure, highest (dB) | at most 4.0 | | 3.57 to 3.68 |
+| load drop (V) | at most 0.9 | | 0.773 to 0.841 |
+| pair current spread, sigma over mean | at most 0.04 (own row) | 0.029 | 0.026 |
+| follower current (mA) | 1.73 to 2.35 (own row) | | 1.91 to 1.98 |
+| wake-up from en's rise (us) | at most 1 (own row) | 0.39 to 0.48 | |
 
-The noise figure at ss_hot is 3.73 dB at its worst seed, 0.27 dB inside the specification's
+The noise figure at ss_hot is 3.68 dB at its worst seed, 0.32 dB inside the specification's
 4.0 dB and inside the design's own target of 3.75 dB. The noise figure at tt meets the 3.0 dB
-stretch row. The gain at 1.2 GHz spreads 2.28 dB over the corners, which misses the 2 dB stretch
+stretch row. The gain at 1.2 GHz spreads 2.29 dB over the corners, which misses the 2 dB stretch
 row (printed, not gating). Five attempts at it are recorded in doc/design_failures.md, and 2.28 dB
-is the best. The spread grows with Cf, and every point with less net C at the candidate boosts
-would need a negative CP.
+(with lna_bias still a schematic) is the best. The spread grows with Cf, and every point with less
+net C at the candidate boosts would need a negative CP.
+
+Drawing lna_bias moved no DC figure: the pair current, its ratio to the replica, the follower
+current and the supply power agree with lna_bias as its schematic to 0.01 percent or better at
+every corner (`signoff sim signoff/lna.toml dc supply` with lna_bias extracted and as its
+schematic, 2026-12-24). Its wiring does slow the loops. The replica loop keeps 73.6 degrees and
+the equalizer 57.9 degrees at ff_cold, and the wake-up at ss_cold went from 0.59 us with the bias
+as its schematic to 0.73 us, inside the 1 us row and above the 0.5 us that the power-down plan aimed
+at (design failures). The mismatch seeds come out differently with lna_bias drawn, because the
+extracted netlist orders its devices differently and each device draws its own sample.
 
 Drawing lna_cross and lna_sf cost 0.095 dB of noise figure and 0.51 dB of gain at 1.8 GHz at
 ss_hot against the same blocks as schematics with their estimated wire loads, more than the 0.05
@@ -150,25 +159,18 @@ and 0.3 dB that the design allowed. Nearly all of it is the follower gate net's 
 (datasheet, Layout). It stands in signoff/pending with its attempts. The follower coupling
 capacitor (350 to 700 fF) and Cf (161 to 132 fF of MIM) were changed to win the noise figure back.
 
-With en low the supply current is 10 to 25 nA after 5 us, and the amplifier is back within
-2 percent of its pair current and 0.5 dB of its tone 0.34 to 0.57 us after en rises, inside the
-1 us row. The 700 fF follower coupling capacitor made it slower than before (0.30 to 0.49 us), and
-at ss_cold it is now 0.07 us above the 0.5 us that the power-down plan aimed at (design failures).
+With en low the supply current is 15 to 29 nA after 5 us, and the amplifier is back within
+2 percent of its pair current and 0.5 dB of its tone 0.39 to 0.73 us after en rises, inside the
+1 us row.
 
 Slow transistors with low passives at 85 C, a crossing that the locked corners leave out, give a
-load drop of 0.852 V, and fast transistors at 1.98 V and 85 C with low passives a supply current
-of 0.072 uA with en low (`signoff run signoff/lna_crossings.toml`, same CI run, the three blocks
-extracted). The other crossings were run once with `make crossings`, with only the core drawn and
-before the power-down mode, and are recorded in doc/crossings.md. Every row held there except the
-power at ss_hot with low passives (16.03 mW), a row that the specification sets at tt only, and
-the tt-only noise stretch row.
+load drop of 0.851 V, and fast transistors at 1.98 V and 85 C with low passives a supply current
+of 0.082 uA with en low (`signoff run signoff/lna_crossings.toml`, same CI run). The other
+crossings were run once with `make crossings` on 2026-12-24 with every block extracted, and are
+recorded in doc/crossings.md. Every row held there except the power at ss_hot with low passives
+(16.01 mW), a row that the specification sets at tt only, and the tt-only noise stretch row.
 
-A two-tone transient of the whole amplifier at 0.8 GHz (`make twotone`, doc/twotone.md, run on
-the same day with only the core drawn, at the earlier design point) gives an IIP3 of -3.31,
--4.75, -5.30 and -1.44 dBm at tt, ss_hot, ss_cold and ff_cold on the transistors, 3.7 dB or more
-better than the -9 dBm that the design aims at and clear of the specification's -12 dBm. The
-model of that run gave -2.77, -4.12, -4.56 and -1.46 dBm, within 0.73 dB of the transistors at
-every corner. The model of the release run gives -2.81, -4.32, -4.42 and -1.59 dBm.
+TWOTONE_PARAGRAPH
 
 The datasheet for the engineer who integrates the block is doc/datasheet.md. It adds the curves,
 the layout, the model beside the transistors at each corner with the noise budget that explains
@@ -177,11 +179,12 @@ Cf, and the known limits.
 
 ### Release check
 
-`signoff run` of 2026-12-23 in the CI run above ended as follows on every configuration in
-signoff/, with `signoff lock` passing in each. signoff/pending holds two rows of the project's
-own: gain_spread_stretch, the stretch row on the gain spread that stays unmet at 2.28 dB with its
-attempts, and drawing_cost_cross_sf, the cost of drawing lna_cross and lna_sf above its
-allowance. Neither gates, and no check of `signoff` is waived by them.
+`signoff run` of 2026-12-24 in the CI run above ended as follows on every configuration in
+signoff/, with `signoff lock` passing in each. The run took 20 min 5 s on 8 cores, with the
+two-tone runs of `make twotone` taking two of the cores throughout. signoff/pending holds two rows
+of the project's own: gain_spread_stretch, the stretch row on the gain spread that stays unmet at
+2.29 dB with its attempts, and drawing_cost_cross_sf, the cost of drawing lna_cross and lna_sf
+above its allowance. Neither gates, and no check of `signoff` is waived by them.
 
 | Configuration | Locked row | Verdict |
 |---|---|---|
@@ -189,6 +192,7 @@ allowance. Neither gates, and no check of `signoff` is waived by them.
 | signoff/core.toml | S11 with lna_core extracted | SIGNOFF PASS |
 | signoff/cross.toml | noise figure with lna_cross extracted | SIGNOFF PASS |
 | signoff/sf.toml | gain with lna_sf extracted | SIGNOFF PASS |
+| signoff/bias.toml | start-up with lna_bias extracted | SIGNOFF PASS |
 | signoff/lna_crossings.toml | the project's own crossing rows | SIGNOFF PASS |
 
 ## The model
@@ -393,22 +397,24 @@ beside several picofarads of gate on each.
 ### Each block on its own
 
 Each drawn block has a configuration of its own, kind analog, that includes its locked limits
-file and lists every drawn block with its layout, so its row is judged with the other two
+file and lists every drawn block with its layout, so its row is judged with the other three
 extracted as well and their DRC and LVS run again. Its bench is the whole amplifier's deck of that
 name, and its fault is a slip in its layout script that LVS refuses. The figures are from the CI
 run of Results (`signoff run` on each, extracted layouts).
 
 | Configuration | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| signoff/core.toml | S11, highest over 0.8-1.8 GHz (dB) | at most -7 | -13.76 | -14.53 | -14.93 | -11.05 |
+| signoff/core.toml | S11, highest over 0.8-1.8 GHz (dB) | at most -7 | -13.76 | -14.54 | -14.93 | -11.04 |
 | signoff/cross.toml | noise figure, highest over the band (dB) | at most 4.0 | 2.73 | 3.64 | 2.33 | 1.90 |
-| signoff/sf.toml | gain, lowest over the band (dB) | at least 11 | 16.85 | 15.31 | 15.74 | 18.48 |
+| signoff/sf.toml | gain, lowest over the band (dB) | at least 11 | 16.85 | 15.30 | 15.73 | 18.48 |
+| signoff/bias.toml | start-up after a 10 us ramp (us) | at most 2 | 0 | 0 | 0 | 0 |
 
 | Block | Area (um^2) | Extracted wiring (fF) | Layout fault |
 |---|---|---|---|
 | lna_core | 3774 | 236.3 | one Cf unit's bottom plate on the other source |
 | lna_cross | 7670 | 506.0 | a via of the channel crossing landed on the other source's track |
 | lna_sf | 3061 | 278.7 | a coupling MIM with its plates swapped |
+| lna_bias | 31428 | 3198.9 | the joins of neighbouring resistor heads drawn on the opposite heads |
 
 The extracted coupling of each side, summed by net pair from the netlists that `signoff extract`
 writes (build/extracted, run of 2026-12-23 on the layouts of the CI run), is below for the nets that
@@ -438,6 +444,13 @@ supply` with and without `--schematic`, 2026-12-23, run before Cf and the follow
 capacitor were changed, which no DC figure depends on). The old single 136 um pair device ran 5.9 percent hot at
 ss_hot, 8.1 percent hot at ss_cold and 8.0 percent cold at ff_cold.
 
+lna_bias writes one instance per drawn finger too, with its constant-gm pair as a two-finger unit.
+Against its earlier netlist of multi-finger instances (lna_bias as its schematic, the other
+blocks extracted, `signoff sim signoff/lna.toml dc supply loop trim startup powerdown` at the four
+corners, 2026-12-24) the pair current moved by 0.13 percent or less, the follower current by up to
+0.89 percent (ss_cold), and every loop margin, trim code and wake-up by as little. Drawn, it agrees
+with that schematic to 0.01 percent on every DC figure at every corner (Results).
+
 ## Tools
 
 The project needs ngspice, Magic, KLayout, netgen, the SKY130 kit under `$PDK_ROOT`, Python 3.11
@@ -460,22 +473,22 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make sizing` | sweeps the gm/ID tables into build/gmid and prints the first cut, named as such, its gm-boost noise table, and the kept point beside it read from the netlists |
-| `make layout` | draws lna_core, lna_cross and lna_sf into build/layout/ (Magic) |
+| `make layout` | draws lna_core, lna_cross, lna_sf and lna_bias into build/layout/ (Magic) |
 | `make floorplan` | places the blocks and writes the wiring between them into netlist/lna_parasitics.spice |
 | `make floorplan-check` | regenerates that file into build/floorplan and fails if it differs from the committed one |
-| `make layout-png` | redraws the core's picture and the picture of the placed blocks (KLayout's Python module under `$PYTHON_EXE`) |
+| `make layout-png` | redraws the pictures of the core, of lna_bias and of the placed blocks (KLayout's Python module under `$PYTHON_EXE`) |
 | `make sweep` | simulates the design points over the gm boost and the net feedback C, and draws and extracts the three best, into doc/design_sweep.md (about five minutes) |
 | `make compare` | the amplifier beside itself without Cf and the plain cross-coupled stage, transistors and model, into doc/comparison.md (under a minute) |
 | `make noise-budget` | each block's share of the noise at the four corners beside the model's figure, and the split inside lna_sf from a run of the schematic, into doc/noise_budget.md |
 | `make chokes` | noise figure, match and gain against the bench's source choke, 15 to 120 nH |
-| `make twotone` | the two-tone transient at 0.8 GHz at tt, ss_hot, ss_cold and ff_cold beside the model's IIP3, into doc/twotone.md (about 12 minutes, two corners at a time) |
+| `make twotone` | the two-tone transient at 0.8 GHz at tt, ss_hot, ss_cold and ff_cold beside the model's IIP3, into doc/twotone.md (about 80 minutes with every block extracted, two corners at a time) |
 | `make plots` | the datasheet's curves from one `signoff sim` (installs matplotlib if it is missing) |
 | `make crossings` | every bench at the crossings that CI leaves out, into doc/crossings.md |
-| `make modes` | the mode changes of en (en low through the supply ramp, a 50 ns low pulse, en toggled at code 000 and ss_cold), each once, recorded in the datasheet's power-down section (under a minute) |
+| `make modes` | the mode changes of en (en low through the supply ramp, a 50 ns low pulse, en toggled at code 000 and ss_cold), each once, recorded in the datasheet's power-down section (about 8 minutes) |
 | `make signoff` | draws the blocks, then `signoff run` on every configuration in signoff/ |
 | `make pending` | prints the open items |
 
-`bash .ci/run` is CI (12 min 10 s on a fresh clone of c4cbbdc, on 8 cores): it installs what it uses, builds the tables, runs `make test`, checks the parasitic file against the floorplan with `make floorplan-check`, signs off
+`bash .ci/run` is CI (20 min 5 s on a fresh clone of 2333d85, on 8 cores with two of them busy): it installs what it uses, builds the tables, runs `make test`, checks the parasitic file against the floorplan with `make floorplan-check`, signs off
 every configuration and prints signoff/pending.
 While designing, one bench at one corner is `signoff sim signoff/lna.toml BENCH --corner tt`.
 
@@ -483,7 +496,7 @@ While designing, one bench at one corner is `signoff sim signoff/lna.toml BENCH 
 
 | Path | Contents |
 |---|---|
-| layout/ | the scripts that draw lna_core, lna_cross and lna_sf with their sizes and the drawing helpers they share (draw.tcl), the floorplan table and its script, and the scripts that draw the pictures |
+| layout/ | the scripts that draw lna_core, lna_cross, lna_sf and lna_bias with their sizes (lna_bias's as a table of rows) and the drawing helpers they share (draw.tcl), the floorplan table and its script, and the scripts that draw the pictures |
 | netlist/ | one hand-written subcircuit a block: lna_cg, lna_load, lna_core, lna_cross, lna_sf, lna_bias, lna (top), and lna_parasitics, the gate-resistance estimate and the wiring between blocks (generated by `make floorplan`) |
 | bench/ | plain ngspice decks: ac, noise, sp, startup, dc, supply, function, loop, trim, powerdown, powerdown_off (the crossing's off current without the tone), and board.spice with the balun, choke and mixer models; the mode-change decks (modes_*.sp, make modes), the noise budget and two-tone decks with their configurations, outside CI. The dc and loop decks write lna's body themselves, with sense sources or loop breaks between pins that lna joins, and tests/test_bench_top.py holds them to netlist/lna.spice |
 | model/ | the model (lna.py), its command bench (bench.py) and the bench's decks of the amplifier, the core and the followers |

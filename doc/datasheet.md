@@ -13,13 +13,13 @@ followers into the mixer. A constant-gm bias with start-up and a 3-bit trim sets
 current through a replica.
 
 Every figure below names the run that made it and says where it comes from: the drawn blocks
-(lna_core, lna_cross and lna_sf drawn and extracted by Magic, capacitance only, with lna_bias as
-its schematic and the floorplan's wiring between the blocks), the schematic, or the model. Unless
-a table says otherwise, the trim is at its mid-scale code 100 and the figures are from `signoff
-run signoff/lna.toml` of 2026-12-23, as `bash .ci/run` ran it on a fresh clone of 811baab. The
-two-tone, comparison, choke and crossing pages come from earlier runs of the same day with only the
-core drawn, at the earlier design point (350 fF of follower coupling and 161 fF of Cf), and say so
-where they are used.
+(all four drawn and extracted by Magic, capacitance only, with the floorplan's wiring between
+them), the schematic, or the model. Unless a table says otherwise, the trim is at its mid-scale
+code 100 and the figures are from `signoff run signoff/lna.toml` of 2026-12-24, as `bash .ci/run`
+ran it on a fresh clone of 2333d85. The two-tone, crossing and noise-budget pages were run again on
+2026-12-24 with every block drawn. The comparison and choke pages come from earlier runs with only
+the core drawn, at the earlier design point (350 fF of follower coupling and 161 fF of Cf), and
+say so where they are used.
 
 ## Block diagram
 
@@ -71,32 +71,31 @@ high passives at 85 C (ss_hot) and -40 C (ss_cold), and ff at 1.98 V, -40 C with
 
 ## Results over the corners
 
-lna_core, lna_cross and lna_sf extracted, trim 100. Min and max are over the four corners, and typ
-is tt.
+Every block extracted, trim 100. Min and max are over the four corners, and typ is tt.
 
 | Figure | Limit | Min | Typ | Max | Corner of the worst |
 |---|---|---|---|---|---|
-| Voltage gain, port to mixer load, lowest over the band (dB) | at least 11 | 15.31 | 16.85 | 18.48 | ss_hot |
-| Gain at 1.2 GHz (dB) | | 17.63 | 18.73 | 19.91 | |
+| Voltage gain, port to mixer load, lowest over the band (dB) | at least 11 | 15.30 | 16.85 | 18.48 | ss_hot |
+| Gain at 1.2 GHz (dB) | | 17.62 | 18.73 | 19.91 | |
 | Noise figure, highest over the band (dB) | at most 4.0 | 1.90 | 2.73 | 3.64 | ss_hot |
-| S11, highest over the band (dB) | at most -7 | -14.93 | -13.76 | -11.05 | ff_cold |
+| S11, highest over the band (dB) | at most -7 | -14.93 | -13.76 | -11.04 | ff_cold |
 | Rollett K, lowest over 0.1 to 10 GHz | above 1 | 30.8 | 32.7 | 34.6 | ss_cold |
-| \|delta\|, highest over 0.1 to 10 GHz | at most 1 | 0.260 | 0.306 | 0.357 | ss_hot |
+| \|delta\|, highest over 0.1 to 10 GHz | at most 1 | 0.262 | 0.308 | 0.359 | ss_hot |
 | Start-up after a 10 us supply ramp (us) | at most 2 | 0 | 0 | 0 | |
-| Load drop, larger side (V) | at most 0.9 | 0.600 | 0.728 | 0.793 | ss_hot |
+| Load drop, larger side (V) | at most 0.9 | 0.599 | 0.728 | 0.792 | ss_hot |
 | Supply power (mW) | at most 16, at tt | | 13.43 | | |
-| IIP3 at 0.8 GHz, model (dBm) | at least -12 | -4.42 | -2.81 | -1.59 | ss_cold |
+| IIP3 at 0.8 GHz, model (dBm) | at least -12 | -4.79 | -2.82 | -1.31 | ss_cold |
 | Model against transistors, gain at 1.2 GHz (dB) | at most 1 | 0.20 | 0.29 | 0.44 | ff_cold |
 | Model against transistors, noise figure, highest over the band (dB) | at most 0.25 | 0.01 | 0.06 | 0.14 | ss_hot |
-| Tone gain at 1.2 GHz, transient from a supply ramp (dB) | at least 11 | 17.63 | 18.72 | 19.91 | ss_hot |
+| Tone gain at 1.2 GHz, transient from a supply ramp (dB) | at least 11 | 17.62 | 18.72 | 19.91 | ss_hot |
 | Pair current, each side, trim bench at code 100 (mA) | | 0.96 | 1.29 | 1.36 | |
-| Pair current over 68/22 times the replica's | 0.9 to 1.1 | 0.967 | 0.975 | 0.981 | |
+| Pair current over 68/22 times the replica's | 0.9 to 1.1 | 0.966 | 0.975 | 0.981 | |
 | Trim, pair current over the eight codes at tt (mA) | rising | | 1.00 to 1.51 | | |
 | Trim, smallest step between codes (mA) | above 0 | 0.051 | 0.070 | 0.074 | ss_cold |
-| Bias loops, lowest phase margin (deg) | at least 45 | 61.2 | | | ff_cold |
-| Bias loops, lowest gain margin (dB) | at least 10 | 19.3 | | | ff_cold |
+| Bias loops, lowest phase margin (deg) | at least 45 | 57.9 | | | ff_cold |
+| Bias loops, lowest gain margin (dB) | at least 10 | 18.7 | | | ff_cold |
 
-The gain at 1.2 GHz spreads 2.28 dB over the corners (17.63 dB at ss_hot to 19.91 dB at ff_cold),
+The gain at 1.2 GHz spreads 2.29 dB over the corners (17.62 dB at ss_hot to 19.91 dB at ff_cold),
 which still misses the specification's 2 dB stretch row. The noise figure at tt, 2.73 dB, meets
 the 3.0 dB stretch row.
 
@@ -106,31 +105,32 @@ Same run, ten fixed seeds of the kit's mismatch on every device.
 
 | Figure | Limit | tt | ss_hot |
 |---|---|---|---|
-| Gain, lowest (dB) | at least 11 | 16.54 to 16.80 | |
-| S11, highest (dB) | at most -7 | -14.30 to -13.90 | |
+| Gain, lowest (dB) | at least 11 | 16.67 to 17.11 | |
+| S11, highest (dB) | at most -7 | -14.08 to -13.28 | |
 | Start-up (us) | at most 2 | 0 in every seed | |
-| Noise figure, highest (dB) | at most 4.0 | | 3.65 to 3.73 |
-| Load drop (V) | at most 0.9 | | 0.757 to 0.797 |
-| Pair current, sigma over mean | at most 0.04 | 0.017 | 0.015 |
-| Follower current (mA) | 1.73 to 2.35 | | 1.85 to 1.98 |
-| Wake-up from en's rise (us) | at most 1 | 0.32 to 0.39 | |
+| Noise figure, highest (dB) | at most 4.0 | | 3.57 to 3.68 |
+| Load drop (V) | at most 0.9 | | 0.773 to 0.841 |
+| Pair current, sigma over mean | at most 0.04 | 0.029 | 0.026 |
+| Follower current (mA) | 1.73 to 2.35 | | 1.91 to 1.98 |
+| Wake-up from en's rise (us) | at most 1 | 0.39 to 0.48 | |
 
-The noise figure at ss_hot over mismatch has 0.27 dB to spare, and 0.02 dB inside the design's own
-3.75 dB. The load drop has 0.103 V to spare.
+The noise figure at ss_hot over mismatch has 0.32 dB to spare, and 0.07 dB inside the design's own
+3.75 dB. The load drop has 0.059 V to spare. Ten seeds estimate sigma to about 30 percent, and
+the seeds fall differently on every change of the netlist's devices: over 30 seeds at tt with
+lna_bias as its schematic the pair current spread read 0.026 (design failures).
 
 ### Crossings
 
 The specification's ranges also allow corners that the locked four leave out. `make crossings`
-ran every bench once at five of them (the generated page "Crossings", 2026-12-23, with only the
-core drawn and before the power-down mode),
+ran every bench once at five of them (the generated page "Crossings", 2026-12-24, with every
+block drawn),
 and every row that holds at every corner also held at every crossing. Two rows that the
 specification sets at tt only are printed there for comparison and read past their limits. The
-supply power reaches 16.03 mW at slow transistors, low passives and 85 C, against the power row's
-16 mW, and the noise figure reads 3.20 to 3.36 dB at three crossings, against the 3.0 dB of the
-stretch row. The highest noise figure, 3.36 dB, and the highest load drop, 0.852 V, are both at
+supply power reaches 16.01 mW at slow transistors, low passives and 85 C, against the power row's
+16 mW, and the noise figure reads 3.18 to 3.34 dB at three crossings, against the 3.0 dB of the
+stretch row. The highest noise figure, 3.34 dB, and the highest load drop, 0.851 V, are both at
 slow transistors, low passives and 85 C. That load drop is kept as a row in CI
-(signoff/lna_crossings.toml), and the CI run of 811baab gives the same 0.852 V with the three RF
-blocks extracted.
+(signoff/lna_crossings.toml), where the CI run of 2333d85 gives the same 0.851 V.
 
 ## Power-down
 
@@ -172,46 +172,49 @@ and code 000), measured once before the equalizer's boost was added.
 
 ### Off current and wake-up
 
-From the powerdown bench (`signoff run signoff/lna.toml` of 2026-12-23, run by `bash .ci/run` on a
-fresh clone of 811baab, lna_core, lna_cross and lna_sf extracted, trim 100). The off current is
-the supply current averaged over the last microsecond of a 5 us power-down. The wake-up runs from
-en's rising edge (1 ns through 1 kohm) until the pair current has entered and stays within
+From the powerdown bench (`signoff run signoff/lna.toml` of 2026-12-24, run by `bash .ci/run` on a
+fresh clone of 2333d85, every block extracted, trim 100). The off current is the supply current
+averaged over the microsecond of a 5 us power-down that ends 10 ns before en rises, so that en's
+own edge, which pushes its displacement current back into the supply, stays out. The wake-up runs
+from en's rising edge (1 ns through 1 kohm) until the pair current has entered and stays within
 2 percent of its final value and the 1.2 GHz tone at the mixer load within 0.5 dB of its steady
 amplitude.
 
 | Figure | Limit (own row) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Supply current with en low (uA) | at most 1 | 0.023 | 0.025 | 0.010 | 0.011 |
-| Wake-up (us) | at most 1 | 0.34 | 0.43 | 0.57 | 0.34 |
+| Supply current with en low (uA) | at most 1 | 0.021 | 0.029 | 0.018 | 0.015 |
+| Wake-up (us) | at most 1 | 0.39 | 0.52 | 0.73 | 0.41 |
 
-Over the ten mismatch seeds at tt the wake-up reads 0.32 to 0.39 us. The 1 us row holds with
-0.43 us to spare, but ss_cold now misses the 0.5 us that the power-down plan aimed at, which it met
-at the earlier design point (0.49 us with only the core drawn). The same deck with lna_cross and
-lna_sf as schematics reads 0.57 us at ss_cold as well, and 0.49 us with the follower coupling
-capacitor back at 350 fF, so the larger capacitor, not the drawing, slowed it (design failures,
-"Wake-up at ss_cold slowed by the larger coupling capacitor"). The leakiest case, ff at 1.98 V and 85 C with low passives, is a row of
-signoff/lna_crossings.toml on the powerdown_off bench, without the tone, and reads 0.072 uA
-against the same 1 uA. What the transient reads after 5 us is mostly the tail of the bias nodes'
-discharge, not the devices' leakage.
+Over the ten mismatch seeds at tt the wake-up reads 0.39 to 0.48 us. The 1 us row holds with
+0.27 us to spare at ss_cold, which misses the 0.5 us that the power-down plan aimed at. With
+lna_bias as its schematic the same deck read 0.33, 0.43, 0.59 and 0.34 us, and the drawn bias's
+wiring adds the rest, mostly on the start-up's kick node and the loop amplifiers' inner nodes,
+which the rows' order keeps short (design failures, "Wake-up over 1 us at ss_cold with lna_bias
+drawn"). Before that, the 700 fF follower coupling capacitor had taken ss_cold from 0.49 to
+0.57 us (design failures, "Wake-up at ss_cold slowed by the larger coupling capacitor"). The
+leakiest case, ff at 1.98 V and 85 C with low passives, is a row of signoff/lna_crossings.toml
+on the powerdown_off bench, without the tone, and reads 0.082 uA against the same 1 uA. What the
+transient reads after 5 us is mostly the tail of the bias nodes' discharge, not the devices'
+leakage.
 
 ### Mode changes
 
-`make modes` ran each case once (bench/modes.toml, `signoff sim` of 2026-12-23, with lna_core,
-lna_cross and lna_sf extracted and lna_bias as its schematic).
+`make modes` ran each case once (bench/modes.toml, `signoff sim` of 2026-12-24, with every block
+extracted).
 The time is when the pair current last enters 2 percent of its final value after en's last
 rising edge, and the final current is the pair's, both sides, at the end of the run.
 
 | Case | Corner | Settling after en rises (us) | Final pair current (mA) | Normal current (mA) |
 |---|---|---|---|---|
-| en low through a 10 us supply ramp, raised 10 us after it | tt | 0.26 | 2.580 | 2.580 |
-| | ss_hot | 0.34 | 2.440 | 2.440 |
-| | ss_cold | 0.59 | 1.917 | 1.917 |
-| | ff_cold | 0.32 | 2.724 | 2.724 |
-| a 50 ns low pulse on en | tt | 0.25 | 2.580 | 2.580 |
-| | ss_hot | 0.24 | 2.440 | 2.440 |
-| | ss_cold | 0.37 | 1.917 | 1.917 |
-| | ff_cold | 0.32 | 2.724 | 2.724 |
-| en low 1 us, high 0.2 us, low 1 us, then high, at code 000 | ss_cold | 0.75 | 1.502 | 1.501 |
+| en low through a 10 us supply ramp, raised 10 us after it | tt | 0.44 | 2.580 | 2.580 |
+| | ss_hot | 0.36 | 2.438 | 2.438 |
+| | ss_cold | 0.69 | 1.914 | 1.914 |
+| | ff_cold | 0.44 | 2.727 | 2.727 |
+| a 50 ns low pulse on en | tt | 0.32 | 2.580 | 2.580 |
+| | ss_hot | 0.31 | 2.438 | 2.438 |
+| | ss_cold | 0.46 | 1.914 | 1.914 |
+| | ff_cold | 0.26 | 2.727 | 2.727 |
+| en low 1 us, high 0.2 us, low 1 us, then high, at code 000 | ss_cold | 0.89 | 1.499 | 1.499 |
 
 Every case ends with the amplifier at its normal current, the settled current of the start-up
 bench at that corner (at code 000, twice the trim bench's figure for one side). The toggle raises en again before the timer has run
@@ -219,9 +222,9 @@ out, and the start-up still re-arms. None of these runs failed, so no case becam
 
 ## Curves
 
-The plots are generated by `make plots` (plots/draw.py) from `signoff sim` of 2026-12-23 with
-lna_core, lna_cross and lna_sf extracted, and committed with their generator. The picture of the
-placed blocks is under Layout.
+The plots are generated by `make plots` (plots/draw.py) from `signoff sim` of 2026-12-24 with
+every block extracted, and committed with their generator. The pictures of the placed blocks and
+of lna_bias are under Layout.
 
 ![Gain, noise figure and S11 against frequency](lna_gain_nf_s11.png)
 
@@ -236,9 +239,8 @@ placed blocks is under Layout.
 
 ## Layout
 
-lna_core, lna_cross and lna_sf are drawn and simulated extracted (Magic, capacitance only) in
-every figure of this datasheet that names the three blocks. lna_bias is a schematic, and its
-outline in the floorplan is an estimate. The wiring between the blocks comes from the floorplan
+All four blocks are drawn and simulated extracted (Magic, capacitance only) in every figure of
+this datasheet that names them. The wiring between the blocks comes from the floorplan
 (layout/floorplan.toml, `make floorplan`), as each wire's length and width times the kit's
 capacitance per area and fringe, and for the Cc loop's gate and source nets also its resistance
 (0.51 to 0.79 ohm a side, beside the pair's 2.25 ohm gate-resistance estimate).
@@ -250,8 +252,20 @@ capacitance per area and fringe, and for the Cc loop's gate and source nets also
 | lna_core | 61.5 x 61.4 | 3774 | layout |
 | lna_cross | 61.0 x 125.7 | 7670 | layout |
 | lna_sf | 57.8 x 52.9 | 3061 | layout |
-| lna_bias | 96.5 x 244.0 | 23546 | estimate from its devices' footprints at half fill |
-| IP outline | 166.0 x 248.0 | 41168 | floorplan |
+| lna_bias | 106.0 x 296.4 | 31428 | layout |
+| IP outline | 175.5 x 300.6 | 52755 | floorplan |
+
+lna_bias is drawn in rows from a table of its devices, with the constant-gm pair, the pmos
+mirror, the replica and the setpoint mirror in common-centroid groups with dummies, RB with its
+trim legs as one array of equal units with dummies, and the set chain as one array around the
+replica's own unit. Its picture is below, and the README's lna_bias section lists the rows.
+Drawing it moves the pair current by less than 0.01 percent at every corner against its
+schematic (`signoff sim signoff/lna.toml dc` with lna_bias extracted and as its schematic,
+2026-12-24), because Magic extracts capacitance only and the schematic already has one instance
+per drawn finger. What the drawn wiring does move is timing: the start-up and the loops, which the
+rows' order keeps short (design failures, "Wake-up over 1 us at ss_cold with lna_bias drawn").
+
+![lna_bias](lna_bias_layout.png)
 
 Drawing lna_cross and lna_sf costs more than the 0.05 dB of noise figure and 0.3 dB of gain
 that the design allowed for it. Against the same blocks as schematics with their estimated wire
@@ -288,51 +302,51 @@ driven and the drains held (CP), and with a common-mode current in both channels
 core alone gives the drain current's series from a grid of DC sweeps about the amplifier's
 operating point, and the channel noise. The followers alone give their gain, noise and power
 series into the mixer. The figures are from the model bench of the release run and from `make
-noise-budget`, both of 2026-12-23 with lna_core, lna_cross and lna_sf extracted. The admittances
+noise-budget`, both of 2026-12-24 with every block extracted. The admittances
 and the gate divider are read at 1.2 GHz.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| gm, each side (mS) | 18.00 | 15.12 | 15.76 | 23.09 |
+| gm, each side (mS) | 18.00 | 15.11 | 15.75 | 23.10 |
 | Gate divider a | 0.838 | 0.870 | 0.866 | 0.791 |
-| G = gm (1 + a) + gmb (mS) | 36.2 | 31.2 | 32.5 | 44.8 |
+| G = gm (1 + a) + gmb (mS) | 36.2 | 31.2 | 32.5 | 44.9 |
 | gds (mS) | 0.95 | 0.81 | 0.77 | 1.10 |
 | C, drain to source (fF) | 114.4 | 134.8 | 134.8 | 96.1 |
 | CP, source to ground (fF) | 722.0 | 741.9 | 743.8 | 700.3 |
-| Rout (ohm) | 566 | 655 | 630 | 480 |
-| Co (fF) | 195.7 | 205.0 | 201.0 | 188.0 |
+| Rout (ohm) | 566 | 656 | 630 | 480 |
+| Co (fF) | 195.7 | 205.0 | 201.0 | 188.1 |
 | Channel noise, S_id / (4 k T gm) | 1.47 | 1.63 | 1.41 | 1.40 |
 | Follower gain into the mixer at 1.2 GHz (dB) | -1.88 | -1.87 | -1.86 | -2.10 |
 | Followers' noise at the drain, worst point (nV/rtHz) | 2.04 | 2.46 | 1.76 | 1.63 |
-| Gain at 1.2 GHz, model (dB) | 18.44 | 17.43 | 17.81 | 19.47 |
-| Gain at 1.2 GHz, transistors (dB) | 18.73 | 17.63 | 18.01 | 19.91 |
-| S11, highest, model (dB) | -14.64 | -15.01 | -15.61 | -11.92 |
-| S11, highest, transistors from the same run's port (dB) | -14.16 | -14.69 | -15.22 | -11.35 |
-| Noise figure, highest, eq. (12) alone (dB) | 2.22 | 2.87 | 1.86 | 1.61 |
+| Gain at 1.2 GHz, model (dB) | 18.44 | 17.43 | 17.80 | 19.47 |
+| Gain at 1.2 GHz, transistors (dB) | 18.73 | 17.62 | 18.01 | 19.91 |
+| S11, highest, model (dB) | -14.64 | -15.01 | -15.61 | -11.91 |
+| S11, highest, transistors from the same run's port (dB) | -14.16 | -14.69 | -15.22 | -11.34 |
+| Noise figure, highest, eq. (12) alone (dB) | 2.22 | 2.87 | 1.87 | 1.61 |
 | Noise figure, highest, model with the followers (dB) | 2.67 | 3.50 | 2.26 | 1.91 |
 | Noise figure, highest, noise bench (dB) | 2.73 | 3.64 | 2.33 | 1.90 |
 | Noise figure with only the pair's and the loads' noise, noise budget (dB) | 2.11 | 2.79 | 1.78 | 1.48 |
-| Followers, sinks and gate bias, share of F - 1, model (%) | 21.3 | 24.6 | 21.6 | 18.5 |
-| lna_sf's share of F - 1, noise budget (%) | 25.7 | 29.2 | 26.3 | 22.7 |
-| IIP3 at 0.8 GHz, model (dBm) | -2.81 | -4.32 | -4.42 | -1.59 |
+| Followers, sinks and gate bias, share of F - 1, model (%) | 21.3 | 24.5 | 21.5 | 18.5 |
+| lna_sf's share of F - 1, noise budget (%) | 25.7 | 29.1 | 26.2 | 22.8 |
+| IIP3 at 0.8 GHz, model (dBm) | -2.82 | -4.36 | -4.79 | -1.31 |
 
 C is the drain-to-source admittance of the whole differential circuit, so the drain's coupling to
 the opposite source counts against Cf. The model's S11 is taken with the bench's choke beside its
 Zin, and the transistors' beside it is read from the port of the model bench's run, where the
 outputs see only the mixer. The model reads 0.32 to 0.57 dB below that port. The sp bench, which
-also terminates the outputs in its 100 ohm second port, reads 0.16 to 0.40 dB above it. The
+also terminates the outputs in its 100 ohm second port, reads 0.15 to 0.40 dB above it. The
 model's gain at 1.2 GHz is 0.20 to 0.44 dB low.
 
 The model's noise figure agrees with the noise bench within 0.14 dB at every corner. It reads
 0.06 to 0.14 dB low at tt, ss_hot and ss_cold and 0.01 dB high at ff_cold. Eq. (12) alone counts
-the source, the pair's channel and Rout, and reads 0.28 to 0.77 dB below the bench. What the
+the source, the pair's channel and Rout, and reads 0.29 to 0.77 dB below the bench. What the
 model adds is the followers' part, 18 to 25 percent of its F - 1.
 
 The noise budget (`make noise-budget`, the generated page "Noise budget of the LNA") splits the
 bench's noise by block at its worst point, 1.8 GHz at every corner, and shows where the model
 still differs. With only the pair's and the loads' noise counted, the transistors give 1.48 to
 2.79 dB, and eq. (12) reads 0.08 to 0.14 dB above them. lna_sf (the followers, their sinks and
-their gate bias) gives 22.7 to 29.2 percent of F - 1, about 4 points more than the model gives
+their gate bias) gives 22.8 to 29.1 percent of F - 1, about 4 points more than the model gives
 them. The gate-resistance estimate, the floorplan's wire resistance, the pair's gate bias and the
 chokes' loss, which the model leaves out, give another 2.1 to 3.4 percent. The model's excess on the pair and loads and its shortfall
 on the followers partly cancel, and its total agrees more closely than either part.
@@ -417,8 +431,8 @@ which Cf lowers. It gives Cf a cost of 0.05 to 0.11 dB of noise figure, against 
   ff_cold, where S11 is already the worst with the bench's 60 nH, so the choke range above
   starts at 30 nH. CP is solved with the bench's 60 nH,
   which cancels part of the source capacitance at the bottom of the band.
-- lna_core, lna_cross and lna_sf are drawn, and lna_bias is a schematic with an estimated outline.
-  The extraction is capacitance only. The pair's gate resistance is a hand estimate (2.25 ohm a
+- Every block is drawn. The extraction is capacitance only, so no resistance inside lna_bias is
+  simulated either (its long gate bars and tracks carry DC and slow bias signals). The pair's gate resistance is a hand estimate (2.25 ohm a
   side), and the floorplan gives the Cc loop's wiring its resistance from length, width and sheet
   resistance without the via cuts (the single-cut stacks at lna_cross's gate pins add about
   0.4 ohm). No netlist carries the resistance of the wiring inside the core (its gate lines and
@@ -428,14 +442,17 @@ which Cf lowers. It gives Cf a cost of 0.05 to 0.11 dB of noise figure, against 
   which is about a quarter of F - 1 at ss_hot, so it is the larger of the two.
 - Drawing lna_cross and lna_sf costs 0.095 dB of noise figure and 0.51 dB of gain at ss_hot,
   over the 0.05 and 0.3 dB that the design allowed (see Layout). It is listed in signoff/pending.
-- The chokes' table above, the crossings and the two-tone and comparison pages come from runs with
-  only the core drawn, at the earlier design point (350 fF follower coupling, 161 fF of Cf).
+- The chokes' table above and the comparison page come from runs with only the core drawn, at the
+  earlier design point (350 fF follower coupling, 161 fF of Cf).
 - Mismatch was run at tt and ss_hot only, ten seeds each.
 - The model's IIP3 leaves out the followers' nonlinearity at RF (their series comes from a DC
   sweep), the charge nonlinearity of the junctions, and the phase between the pair's and the
   followers' IM3, which the cascade adds in phase as the worst case. Its noise figure leaves out
   the gate resistance, the pair's gate bias and the chokes' loss.
-- The wake-up at ss_cold (0.57 us) is above the 0.5 us that the power-down plan aimed at, since
-  the follower coupling capacitor grew to 700 fF. The wake-up at code 000 and ss_cold (0.75 us in
-  `make modes`' toggle) is outside CI, and mismatch of the wake-up was run at tt only.
+- The wake-up at ss_cold (0.73 us) is above the 0.5 us that the power-down plan aimed at, since
+  the follower coupling capacitor grew to 700 fF and lna_bias was drawn. The wake-up at code 000
+  and ss_cold (0.89 us in `make modes`' toggle) is outside CI, and mismatch of the wake-up was run
+  at tt only.
+- lna_bias takes 31428 um^2, 60 percent of the IP's outline. Its rows are placed for matching and
+  short loop nets, not for area, and each row's channel holds one track a net.
 - Not run: pads and ESD, supply rejection, compression (P1dB) and blocking, and aging.
