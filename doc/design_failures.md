@@ -785,3 +785,20 @@ follower mirror's 40 um fingers became 20 um fingers, because a 40 um finger lie
 spread read 0.029 at ss_hot against 0.015 before, but over 30 seeds at tt the new netlist gives
 0.026 against 0.038 for the old one: adding instances reorders the kit's random draws for every
 block, and ten samples estimate sigma to about 30 percent.
+
+## CI time and the two-tone runs with lna_bias drawn
+
+The first fresh-clone `bash .ci/run` with every block extracted took 37 min 52 s on 8 cores (at
+50826f9, with `make twotone` taking two cores). The model bench's follower deck, which holds
+lna_bias for its bias voltages, solves its DC sweep at reltol 1e-7, and at ss_cold every sweep
+point ran out of the default 50 Newton steps, failed gmin and source stepping and fell back to a
+transient op: 18 minutes a run, once in the spec and once in the model fault's run. With
+itl2=1000 the sweep converges directly in about a minute, and its points move by 3 uV, the same
+at every point, so the fitted slope and cubic term agree to 1e-5. The next CI run (2333d85, two
+cores still busy) took 20 min 5 s. Its longest benches are now the powerdown transients, about
+4 to 5 minutes each with the bias extracted, fourteen of them with the seeds.
+
+The two-tone transients (two of 750 ns at a 5 ps step) ran out of signoff's default 30 minutes at
+tt and ss_hot with the bias extracted, where they had taken about 12 minutes with only the core
+drawn. A 20 ns piece of the tt run took 24 s, so a whole run needs about 30 minutes. The bench now
+sets 80 minutes for itself in bench/twotone.toml. Nothing else about it changed.
