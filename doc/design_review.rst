@@ -198,9 +198,10 @@ extracted, unless they say otherwise.
    * - C3
      - A model fault patched into lna_cg would leave the extracted core as it was.
      - medium
-     - The model fault sits in lna_cross, which stays schematic: one Cc returned to its own
-       source. The model's lowest gain falls to 9.84 dB at ss_hot (the fault's run in
-       ``signoff run --release`` of 2026-12-23, extracted core).
+     - The model fault sits in lna_cross, which was then still a schematic: one Cc returned to
+       its own source. The model's lowest gain falls to 9.84 dB at ss_hot (the fault's run in
+       ``signoff run --release`` of 2026-12-23, extracted core). lna_cross is drawn now, and the
+       fault patches its netlist and its layout script alike (D4).
      - tests/faults/cc_own_source.patch, which fails spec:model_gain
    * - C4
      - A core S11 bench with a fixed pair current would not let gm follow RB.
