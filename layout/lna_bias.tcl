@@ -101,9 +101,9 @@ proc item_size {item} {
 
 # A transistor group at (x, y). The bottom heads are joined by poly, li and metal1 into the gate
 # bar, which leaves on metal2 right of the last strip. The top heads are joined by poly and li
-# only, because heads 0.15 um apart break the poly and li spacing. Each strip's metal1 rises over the top heads
-# to a via pad, staggered between neighbours so that 0.44 um strips still clear each other.
-# Returns the terminals.
+# only, because heads 0.15 um apart break the poly and li spacing. Each strip's metal1 rises over
+# the top heads to a via pad, staggered between neighbours so that strips 0.44 um apart still
+# clear each other. Returns the terminals.
 proc draw_mos {x y model w l gate strips} {
     set nf [expr {[llength $strips] - 1}]
     set pitch [strip_pitch $l $nf]
