@@ -170,7 +170,12 @@ crossings were run once with `make crossings` on 2026-12-24 with every block ext
 recorded in doc/crossings.md. Every row held there except the power at ss_hot with low passives
 (16.01 mW), a row that the specification sets at tt only, and the tt-only noise stretch row.
 
-TWOTONE_PARAGRAPH
+A two-tone transient of the whole amplifier at 0.8 GHz (`make twotone`, doc/twotone.md, run on
+2026-12-24 with every block extracted) gives an IIP3 of -3.38, -5.01, -5.63 and -1.33 dBm at tt,
+ss_hot, ss_cold and ff_cold on the transistors, 3.4 dB or more better than the -9 dBm that the
+design aims at and clear of the specification's -12 dBm. The model of those runs gave -2.82,
+-4.36, -4.79 and -1.36 dBm, within 0.83 dB of the transistors at every corner. The model of the
+release run gives -2.82, -4.36, -4.79 and -1.31 dBm.
 
 The datasheet for the engineer who integrates the block is doc/datasheet.md. It adds the curves,
 the layout, the model beside the transistors at each corner with the noise budget that explains

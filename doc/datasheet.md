@@ -355,26 +355,26 @@ on the followers partly cancel, and its total agrees more closely than either pa
 
 `make twotone` (the generated page "Two-tone IIP3 on transistors") drives the whole amplifier from
 the port with two equal tones at 800 and 804 MHz and takes IM3 from a coherent transform of one
-period of the spacing, at -40 and -35 dBm a tone. The figures are from its runs of 2026-12-23 at the
-four corners with only the core drawn, at the earlier design point (350 fF of follower coupling
-and 161 fF of Cf), and the model's beside them are of the same point. The model of the release
-run at the present point reads -2.81, -4.32, -4.42 and -1.59 dBm, within 0.20 dB of those.
+period of the spacing, at -40 and -35 dBm a tone. The figures are from its runs of 2026-12-24 at the
+four corners with every block extracted, and the model's beside them are of the same runs. The
+model of the release run reads -2.82, -4.36, -4.79 and -1.31 dBm, within 0.05 dB of those.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| IM3 slope (dB/dB) | 3.04 | 2.99 | 3.06 | 3.04 |
-| IIP3 from -40 / -35 dBm, transistors (dBm) | -3.21 / -3.31 | -4.75 / -4.72 | -5.15 / -5.30 | -1.34 / -1.44 |
-| IIP3, model (dBm) | -2.77 | -4.12 | -4.56 | -1.46 |
-| Model minus the transistors' lesser figure (dB) | +0.53 | +0.62 | +0.73 | -0.02 |
+| IM3 slope (dB/dB) | 3.04 | 2.98 | 3.06 | 3.04 |
+| IIP3 from -40 / -35 dBm, transistors (dBm) | -3.27 / -3.38 | -5.01 / -4.97 | -5.47 / -5.63 | -1.23 / -1.33 |
+| IIP3, model (dBm) | -2.82 | -4.36 | -4.79 | -1.36 |
+| Model minus the transistors' lesser figure (dB) | +0.56 | +0.65 | +0.83 | -0.03 |
 
-The model lies within 0.73 dB of the transistors at the four corners, well inside the 3 dB that
+The model lies within 0.83 dB of the transistors at the four corners, well inside the 3 dB that
 the two-tone page asks, and reads high except at ff_cold. The transistors clear that page's aim of
 -9 dBm, 3 dB inside the specification's -12 dBm, at all four corners, with the least margin
-(3.70 dB) at ss_cold. In the model the pair at its drain and the followers' cubic term set IIP3
-together, with intercepts of 0.19 and 0.72 dBm at tt and -0.07 and -1.39 dBm at ss_hot. The
+(3.37 dB) at ss_cold. In the model the pair at its drain and the followers' cubic term set IIP3
+together, with intercepts of 0.41 and 0.61 dBm at tt and 0.16 and -1.72 dBm at ss_hot. The
 followers' quadratic term, which mixes the pair's common-mode swing into the differential one,
-matters less, with an intercept of 7 to 14 dBm. The iip3 row itself is judged on the
-model, as the specification sets it.
+matters less, with an intercept of 5 to 12 dBm. The iip3 row itself is judged on the
+model, as the specification sets it. Against the runs with only the core drawn, at the earlier design point,
+the transistors moved by -0.33 dB (ss_cold) to +0.11 dB (ff_cold), and the model with them.
 
 ## Beside the plain cross-coupled stage
 
