@@ -184,14 +184,15 @@ Cf, and the known limits.
 
 ### Release check
 
-`signoff run` of 2026-12-24 in the CI run above ended as follows on every configuration in
-signoff/, with `signoff lock` passing in each. The run took 20 min 5 s on 8 cores, with the
-two-tone runs of `make twotone` taking two of the cores throughout. A fresh clone of 0513ad3,
-with only documents, a comment in layout/lna_bias.tcl and its layout fault's hunk changed since, took 22 min 31 s with
-nothing else running, every configuration again SIGNOFF PASS and every figure the same. signoff/pending holds two rows
-of the project's own: gain_spread_stretch, the stretch row on the gain spread that stays unmet at
-2.29 dB with its attempts, and drawing_cost_cross_sf, the cost of drawing lna_cross and lna_sf
-above its allowance. Neither gates, and no check of `signoff` is waived by them.
+`signoff run` of 2026-12-24 in the CI run above ended as follows on every configuration in signoff/,
+with `signoff lock` passing in each. The run took 20 min 5 s on 8 cores, with the two-tone runs of
+`make twotone` taking two of the cores throughout. A fresh clone of 0513ad3, with only documents, a
+comment in layout/lna_bias.tcl and its layout fault's hunk changed since, took 22 min 31 s with
+nothing else running, every configuration again SIGNOFF PASS and every figure the same.
+signoff/pending holds two rows of the project's own: gain_spread_stretch, the stretch row on the
+gain spread that stays unmet at 2.29 dB with its attempts, and drawing_cost_cross_sf, the cost of
+drawing lna_cross and lna_sf above its allowance. Neither gates, and no check of `signoff` is waived
+by them.
 
 | Configuration | Locked row | Verdict |
 |---|---|---|
