@@ -43,14 +43,15 @@ proc draw {cell device parameters} {
 # finger pitch as the generator draws it, with min_effl and the grid rounding
 proc finger_pitch {l} { expr {2 * ceil((max($l, 0.185) / 2. + 0.29) * 200) / 200. - 0.29} }
 
-# substrate tap strip, li and metal1 over it
-proc ring_side {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
+# tap strip, li and metal1 over it: the substrate's (psd), or an n-well's (nsd)
+proc ring_side {x1 y1 x2 y2 {diffusion psd}} {
+    set contact [dict get {psd psc nsd nsc} $diffusion]
+    rect $diffusion $x1 $y1 $x2 $y2
     rect m1 $x1 $y1 $x2 $y2
     rect li [expr {$x1 + 0.135}] [expr {$y1 + 0.135}] [expr {$x2 - 0.135}] [expr {$y2 - 0.135}]
     set along [expr {$x2 - $x1 > $y2 - $y1 ? {0.5 0.215} : {0.215 0.5}}]
     lassign $along dx dy
-    foreach layer {psc mcon} {
+    foreach layer [list $contact mcon] {
         rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 - $dx}] [expr {$y2 - $dy}]
     }
 }

@@ -71,18 +71,6 @@ proc via1_pad {x y} {
     square via1 $x $y 0.26
 }
 
-# tap strip, li and metal1 over it
-proc tap {type x1 y1 x2 y2} {
-    set diffusion [expr {$type eq "n" ? "psd" : "nsd"}]
-    set contact [expr {$type eq "n" ? "psc" : "nsc"}]
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-    rect li [expr {$x1 + 0.135}] [expr {$y1 + 0.135}] [expr {$x2 - 0.135}] [expr {$y2 - 0.135}]
-    foreach layer [list $contact mcon] {
-        rect $layer [expr {$x1 + 0.5}] [expr {$y1 + 0.215}] [expr {$x2 - 0.5}] [expr {$y2 - 0.215}]
-    }
-}
-
 # Widths and half heights of the items in a row's flow, for placement.
 proc item_size {item} {
     switch [lindex $item 0] {
@@ -298,7 +286,7 @@ for {set r 0} {$r < [llength $kinds]} {incr r} {
         if {$body ne "vdd"} { error "resistor body must be vss or vdd" }
         set head_bottom [expr {$y - $l / 2. - 2.1}]
         rect nwell [expr {$x - $w / 2. - 1.1}] [expr {$head_bottom - 2.0}] [expr {$x + $w / 2. + 1.1}] [expr {$y + $l / 2. + 2.9}]
-        tap p [expr {$x - $w / 2. - 0.9}] [expr {$head_bottom - 1.5}] [expr {$x + $w / 2. + 0.9}] [expr {$head_bottom - 0.9}]
+        ring_side [expr {$x - $w / 2. - 0.9}] [expr {$head_bottom - 1.5}] [expr {$x + $w / 2. + 0.9}] [expr {$head_bottom - 0.9}] nsd
         if {$lower eq "vdd"} {
             vline m1 $x [expr {$head_bottom - 1.2}] [expr {$head_bottom + 0.5}] 0.6
             lappend well tied
@@ -312,8 +300,9 @@ for {set r 0} {$r < [llength $kinds]} {incr r} {
     if {$kind ne "passive"} {
         set tap_low [expr {$y - $half - 1.3}]
         set tap_high [expr {$y + $half + 1.45}]
-        tap $kind 0.6 $tap_low [expr {$row_right + 0.6}] [expr {$tap_low + 0.6}]
-        tap $kind 0.6 $tap_high [expr {$row_right + 0.6}] [expr {$tap_high + 0.6}]
+        set diffusion [expr {$kind eq "n" ? "psd" : "nsd"}]
+        ring_side 0.6 $tap_low [expr {$row_right + 0.6}] [expr {$tap_low + 0.6}] $diffusion
+        ring_side 0.6 $tap_high [expr {$row_right + 0.6}] [expr {$tap_high + 0.6}] $diffusion
         vline m1 0.9 $tap_low [expr {$tap_high + 0.6}] 0.6
         via1_pad 0.9 [expr {$tap_high + 0.3}]
         lappend row_terminals [list $rail 0.9 [expr {$tap_high + 0.3}] m2]
