@@ -396,9 +396,10 @@ end, toward lna_cross). From the bottom:
 Each row is kept next to the rows it works with: the amplifiers' n- and p-channel halves, and the
 start-up's pull-up and its sense and kick devices, stand in neighbouring rows, because every
 femtofarad on the kick node and on the amplifiers' mirror nodes delays the start-up and costs
-loop margin (design failures). The extracted wiring is 3.2 pF, mostly on the supplies; the
+loop margin (design failures). The extracted wiring is 3.2 pF, mostly on the supplies, and the
 busiest signal nets carry 0.29 pF (reference), 0.27 pF (degenerated) and 0.33 pF (followgate),
-beside several picofarads of gate on each.
+beside several picofarads of gate on each (`signoff extract signoff/bias.toml lna_bias`,
+2026-12-24, summed by net from the extracted netlist).
 
 ![lna_bias](doc/lna_bias_layout.png)
 

@@ -745,6 +745,16 @@ layout/draw.tcl divided an integer gate length in integer arithmetic, so L=1 gav
 0.29 um and the 48-finger mirror stood on top of its dummies; it now divides in floating point,
 which leaves the other blocks' GDS unchanged.
 
+The first cut, with every MIM in a row of its own and one spine slot a net, was 148.9 x 350.4 um
+(49525 um^2 in LVS). The MIMs over the rows and spines that share a slot where their spans leave
+room brought it to 107.6 x 296.4 um, and the later reordering of the rows to 106.0 x 296.4 um
+(31428 um^2).
+
+The first `signoff run signoff/bias.toml` failed its start-up row with no value at every corner:
+the bias_startup bench named the startup deck but not the measurement that prints startup_us
+from its waveform, which signoff/lna.toml's startup bench runs after it. The bench now runs the
+same measurement, with the same ramp end and design current.
+
 ## Wake-up over 1 us at ss_cold with lna_bias drawn
 
 On the first cut every net that reached two channels ran along metal3 to a metal4 spine at the
