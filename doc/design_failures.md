@@ -734,7 +734,8 @@ figures.
 
 The first script drew every MOS row with the generator's heads at both ends of each finger and
 joined only the lower ones. With 0.15 um gates the upper heads stand 0.15 um apart, which broke
-poly.2 and li.3 (48 places each in the KLayout deck), so the upper heads are joined by poly and
+poly.2 and li.3 (48 places each in the KLayout deck of `signoff run signoff/bias.toml --only drc`,
+2026-12-24, on the extracted layout's GDS), so the upper heads are joined by poly and
 li as well. The same first run found the MIMs 0.5 um from unrelated metal3 (capm.11 asks
 1.34 um), tracks and spines of a single via under the metal3 and metal4 minimum area, and the
 set chain's n-well tap 0.41 um from the resistor implant (rpm.3 asks 0.525 um). The MIMs then
@@ -775,7 +776,8 @@ as well). The replica loop's phase margin is 73.6 degrees or more.
 
 ## Off current read below zero with lna_bias drawn
 
-With the bias extracted the off current read -0.011 uA at ff_cold and -0.004 uA at tt, under the
+With the bias extracted the off current read -0.011 uA at ff_cold and -0.004 uA at tt (`signoff sim
+signoff/lna.toml powerdown` at the four corners, 2026-12-24), under the
 row's lower bound of zero. The averaging window ended at en's rise through half the supply, so
 it held the first half of en's edge. Through the drawn en and enb wiring that edge pushes up to
 45 uA back into the supply for a nanosecond or so, which over a 1 us window is as large as the
