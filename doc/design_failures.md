@@ -735,7 +735,7 @@ figures.
 The first script drew every MOS row with the generator's heads at both ends of each finger and
 joined only the lower ones. With 0.15 um gates the upper heads stand 0.15 um apart, which broke
 poly.2 and li.3 (48 places each in the KLayout deck of `signoff run signoff/bias.toml --only drc`,
-2026-12-24, on the extracted layout's GDS), so the upper heads are joined by poly and
+2026-12-24, on the drawn GDS), so the upper heads are joined by poly and
 li as well. The same first run found the MIMs 0.5 um from unrelated metal3 (capm.11 asks
 1.34 um), tracks and spines of a single via under the metal3 and metal4 minimum area, and the
 set chain's n-well tap 0.41 um from the resistor implant (rpm.3 asks 0.525 um). The MIMs then
