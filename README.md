@@ -186,13 +186,13 @@ Cf, and the known limits.
 
 `signoff run` of 2026-12-24 in the CI run above ended as follows on every configuration in signoff/,
 with `signoff lock` passing in each. The run took 20 min 5 s on 8 cores, with the two-tone runs of
-`make twotone` taking two of the cores throughout. A fresh clone of 0513ad3, with only documents, a
-comment in layout/lna_bias.tcl and its layout fault's hunk changed since, took 22 min 31 s with
-nothing else running, every configuration again SIGNOFF PASS and every figure the same.
-signoff/pending holds two rows of the project's own: gain_spread_stretch, the stretch row on the
-gain spread that stays unmet at 2.29 dB with its attempts, and drawing_cost_cross_sf, the cost of
-drawing lna_cross and lna_sf above its allowance. Neither gates, and no check of `signoff` is waived
-by them.
+`make twotone` taking two of the cores throughout. Fresh clones of 0513ad3 and of 82ef87b, with only
+documents, the layout scripts' shared tap helper (the GDS unchanged by XOR) and lna_bias's layout
+fault's hunk changed since, took 22 min 31 s and 19 min 28 s with nothing else running, every
+configuration again SIGNOFF PASS and every figure the same. signoff/pending holds two rows of the
+project's own: gain_spread_stretch, the stretch row on the gain spread that stays unmet at 2.29 dB
+with its attempts, and drawing_cost_cross_sf, the cost of drawing lna_cross and lna_sf above its
+allowance. Neither gates, and no check of `signoff` is waived by them.
 
 | Configuration | Locked row | Verdict |
 |---|---|---|
@@ -497,7 +497,7 @@ Other targets:
 | `make signoff` | draws the blocks, then `signoff run` on every configuration in signoff/ |
 | `make pending` | prints the open items |
 
-`bash .ci/run` is CI (22 min 31 s on a fresh clone of 0513ad3, on 8 cores): it installs what it uses, builds the tables, runs `make test`, checks the parasitic file against the floorplan with `make floorplan-check`, signs off
+`bash .ci/run` is CI (19 min 28 s on a fresh clone of 82ef87b, on 8 cores): it installs what it uses, builds the tables, runs `make test`, checks the parasitic file against the floorplan with `make floorplan-check`, signs off
 every configuration and prints signoff/pending.
 While designing, one bench at one corner is `signoff sim signoff/lna.toml BENCH --corner tt`.
 

@@ -808,7 +808,7 @@ transient op: 18 minutes a run, once in the spec and once in the model fault's r
 itl2=1000 the sweep converges directly in about a minute, and its points move by 3 uV, the same
 at every point, so the fitted slope and cubic term agree to 1e-5. The next CI run (2333d85, two
 cores still busy) took 20 min 5 s, and a fresh clone of 0513ad3 with nothing else running
-22 min 31 s. Its longest benches are now the powerdown transients, about
+22 min 31 s, and one of 82ef87b 19 min 28 s. Its longest benches are now the powerdown transients, about
 4 to 5 minutes each with the bias extracted, fourteen of them with the seeds.
 
 The two-tone transients (two of 750 ns at a 5 ps step) ran out of signoff's default 30 minutes at
